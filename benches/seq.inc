@@ -34,10 +34,11 @@ aseq_src [ sq_clk sq_rst_n sq_ce sq_we sq_stby sq_addr3 sq_addr2 sq_addr1 sq_add
 * the sequencer (clk-to-output t_seq: the corner's budget, proven by the flow):
 * the d_cosim model answers 0.1 ns early and every output passes a 0.1 ns
 * buffer, so that a row can launch a group of outputs late:
-*   a and d      + t_late_ad (address and data late against wl_en and wen)
-*   wl_en, wen   + t_late_en (pre_n early against them)
-* Both are 0 unless a row sets them with 'at'.
-.param t_late_ad=0 t_late_en=0
+*   a and d   + t_late_ad  (address and data late against wl_en)
+*   wen       + t_late_wen (write enable late against wl_en)
+*   wl_en     + t_late_en  (pre_n early against it)
+* All are 0 unless a row sets them with 'at'.
+.param t_late_ad=0 t_late_wen=0 t_late_en=0
 aseq [ sq_clk sq_rst_n sq_ce sq_we sq_stby sq_addr3 sq_addr2 sq_addr1 sq_addr0 sq_din15 sq_din14 sq_din13 sq_din12 sq_din11 sq_din10 sq_din9 sq_din8 sq_din7 sq_din6 sq_din5 sq_din4 sq_din3 sq_din2 sq_din1 sq_din0 ]
 + [ sq_pre_n sq_wl_en sq_wen sq_ren sq_ready sq_a3 sq_a2 sq_a1 sq_a0 sq_d15 sq_d14 sq_d13 sq_d12 sq_d11 sq_d10 sq_d9 sq_d8 sq_d7 sq_d6 sq_d5 sq_d4 sq_d3 sq_d2 sq_d1 sq_d0 ] galram_seq_cosim
 .model galram_seq_cosim d_cosim(simulation="$ROOT/build/cosim/galram_seq_cosim.so"
@@ -45,11 +46,13 @@ aseq [ sq_clk sq_rst_n sq_ce sq_we sq_stby sq_addr3 sq_addr2 sq_addr1 sq_addr0 s
 .model seq_buf d_buffer(rise_delay=0.1n fall_delay=0.1n input_load=1e-15)
 .model seq_buf_ad d_buffer(rise_delay={1e-10 + t_late_ad} fall_delay={1e-10 + t_late_ad}
 + input_load=1e-15)
+.model seq_buf_wen d_buffer(rise_delay={1e-10 + t_late_wen} fall_delay={1e-10 + t_late_wen}
++ input_load=1e-15)
 .model seq_buf_en d_buffer(rise_delay={1e-10 + t_late_en} fall_delay={1e-10 + t_late_en}
 + input_load=1e-15)
 asqb_pre_n sq_pre_n sqb_pre_n seq_buf
 asqb_wl_en sq_wl_en sqb_wl_en seq_buf_en
-asqb_wen sq_wen sqb_wen seq_buf_en
+asqb_wen sq_wen sqb_wen seq_buf_wen
 asqb_ren sq_ren sqb_ren seq_buf
 asqb_ready sq_ready sqb_ready seq_buf
 asqb_a3 sq_a3 sqb_a3 seq_buf_ad

@@ -1,9 +1,10 @@
 galram skew: the macro under launch skew between the sequencer's outputs
 * Whole macro on transistors, sequencer in d_cosim (benches/seq.inc). The rows
 * that use this bench set t_late_ad (address and data launched late against
-* wl_en and wen) or t_late_en (wl_en and wen late against pre_n, so precharge is
-* released first and asked for again first). tests/cases/skew.ops writes row 3,
-* then row 5 with every data bit changed, and reads both back.
+* wl_en), t_late_wen (wen late against wl_en) or t_late_en (wl_en late against
+* pre_n, so precharge is released first and asked for again first).
+* tests/cases/skew.ops alternates writes and reads, each on a new row, then
+* reads every row it touched.
 * Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF.
 * Figures (galram.pattern): errors (wrong bits, q changes outside reads),
 * bits_checked, q_changes_in_writes, q_margin_mv.
@@ -16,6 +17,7 @@ galram skew: the macro under launch skew between the sequencer's outputs
 
 * the launch skew of this run (benches/seq.inc applies it), printed with the figures
 .csparam late_ad={t_late_ad}
+.csparam late_wen={t_late_wen}
 .csparam late_en={t_late_en}
 
 vvdd vdd 0 {vdd}
@@ -74,10 +76,11 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
-tran 0.5n 315n
+tran 0.5n 415n
 let t_late_ad_ns = late_ad*1e9
+let t_late_wen_ns = late_wen*1e9
 let t_late_en_ns = late_en*1e9
-print t_late_ad_ns t_late_en_ns
+print t_late_ad_ns t_late_wen_ns t_late_en_ns
 wrdata skew.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 .endc
 .end

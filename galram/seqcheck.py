@@ -13,8 +13,8 @@ a0-a3 d0-d15. Prints, as name = number:
 
 The expected levels follow the sequencer's cycle (architecture, "One cycle at
 40 MHz"): an access is accepted on a rising edge with ce & ready & !stby;
-pre_n and wl_en are high from that rising edge to the falling edge, wen as
-well for a write; ren = !we for a whole accepted cycle; a and d hold the last
+pre_n and wl_en are high from that rising edge to the falling edge; ren = !we
+and wen = we for a whole accepted cycle; a and d hold the last
 accepted access; ready is low for WAKE_CYCLES rising edges after reset or the
 end of standby, and during standby. Each cycle is sampled a quarter period
 after its rising edge and a quarter period after its falling edge; a level
@@ -75,11 +75,11 @@ def expected_levels(ops: Ops, wake_cycles: int = WAKE_CYCLES) -> list[CycleLevel
                 ready = int(count == 0)
             else:
                 ready = 1
-        common = dict(ren=ren, ready=ready)
+        common = dict(ren=ren, wen=wen, ready=ready)
         common.update({f"a{i}": (a >> i) & 1 for i in range(4)})
         common.update({f"d{i}": (d >> i) & 1 for i in range(16)})
-        high = dict(common, pre_n=access, wl_en=access, wen=wen)
-        low = dict(common, pre_n=0, wl_en=0, wen=0)
+        high = dict(common, pre_n=access, wl_en=access)
+        low = dict(common, pre_n=0, wl_en=0)
         out.append(CycleLevels(high, low))
     return out
 

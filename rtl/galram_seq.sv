@@ -3,11 +3,17 @@
 // One access per clock cycle (40 MHz, 25 ns):
 //   rising clk edge with ce & ready & !stby:
 //     registers we, addr, din; drives a and d (held until the next access);
-//     ren = !we, held from this rising edge to the next (low for writes and
-//     idle cycles); raises pre_n (precharge off), wl_en, and for a write wen.
-//   falling clk edge: wl_en, wen and pre_n fall together (the macro orders
+//     ren = !we and wen = we, each held from this rising edge to the next (both
+//     low in idle cycles); raises pre_n (precharge off) and wl_en.
+//   falling clk edge: wl_en and pre_n fall together (the macro orders
 //     precharge after its own delayed wordline enable).
-//   no access: pre_n low (precharge on), wl_en and wen low.
+//   no access: pre_n low (precharge on), wl_en, wen and ren low.
+//
+// wen is a level, like a, d and ren, because the write drivers inside the
+// macro are timed by its delayed wordline enable and by done: a wen pulse
+// that arrived late would shorten the write while the replica-timed wordline
+// pulse does not wait for it. As a level it only has to settle before the
+// delayed enable rises, the same bound as the address.
 //
 // The pulses come from flops only, never from the clock gated by data: a
 // rising-edge flop toggles on each access, a falling-edge flop copies it, and
@@ -69,14 +75,16 @@ module galram_seq #(
         end
     end
 
-    // Address, data and read enable, launched on the rising edge.
+    // Address, data, read and write enables, launched on the rising edge.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             a   <= '0;
             d   <= '0;
             ren <= 1'b0;
+            wen <= 1'b0;
         end else begin
             ren <= access & ~we;
+            wen <= access & we;
             if (access) begin
                 a <= addr;
                 d <= din;
@@ -84,36 +92,26 @@ module galram_seq #(
         end
     end
 
-    // Pulse toggles: rising-edge toggles, falling-edge copies.
-    logic acc_tog_r, acc_tog_f;  // pre_n and wl_en: every access
-    logic wr_tog_r,  wr_tog_f;   // wen: writes only
+    // Pulse toggle: rising-edge toggle, falling-edge copy
+    logic acc_tog_r, acc_tog_f;
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             acc_tog_r <= 1'b0;
-            wr_tog_r  <= 1'b0;
-        end else begin
-            if (access)
-                acc_tog_r <= ~acc_tog_r;
-            if (access & we)
-                wr_tog_r  <= ~wr_tog_r;
-        end
+        else if (access)
+            acc_tog_r <= ~acc_tog_r;
     end
 
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             acc_tog_f <= 1'b0;
-            wr_tog_f  <= 1'b0;
-        end else begin
+        else
             acc_tog_f <= acc_tog_r;
-            wr_tog_f  <= wr_tog_r;
-        end
     end
 
     logic acc_pulse;
     assign acc_pulse = acc_tog_r ^ acc_tog_f;
     assign pre_n     = acc_pulse;
     assign wl_en     = acc_pulse;
-    assign wen       = wr_tog_r ^ wr_tog_f;
 
 endmodule

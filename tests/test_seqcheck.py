@@ -60,8 +60,8 @@ def test_accepted_cycles_follow_wake_rules():
     assert [k for k, c in enumerate(lv) if c.high["wen"]] == [5, 8, 9, 18]
     assert [k for k, c in enumerate(lv) if c.high["ren"]] == [6, 10, 17]
     assert [k for k, c in enumerate(lv) if c.high["ready"]] == list(range(4, 11)) + list(range(16, 20))
-    assert all(not c.low["wl_en"] and not c.low["pre_n"] and not c.low["wen"] for c in lv)
-    assert all(c.low["ren"] == c.high["ren"] for c in lv)
+    assert all(not c.low["wl_en"] and not c.low["pre_n"] for c in lv)
+    assert all(c.low["ren"] == c.high["ren"] and c.low["wen"] == c.high["wen"] for c in lv)
     # a and d hold the last accepted access: 0xa5c3 at word 5 from cycle 5 on
     c5 = lv[5].high
     assert [c5[f"a{i}"] for i in range(4)] == [1, 0, 1, 0]
