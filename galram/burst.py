@@ -30,7 +30,7 @@ import sys
 
 import numpy as np
 
-from galram.cycles import NS, N_BITS, Run, load_run, word_bits
+from galram.cycles import NS, Run, first_access, gndh_extremes, load_run, word_bits
 from galram.wave import MeasurementError, crossings, fmt, run_cli
 
 
@@ -66,21 +66,6 @@ def access_times(run: Run) -> list[tuple[int, int, float]]:
     if not out:
         raise MeasurementError("no read changes any q bit: access time cannot be measured")
     return out
-
-
-def first_access(run: Run) -> float:
-    for k, op in enumerate(run.ops.ops):
-        if op.kind in ("W", "R"):
-            return float(run.edges[k])
-    raise MeasurementError("the ops file has no access (W or R)")
-
-
-def gndh_extremes(run: Run, name: str) -> tuple[float, float]:
-    g = run.table.col(name)
-    t0 = first_access(run)
-    sel = run.t >= t0
-    vals = np.append(g[sel], np.interp(t0, run.t, g))
-    return float(vals.min()), float(vals.max())
 
 
 def mean_whole_cycles(t: np.ndarray, y: np.ndarray, t0: float, period: float

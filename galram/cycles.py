@@ -110,3 +110,18 @@ def load_run(ops_path: str, wave_path: str, vdd: float | None,
 def word_bits(word: int) -> np.ndarray:
     """The 16 bits of a word, bit i at index i."""
     return np.array([(word >> i) & 1 for i in range(N_BITS)], dtype=int)
+
+
+def first_access(run: Run) -> float:
+    for k, op in enumerate(run.ops.ops):
+        if op.kind in ("W", "R"):
+            return float(run.edges[k])
+    raise MeasurementError("the ops file has no access (W or R)")
+
+
+def gndh_extremes(run: Run, name: str) -> tuple[float, float]:
+    g = run.table.col(name)
+    t0 = first_access(run)
+    sel = run.t >= t0
+    vals = np.append(g[sel], np.interp(t0, run.t, g))
+    return float(vals.min()), float(vals.max())

@@ -12,13 +12,16 @@ Figures:
     q_changes_in_writes  the q changes alone
     q_margin_mv          the least distance of a strobed q from vdd/2, on the side
                          of its expected value (negative for a wrong bit)
+    gndh_min_mv, gndh_max_mv
+                         with --gndh, the extremes of that column from the first
+                         access's rising edge to the end of the data
 
 With --table it first lists every access: what was written, and for each
 read the word expected and the word read at its strobe (make sim prints it).
 
 Usage:
     python3 -m galram.pattern OPS_FILE WAVE_FILE [--vdd V] [--clk NAME] [--q FORMAT]
-        [--table]
+        [--gndh NAME] [--table]
 
 WAVE_FILE is a wrdata table: time, the clock and q0..q15, found by name in any
 order (defaults v(clk) and v(q{i})). --vdd defaults to $SIGNOFF_VDD.
@@ -31,7 +34,7 @@ import sys
 
 import numpy as np
 
-from galram.cycles import NS, N_BITS, Run, load_run, word_bits
+from galram.cycles import NS, N_BITS, Run, gndh_extremes, load_run, word_bits
 from galram.wave import MeasurementError, crossings, fmt, run_cli
 
 
@@ -97,6 +100,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--vdd", type=float, help="supply, V (default $SIGNOFF_VDD)")
     ap.add_argument("--clk", default="v(clk)", help="clock column (default v(clk))")
     ap.add_argument("--q", default="v(q{i})", help="q column format (default 'v(q{i})')")
+    ap.add_argument("--gndh", help="GNDH column: prints gndh_min_mv and gndh_max_mv")
     ap.add_argument("--table", action="store_true",
                     help="first list every write and every read (expected, read)")
     args = ap.parse_args(argv)
@@ -106,6 +110,10 @@ def main(argv: list[str]) -> int:
     res = check(run)
     for name in ("errors", "bits_checked", "q_changes_in_writes", "q_margin_mv"):
         print(fmt(name, res[name]))
+    if args.gndh:
+        lo, hi = gndh_extremes(run, args.gndh)
+        print(fmt("gndh_min_mv", 1e3 * lo))
+        print(fmt("gndh_max_mv", 1e3 * hi))
     return 0
 
 

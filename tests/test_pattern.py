@@ -1,8 +1,9 @@
 """Tests of galram.pattern: wrong read bits, q changes across writes, q margin."""
 
+import numpy as np
 import pytest
 
-from synth import Macro, figures, run_tool
+from synth import NS, Macro, figures, run_tool
 
 OPS = ["RST", "W 0 a5c3", "W 1 1234", "R 0 a5c3", "W 2 ffff", "R 1 1234", "N",
        "R 2 ffff", "S", "R 0 a5c3"]
@@ -113,3 +114,27 @@ def test_ops_file_without_reads_fails(tmp_path):
     ops, wave = Macro(["RST", "W 0 0001", "N"]).write(tmp_path)
     r = run_tool("galram.pattern", ops, wave, "--vdd", "1.8")
     assert r.returncode == 2 and "no read" in r.stderr
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_gndh_extremes_from_the_first_access(tmp_path, low_first):
+    # the first access is cycle 1 (edge at 40 ns); an excursion before it is ignored
+    m = Macro(OPS)
+    g = np.full_like(m.t, 0.150)
+    g[m.t < 30 * NS] = 0.400
+    dip, peak = (0.120, 0.185) if low_first else (0.185, 0.120)
+    g[(m.t > 100 * NS) & (m.t < 101 * NS)] = dip
+    g[(m.t > 200 * NS) & (m.t < 201 * NS)] = peak
+    ops, wave = m.write(tmp_path, extra={"v(xdut.gndh)": g})
+    r = run_tool("galram.pattern", ops, wave, "--vdd", "1.8", "--gndh", "v(xdut.gndh)")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["gndh_min_mv"] == pytest.approx(120, abs=0.01)
+    assert f["gndh_max_mv"] == pytest.approx(185, abs=0.01)
+    assert f["errors"] == 0
+
+
+def test_gndh_column_missing_fails(tmp_path):
+    ops, wave = Macro(OPS).write(tmp_path)
+    r = run_tool("galram.pattern", ops, wave, "--vdd", "1.8", "--gndh", "v(xdut.gndh)")
+    assert r.returncode == 2 and "v(xdut.gndh)" in r.stderr
