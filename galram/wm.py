@@ -25,6 +25,9 @@ import numpy as np
 
 from galram.wave import MeasurementError, crossings, fmt, read_wrdata, require_time, run_cli
 
+# bl this far below its first value marks the start of the ramp
+RAMP_START_V = 1e-3
+
 
 def flip_voltage(t: np.ndarray, bl: np.ndarray, q: np.ndarray, qb: np.ndarray,
                  where: str = "") -> float:
@@ -32,7 +35,9 @@ def flip_voltage(t: np.ndarray, bl: np.ndarray, q: np.ndarray, qb: np.ndarray,
 
     A dip of q under qb that recovers (a kick as the initial condition is
     released) is not a flip; the lasting one is the last fall, after which q
-    must stay below qb to the end of the data."""
+    must stay below qb to the end of the data. The flip must come after the
+    ramp has begun (bl RAMP_START_V below its first value): a cell that upsets
+    while bl still sits at its start would otherwise report a margin near VDD."""
     pre = f"{where}: " if where else ""
     d = q - qb
     if d[0] <= 0:
@@ -47,6 +52,14 @@ def flip_voltage(t: np.ndarray, bl: np.ndarray, q: np.ndarray, qb: np.ndarray,
     if d[-1] >= 0:
         raise MeasurementError(
             f"{pre}q crossed qb at {fall[-1]:.4g} s but ends above it: not a lasting flip")
+    moved = np.nonzero(bl < bl[0] - RAMP_START_V)[0]
+    if moved.size == 0:
+        raise MeasurementError(f"{pre}bl never moves from {bl[0]:.3f} V: no ramp")
+    start = t[moved[0]]
+    if fall[-1] <= start:
+        raise MeasurementError(
+            f"{pre}the cell flipped at {fall[-1]:.4g} s, before the bitline ramp began "
+            f"at {start:.4g} s: an upset, not a write margin")
     return float(np.interp(fall[-1], t, bl))
 
 

@@ -9,7 +9,7 @@ VDD = 1.8
 
 
 def ramp(path, v_flip, vdd=VDD, end=-0.3, t_ramp=2000 * NS, flip_back=False,
-         start_low=False, kick=False):
+         start_low=False, kick=False, upset_ns=None):
     """bl ramps from vdd to 'end'; q follows it until bl = v_flip, then the cell
     regenerates in 0.5 ns to q = 0, qb = vdd (a different time grid from the ramp's)."""
     t = np.linspace(0, 5 * NS + t_ramp, 4001)
@@ -26,6 +26,9 @@ def ramp(path, v_flip, vdd=VDD, end=-0.3, t_ramp=2000 * NS, flip_back=False,
         q, qb = qb, q
     if kick:                                   # q under qb for 1 ns at the start, then back
         q = np.where((t > 1 * NS) & (t < 2 * NS), 0.0, q)
+    if upset_ns is not None:                   # the cell flips for good at upset_ns
+        q = np.where(t > upset_ns * NS, 0.0, q)
+        qb = np.where(t > upset_ns * NS, vdd, qb)
     return write_wrdata(path, {"time": t, "bl": bl, "q": q, "qb": qb})
 
 
@@ -56,6 +59,20 @@ def test_a_recovered_dip_before_the_flip_is_not_the_flip(tmp_path):
 def test_assist_alone_prints_one_figure(tmp_path):
     r = run_tool("galram.wm", ramp(tmp_path / "a.txt", 0.5))
     assert set(figures(r.stdout)) == {"wm_mv"}
+
+
+@pytest.mark.parametrize("upset_ns", [2.0, 4.9])
+def test_an_upset_before_the_ramp_fails(tmp_path, upset_ns):
+    # the ramp starts at 5 ns; a flip with bl still at VDD is no write margin
+    r = run_tool("galram.wm", ramp(tmp_path / "a.txt", 0.5, upset_ns=upset_ns))
+    assert r.returncode == 2 and "before the bitline ramp began" in r.stderr and r.stdout == ""
+
+
+def test_a_flip_just_after_the_ramp_starts_counts(tmp_path):
+    # 5 mV into the ramp (about 5 ns after it starts): a margin of VDD - 5 mV
+    r = run_tool("galram.wm", ramp(tmp_path / "a.txt", VDD - 0.005))
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["wm_mv"] == pytest.approx(1e3 * VDD - 5, abs=0.6)
 
 
 @pytest.mark.parametrize("kind, message", [
