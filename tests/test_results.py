@@ -1,4 +1,4 @@
-"""Tests of galram.results: the README's table of results."""
+"""Tests of galram.results: the README's table, copied from signoff's own table."""
 
 import os
 
@@ -10,37 +10,12 @@ from galram.results import BEGIN, END, ResultsError, created, main
 BORN = 1_000_000.0   # every run's log created then (the file system's own creation
                      # time is not read here: not every file system keeps one)
 
-LIMITS = '''
-[[spec]]
-name = "hi"
-figure = "b.hi"
-max = 190
-unit = "mV"
-samples = 8
-statistic = "3sigma"
-
-[[spec]]
-name = "lo"
-figure = "b.lo"
-min = 110
-unit = "mV"
-
-[[spec]]
-name = "free"
-figure = "b.free"
-stretch = true
-unit = "mV"
-
-[[spec]]
-name = "later"
-figure = "m.x"
-max = 1
-
-[[spec]]
-name = "never"
-figure = "n.x"
-max = 1
-'''
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| hi | at most 190 | 189.6 | mV | ff_hot, 3sigma of 8 samples | 170.2 | 189.6 | met on the schematic |
+| lo | at least 110 | 105 | mV | sf_cold | 105 | 140 | missed on the schematic |
+| later | at most 1 |  |  |  |  |  | pending |
+"""
 
 
 @pytest.fixture(autouse=True)
@@ -48,72 +23,87 @@ def fixed_creation(monkeypatch):
     monkeypatch.setattr(galram.results, "created", lambda path: BORN)
 
 
-def setup(tmp_path, values, runs=(("b", "tt", 60.0),)):
-    (tmp_path / "limits.toml").write_text(LIMITS)
-    (tmp_path / "config.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "own"\n'
-                                          'figure = "s.errors"\nmax = 0\nunit = "bits"\n')
+def setup(tmp_path, values, runs=(("b", "tt", 60.0, 2400),), table=TABLE):
     (tmp_path / "pending").write_text("# open\ngalram:spec:later   the model is not built yet\n"
                                       "model   not built\n")
     (tmp_path / "README.md").write_text(f"# x\n\n{BEGIN}\nold\n{END}\n\nrest\n")
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
+    (spec / "table.md").write_text(table)
     (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + values)
-    for bench, corner, seconds in runs:
+    for bench, corner, seconds, peak in runs:
         d = spec / bench / corner
         d.mkdir(parents=True)
-        (d / "run.log").write_text("done")
+        text = "done\n" + (f"peak_memory_mb = {peak}\n" if peak is not None else "")
+        (d / "run.log").write_text(text)
         os.utime(d / "run.log", (BORN + seconds, BORN + seconds))
-    return ["--limits", str(tmp_path / "limits.toml"), "--config", str(tmp_path / "config.toml"), "--pending", str(tmp_path / "pending"),
-            "--readme", str(tmp_path / "README.md"), str(tmp_path / "run"), "--run", "CI, today"]
+    return ["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
+            str(tmp_path / "run"), "--run", "CI, today"]
 
 
 def row(text, name):
     return next(line for line in text.splitlines() if line.startswith(f"| `{name}`"))
 
 
-@pytest.mark.parametrize("order", [(177.0, 189.6), (189.6, 177.0)])
-def test_max_row_takes_the_greatest_and_min_row_the_least(tmp_path, order):
-    a, b = order
-    vals = (f'hi,"ff_hot, 3sigma of 8 samples",{a},mV,schematic\n'
-            f'hi,"ff_hot, 3sigma of 8 samples",{b},mV,schematic\n'
-            f'lo,tt,{b - 50},mV,schematic\nlo,ss_cold,{a - 50},mV,schematic\n')
-    args = setup(tmp_path, vals)
-    assert main(args) == 0
+VALUES = ('hi,"ff_hot, 3sigma of 8 samples",189.6,mV,schematic\n'
+          'hi,"tt, 3sigma of 8 samples",170.2,mV,schematic\n'
+          'lo,sf_cold,105,mV,schematic\nlo,tt,140,mV,schematic\n')
+
+
+def test_rows_limits_and_verdicts_are_signoffs_own(tmp_path):
+    assert main(setup(tmp_path, VALUES)) == 0
     text = (tmp_path / "README.md").read_text()
-    hi = row(text, "hi")
-    assert "| 189.6 |" in hi and "177" not in hi and "| met |" in hi
-    lo = row(text, "lo")
-    assert f"| {b - 50:.4g} | {a - 50:.4g} |" in lo      # tt, then ss_cold
+    assert row(text, "hi") == ("| `hi` | at most 190 | 170.2 |  | 189.6 |  |  | mV | "
+                               "met on the schematic |")
+    # tt, then sf_cold, whatever order signoff wrote them in
+    assert row(text, "lo") == ("| `lo` | at least 110 | 140 |  |  | 105 |  | mV | "
+                               "missed on the schematic |")
+    assert row(text, "later").endswith("| pending (pending: the model is not built yet) |")
+    assert "From CI, today." in text
     assert text.endswith("\n\nrest\n") and "\nold\n" not in text
 
 
-def test_a_figure_beyond_its_limit_is_missed_and_a_free_row_shows_both_ends(tmp_path):
-    vals = ('hi,"sf_cold, 3sigma of 8 samples",150,mV,schematic\n'
-            'hi,"sf_cold, 3sigma of 8 samples",205,mV,schematic\n'
-            'lo,tt,120,mV,schematic\n'
-            'free,"tt, 3sigma of 30 samples",164,mV,schematic\n'
-            'free,"tt, 3sigma of 30 samples",931,mV,schematic\n')
+def test_several_figures_at_one_corner_are_all_shown_in_order(tmp_path):
+    vals = 'hi,"tt, t_late=0",150,mV,schematic\nhi,"tt, t_late=1",120,mV,schematic\n'
     assert main(setup(tmp_path, vals)) == 0
+    assert "| `hi` | at most 190 | 150, 120 |" in (tmp_path / "README.md").read_text()
+
+
+def test_bench_times_and_peak_memory(tmp_path):
+    runs = (("b", "tt", 60.0, 2400), ("b", "ff_hot", 180.0, 2450), ("b", "ss_cold", 120.0, 2300),
+            ("c", "tt", 30.0, None))
+    assert main(setup(tmp_path, VALUES, runs=runs)) == 0
     text = (tmp_path / "README.md").read_text()
-    assert "| missed |" in row(text, "hi") and "| 205 |" in row(text, "hi")
-    assert "| 164 to 931 |" in row(text, "free") and "| reported |" in row(text, "free")
-    assert "| pending | the model is not built yet |" in row(text, "later")
-    assert "| not run |" in row(text, "never")
-    assert "(project row)" in row(text, "own") and "| not run |" in row(text, "own")
+    # median 2 min, longest 3 min, 1.5 times the median, 6 min in all, 2450 MB at most
+    assert "| b | 3 | 2.0 | 3.0 | 1.50 | 6.0 | 2450 |" in text
+    assert "| c | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |" in text
 
 
-def test_bench_times_sum_the_runs(tmp_path):
-    vals = "lo,tt,120,mV,schematic\n"
-    args = setup(tmp_path, vals, runs=(("b", "tt", 60.0), ("b", "ff_hot", 180.0), ("c", "tt", 30.0)))
-    assert main(args) == 0
-    text = (tmp_path / "README.md").read_text()
-    assert "| b | 2 | 4.0 | 3.0 |" in text
-    assert "| c | 1 | 0.5 | 0.5 |" in text
+@pytest.mark.parametrize("table, message", [
+    ("", "no table"),
+    ("| Row | Limit | Status |\n|---|---|---|\n| hi | at most 1 | met |\n", "no table"),
+    (TABLE.replace("| met on the schematic |", "|"), "cells"),
+    (TABLE.splitlines()[0] + "\n" + TABLE.splitlines()[1] + "\n", "no row"),
+])
+def test_a_garbled_table_fails(tmp_path, capsys, table, message):
+    assert main(setup(tmp_path, VALUES, table=table)) == 1
+    assert message in capsys.readouterr().err
 
 
-def test_a_garbled_value_fails_with_a_clear_error(tmp_path, capsys):
-    assert main(setup(tmp_path, "lo,tt,12x,mV,schematic\n")) == 1
-    assert "is not a number" in capsys.readouterr().err
+def test_a_missing_table_fails(tmp_path, capsys):
+    args = setup(tmp_path, VALUES)
+    (tmp_path / "run" / "spec" / "table.md").unlink()
+    assert main(args) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("values, message", [
+    ("lo,tt,12x,mV,schematic\n", "is not a number"),
+    ("lo,nowhere,12,mV,schematic\n", "no known corner"),
+])
+def test_a_garbled_value_fails_with_a_clear_error(tmp_path, capsys, values, message):
+    assert main(setup(tmp_path, values)) == 1
+    assert message in capsys.readouterr().err
 
 
 def test_a_missing_values_file_fails(tmp_path, capsys):
@@ -124,7 +114,7 @@ def test_a_missing_values_file_fails(tmp_path, capsys):
 
 
 def test_a_readme_without_markers_fails(tmp_path, capsys):
-    args = setup(tmp_path, "lo,tt,120,mV,schematic\n")
+    args = setup(tmp_path, VALUES)
     (tmp_path / "README.md").write_text("# x\n")
     assert main(args) == 1
     assert "marker" in capsys.readouterr().err
