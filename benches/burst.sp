@@ -3,7 +3,8 @@ galram burst: alternating writes and reads at 40 MHz, GNDH and current
 * 0.2 ns edges, 1 kOhm drive). tests/cases/burst.ops: reset, 4 wake cycles, then
 * 12 cycles alternating writes (toggling and same-data) and reads of word 15.
 * One supply source feeds vdd and, through a 0 V meter, vdda: i(vvdd) is the
-* macro's whole current (the sequencer is d_cosim and draws none).
+* macro's whole current (the sequencer is d_cosim and draws none), averaged
+* over whole cycles, so the supply network's decoupling returns what it lends.
 * Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF.
 * Figures (galram.burst): access_ns (clk rising 50 % to the last q bit 50 %, worst
 * read), gndh_min_mv, gndh_max_mv (from the first access to the end), iavg_ua
@@ -15,7 +16,11 @@ galram burst: alternating writes and reads at 40 MHz, GNDH and current
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/burst.ic
 
-vvdd vdd 0 {vdd}
+* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
+* source resistance and 1 nF of decoupling; vmeta joins vdda to vdd
+vvdd vsup 0 {vdd}
+rvdd vsup vdd 1
+cvdd vdd 0 1n
 vmeta vdd vdda 0
 vvref vref 0 0.15
 iibias ibias 0 0.2u
@@ -73,5 +78,6 @@ set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
 tran 0.5n 440n
 wrdata burst.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
+shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end

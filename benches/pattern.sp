@@ -16,8 +16,14 @@ galram pattern: the whole macro writes and reads tests/cases/pattern.ops at 40 M
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/pattern.ic
 
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdd}
+* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
+* source resistance and 1 nF of decoupling on each supply
+vvdd vsup 0 {vdd}
+rvdd vsup vdd 1
+cvdd vdd 0 1n
+vvdda vsupa 0 {vdd}
+rvdda vsupa vdda 1
+cvdda vdda 0 1n
 vvref vref 0 0.15
 iibias ibias 0 0.2u
 
@@ -74,5 +80,6 @@ set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 tran 0.5n 1740n
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end

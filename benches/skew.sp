@@ -20,8 +20,14 @@ galram skew: the macro under launch skew between the sequencer's outputs
 .csparam late_wen={t_late_wen}
 .csparam late_en={t_late_en}
 
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdd}
+* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
+* source resistance and 1 nF of decoupling on each supply
+vvdd vsup 0 {vdd}
+rvdd vsup vdd 1
+cvdd vdd 0 1n
+vvdda vsupa 0 {vdd}
+rvdda vsupa vdda 1
+cvdda vdda 0 1n
 vvref vref 0 0.15
 iibias ibias 0 0.2u
 
@@ -82,5 +88,6 @@ let t_late_wen_ns = late_wen*1e9
 let t_late_en_ns = late_en*1e9
 print t_late_ad_ns t_late_wen_ns t_late_en_ns
 wrdata skew.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end
