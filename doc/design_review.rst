@@ -1,59 +1,136 @@
-galram: cases from the second design review
-===========================================
+galram design review
+====================
 
-Three cases found by reading the plan and the specification against each other.
-Each held for the plan; each is entered here with what the macro now does about
-it and what shows it. The first round (R1-R9) is in ``docs/review.md``.
+The plan was reviewed before any circuit existed (R1-R9), the landed macro was
+reviewed again on its netlists, benches and a clean-clone CI run (R13-R19), and
+R10-R12 and R20 onward are the project's own cases. Each line gives the failing
+case, its severity, what was done about it, and the test, row or run that covers
+it with its result now. Results are schematic unless a line says otherwise, and
+come from RESULTS_RUN.
 
-R10. Late address or data writes the wrong row, or the wrong data
-------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
 
-The sequencer's outputs leave its flops at different times. If ``a`` and ``d``
-arrive after ``wl_en`` and ``wen``, the previous row's wordline can open with
-the write drivers on (a write to the wrong row), and a write driver can pull
-the bitline of the previous data low before the new data arrives; the drivers
-only pull down, so both bitlines of a column can then be low when the wordline
-opens. Decks that give every output the same ``t_seq`` cannot show it.
-
-Now: the decoder's wordline enable passes a copy of the address path and then
-a skew stage (two long-channel inverters) before any predecoded line can rise;
-the write drivers are enabled only once that delayed enable (``wle``) has risen
-and precharge is seen off. Run (schematic, tt, the ``skew`` bench with ``t_late_ad``
-set, one run each, 2026-12-25): with ``a`` and ``d`` launched 0.4 ns
-after ``wl_en`` and ``wen`` every read was right and only the addressed row
-changed; launched 1.0 ns late, the two reads that follow a change of row read the
-previous row (32 wrong bits; no row was overwritten). The case holds beyond the
-skew stage: the sequencer's outputs may lag ``wl_en`` and ``wen`` by at most
-0.4 ns at tt, the row ``skew_late_address`` keeps that run, and the flow is to
-bound the skew at both of its corners (not built yet; listed). A larger bound
-costs access time in the skew stage.
-
-R11. No row shows a weak cell flipping within the self-timed write pulse when cold
--------------------------------------------------------------------------------
-
-The replica ends each write at ``done``. At 1.5 V and -40 C a cell with a weak
-pass gate and a strong pull-up flips late while fast replica cells end the
-pulse early. ``wm`` is quasi-static, ``pattern`` has mismatch only at tt, and
-``burst`` has cold samples but no data check.
-
-Now: not built yet. The ``wl_pulse`` bench (with the corners) is to run with
-mismatch in both the cell and the replica at ss_cold and sf_cold and require the
-pulse width minus the flip time, mean minus three sigma, above zero. Listed in
-``signoff/pending``.
-
-R12. Precharge could start before the wordline is off, and the wordline reopen
-------------------------------------------------------------------------------
-
-``wl_en`` and ``pre_n`` fall on the same clock edge and nothing ordered them:
-with ``pre_n`` early, precharge lifts ``rbl`` over the timer's threshold while
-``wl_en`` is still high, ``done`` falls, and the wordline and ``rwl`` reopen
-against precharge; a second ``sae`` could latch equalized bitlines.
-
-Now: the order is enforced inside the macro. ``galram_colio`` takes the row
-decoder's gated enable ``wle`` and turns precharge on only once both ``pre_n``
-and ``wle`` are low (``NOR2(pre_n, wle)`` ahead of the precharge drivers), so
-the wordlines are on their way down before precharge starts, whatever the skew
-at the pins. Run (schematic, tt, the ``skew`` bench with ``t_late_en`` =
-1 ns, 2026-12-25):
-with ``wl_en`` and ``wen`` launched 1 ns after ``pre_n``, every read was right
-and no q changed outside a read; kept as the row ``skew_early_precharge``.
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by, result now
+   * - R1
+     - ``sae = done & !wen`` fires at the end of every write, so the SAs latch the
+       written bitlines into ``q``
+     - high
+     - ``ren`` held for the whole read cycle, ``sae = done & ren``, an output latch
+       set only while ``sae`` is high
+     - ``pattern`` counts any ``q`` change outside a read (``function_*`` rows):
+       RESULT_R1
+   * - R2
+     - address, data and precharge-off are not ordered ahead of the wordline and
+       write drivers, so an early enable writes the previous row
+     - high
+     - ``wl_en`` passes a copy of the address path and a skew stage; write drivers
+       wait for precharge seen off at the far end and for ``wle``
+     - ``skew_late_address``: RESULT_R2
+   * - R3
+     - ``rwl`` driven straight from the enable runs ahead of the wordline, so the
+       SAs fire on too small a split at fs_hot
+     - high
+     - ``rwl`` is a dummy row driven by a copy of the wordline driver, the replica
+       cells at its far end
+     - ``wl_pulse_split`` (split at ``sae`` >= 90 mV, twice the SA's 3-sigma
+       offset at its 15 mV budget, every corner): RESULT_R3
+   * - R4
+     - no wake after reset or a short standby: writes run with GNDH near 0 V
+     - high
+     - ``ready`` low for a wake count after reset and after ``stby`` falls; the
+       generator's start-up mended so that GNDH is in its window by then
+     - ``wake_*`` rows: RESULT_R4
+   * - R5
+     - one OTA bias for both modes, and runs of accesses walk GNDH out of its
+       window
+     - high
+     - OTA tail scaled with the pull-up from one ``ibias``, Miller compensation for
+       both modes
+     - ``stability_*``, ``runs_gndh_*``: RESULT_R5
+   * - R6
+     - a same-data rewrite draws far more charge out of GNDH than budgeted
+     - high
+     - ``done`` releases the write drivers and gates the wordline's last stage;
+       the burst includes same-data rewrites
+     - ``gndh_low``: RESULT_R6
+   * - R7
+     - the flow's check of ``t_seq`` did not cover 1.5 V
+     - medium
+     - the flow's slow corner at ss_n40C_1v44 with a 5% derate
+     - ``flow_setup``: not built yet (pending)
+   * - R8
+     - the CI time budget did not add up
+     - medium
+     - whole-macro runs from ``.ic`` states, faults on short benches, per-bench
+       times in the README
+     - see R16
+   * - R9
+     - the model's access equation missed stages and used the wrong swing
+     - medium
+     - timer and input terms added, the replica term with V_M from the timer
+     - ``model_agreement``: not built yet (pending)
+   * - R10
+     - ``a`` and ``d`` launched after ``wl_en`` write the wrong row or data
+     - high
+     - see R2; the sequencer's outputs may lag ``wl_en`` by at most 0.4 ns, which
+       the flow is to bound
+     - ``skew_late_address`` (0.4 ns late): RESULT_R10
+   * - R11
+     - no row shows a weak cell flipping within the self-timed pulse when cold
+     - high
+     - the burst measures each written cell's flip against the wordline's fall,
+       with mismatch in the cells and the replica
+     - ``wl_pulse_flip`` at ss_cold and sf_cold: RESULT_R11
+   * - R12
+     - precharge could start before the wordline is off, and the wordline reopen
+     - high
+     - precharge turns on only once ``pre_n`` and ``wle`` are both low
+     - ``skew_early_precharge`` (``wl_en`` 1 ns late): RESULT_R12
+   * - R13
+     - leaving standby, the active bias returns 0.35-0.55 us after ``stby`` falls,
+       so writes after ``ready`` walk GNDH down and it later overshoots
+     - high
+     - FIX_R13
+     - ``wake_*`` rows: RESULT_R13
+   * - R14
+     - entering standby, the shunt still sinks 60 uA and GNDH collapses for
+       microseconds
+     - medium
+     - FIX_R14
+     - ``standby_gndh_*``, ``wake_*``: RESULT_R14
+   * - R15
+     - ``wen`` is not ordered against the self-timed wordline
+     - medium
+     - ``wen`` is a level launched on the rising edge and held for the cycle, like
+       ``ren``, covered by the skew stage; the skew case changes row and data on
+       every access
+     - ``skew_late_wen`` (0.4 ns late): RESULT_R15
+   * - R16
+     - CI took 72 minutes on 8 cores; single samples took 25-30 minutes in gmin
+       stepping
+     - high
+     - FIX_R16
+     - ``.ci/run`` time and the README's time table: RESULT_R16
+   * - R17
+     - the README's table re-judged what signoff judges
+     - medium
+     - the table copies signoff's ``spec/table.md`` and its verdicts
+     - ``tests/test_results.py``; README
+   * - R18
+     - the benches' supply was an ideal source, and its current rang from point
+       to point
+     - low
+     - 1 Ohm and 1 nF on each supply in the whole-macro decks
+     - ``macro_current``: 193.96 uA before, 193.8 uA after (burst, tt, nominal)
+   * - R19
+     - the write-margin script did not check that the flip follows the ramp's
+       start
+     - low
+     - the check is made
+     - ``tests/test_wm.py`` (an upset before the ramp must fail): passes

@@ -108,5 +108,5 @@ not signed off.
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run |
 | `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches), `pending` |
-| `docs/` | `review.md` (the design review's findings and what shows each), `failures.md` (design failures, causes, fixes) |
-| `doc/` | `design_review.rst` (the second review's cases) |
+| `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |
+| `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |
