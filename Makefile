@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim check signoff pending results clean
+.PHONY: all cosim stim tables test sim check signoff pending results crossings crossings-small clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -77,5 +77,32 @@ RUN ?= make check, $(shell date -u +%Y-%m-%d)
 results:
 	$(PYTHON) -m galram.results build/signoff/galram --run "$(RUN)"
 
+# Each block's shortest bench once at the crossings of process, supply and
+# temperature (crossings/galram_crossings.toml), outside CI; docs/crossings.md
+# records the results. The small benches' mismatch rows keep their samples; the
+# whole-macro benches run one nominal run a corner. Logs and tables go to
+# build/crossings/BENCH/.
+CROSS_CONFIG  := crossings/galram_crossings.toml
+CROSS_CORNERS := ss_hv_cold,ff_lv_hot,fs_lv_cold,sf_hv_hot
+CROSS_JOBS    ?= 2
+CROSS_SMALL   := loop wm snm sa_offset
+CROSS_MACRO   := burst seq_smoke
+
+crossings-small:
+	@mkdir -p build/crossings; status=0; for b in $(CROSS_SMALL); do \
+	    echo "== $$b at $(CROSS_CORNERS)"; \
+	    signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) \
+	        --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
+	    cat build/crossings/$$b.log; \
+	done; exit $$status
+
+crossings: all crossings-small
+	@mkdir -p build/crossings; status=0; for b in $(CROSS_MACRO); do \
+	    echo "== $$b at $(CROSS_CORNERS)"; \
+	    signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
+	        --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
+	    cat build/crossings/$$b.log; \
+	done; exit $$status
+
 clean:
-	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff
+	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings

@@ -99,6 +99,20 @@ sequencer output stays low. Fix: benches/seq.inc stops ngspice with `quit 1`
 when the library is missing, and each whole-macro deck does the same for its
 `.dsrc` file.
 
+**Offset search read its decisions from q, which moved with the strobe.** The
+first `sa_offset` deck took each bisection step's decision from q, 1.5 ns after
+the edge that fires sae. At ss_cold, 81-86 of the 160 decisions in each of two
+samples had q still between the rails at that strobe, and column 0 of the two
+samples read -2.9 and 7.6 mV there, -0.6 and 5.0 mV with the strobe 1 ns later,
+and 0.4 and 4.3 mV from the latch nodes. Cause: near balance the
+latch's two nodes fall together to about 0.65 V at 1.5 V and -40 C, where its
+nfets and pfets are both barely on, and their difference then grows with a time
+constant near 2 ns; q moves only after a latch node has crossed. Fix: the
+decision is the sign of sn - snb at the strobe. The 16 offsets of two ss_cold
+samples were then the same with the strobe 1.5 ns and 4 ns after sae's edge,
+and the deck prints how many decisions were still unresolved (`unresolved`). In
+the macro the split at sae is over 1 V (burst, tt and ss_cold), far from balance.
+
 ## Simulation time
 
 **A whole-macro transient took 10 minutes for 155 ns.** `tran 10p` caps
