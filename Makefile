@@ -88,21 +88,22 @@ CROSS_JOBS    ?= 2
 CROSS_SMALL   := loop wm snm sa_offset
 CROSS_MACRO   := burst seq_smoke
 
+# One bench at the four corners: the whole-macro benches with --samples 0.
+define cross_bench
+echo "== $$b at $(CROSS_CORNERS)"; \
+case " $(CROSS_MACRO) " in *" $$b "*) only="--samples 0";; *) only="";; esac; \
+signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) $$only -j $(CROSS_JOBS) \
+    --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
+cat build/crossings/$$b.log
+endef
+
 crossings-small:
 	@mkdir -p build/crossings; status=0; for b in $(CROSS_SMALL); do \
-	    echo "== $$b at $(CROSS_CORNERS)"; \
-	    signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) -j $(CROSS_JOBS) \
-	        --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
-	    cat build/crossings/$$b.log; \
-	done; exit $$status
+	    $(cross_bench); done; exit $$status
 
-crossings: all crossings-small
-	@mkdir -p build/crossings; status=0; for b in $(CROSS_MACRO); do \
-	    echo "== $$b at $(CROSS_CORNERS)"; \
-	    signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) \
-	        --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
-	    cat build/crossings/$$b.log; \
-	done; exit $$status
+crossings: cosim stim
+	@mkdir -p build/crossings; status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
+	    $(cross_bench); done; exit $$status
 
 clean:
 	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings

@@ -30,7 +30,7 @@ the 1.95 V crossings read long.
 ## Running it
 
     make crossings-small    # loop, wm, snm, sa_offset
-    make crossings          # those, then burst and seq_smoke (needs make all)
+    make crossings          # those, then burst and seq_smoke (builds cosim and stim first)
 
 Each bench runs as `signoff sim crossings/galram_crossings.toml BENCH --corner
 ss_hv_cold,ff_lv_hot,fs_lv_cold,sf_hv_hot -j 2 --out build/crossings/BENCH`.
