@@ -19,9 +19,9 @@ galram sa_offset: input-referred offset of the sense amplifiers, by bisection
 * One bitline: the read path and the line's load. rread stands for the selected
 * cell's pass gate and pull-down in their linear region (2.5 and 1.2 kOhm at tt);
 * both lines see it, so the search has no asymmetry of its own. The load is the
-* column as drawn: its 16 pass gates (off, lumped into one device of their total
-* width and junctions), the precharge pfet and write driver (off) and 52 um of
-* metal2.
+* column's, as in the array and column schematics: its 16 pass gates (off,
+* lumped into one device of their total width and junctions), the precharge
+* pfet and write driver (off), and the array's 10 fF estimate for the wire.
 .subckt bitline source line vdd vss
 rread source line {rread}
 xpass line vss vdd vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=22.7 ps=22.7
