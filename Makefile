@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim check signoff pending results crossings crossings-small clean
+.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -78,32 +78,39 @@ results:
 	$(PYTHON) -m galram.results build/signoff/galram --run "$(RUN)"
 
 # Each block's shortest bench once at the crossings of process, supply and
-# temperature (crossings/galram_crossings.toml), outside CI; docs/crossings.md
-# records the results. The small benches' mismatch rows keep their samples; the
-# whole-macro benches run one nominal run a corner. Logs and tables go to
-# build/crossings/BENCH/.
-CROSS_CONFIG  := crossings/galram_crossings.toml
-CROSS_CORNERS := ss_hv_cold,ff_lv_hot,fs_lv_cold,sf_hv_hot
+# temperature, outside CI: two configurations in crossings/, one for each end of
+# the capacitance (the MIM by the corner, the wire loads by crossings/wires.py).
+# docs/crossings.md records the results. The small benches' mismatch rows keep
+# their samples; the whole-macro benches run one nominal run a corner. Logs and
+# tables go to build/crossings/BENCH-END/.
+CROSS_ENDS    := low high
+CROSS_low     := ss_hv_cold,fs_lv_cold
+CROSS_high    := ff_lv_hot,sf_hv_hot
 CROSS_JOBS    ?= 2
 CROSS_SMALL   := loop wm snm sa_offset
 CROSS_MACRO   := burst seq_smoke
 
-# One bench at the four corners: the whole-macro benches with --samples 0.
+cross-wires:
+	$(PYTHON) crossings/wires.py 0.8 build/crossings/wires_low
+	$(PYTHON) crossings/wires.py 1.2 build/crossings/wires_high
+
+# One bench at one end's corners: the whole-macro benches with --samples 0.
 define cross_bench
-echo "== $$b at $(CROSS_CORNERS)"; \
+echo "== $$b at $(CROSS_$(1))"; \
 case " $(CROSS_MACRO) " in *" $$b "*) only="--samples 0";; *) only="";; esac; \
-signoff sim $(CROSS_CONFIG) $$b --corner $(CROSS_CORNERS) $$only -j $(CROSS_JOBS) \
-    --out build/crossings/$$b > build/crossings/$$b.log 2>&1 || status=1; \
-cat build/crossings/$$b.log
+signoff sim crossings/galram_crossings_$(1).toml $$b --corner $(CROSS_$(1)) $$only \
+    -j $(CROSS_JOBS) --out build/crossings/$$b-$(1) > build/crossings/$$b-$(1).log 2>&1 \
+    || status=1; \
+cat build/crossings/$$b-$(1).log
 endef
 
-crossings-small:
-	@mkdir -p build/crossings; status=0; for b in $(CROSS_SMALL); do \
-	    $(cross_bench); done; exit $$status
+crossings-small: cross-wires
+	@status=0; for b in $(CROSS_SMALL); do \
+	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
-crossings: cosim stim
-	@mkdir -p build/crossings; status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
-	    $(cross_bench); done; exit $$status
+crossings: cosim stim cross-wires
+	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
+	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
 clean:
 	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings
