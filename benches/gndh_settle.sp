@@ -1,12 +1,12 @@
 galram gndh_settle: GNDH from 0 V with the active pull-up; standby current of the generator alone
 * Circuit 1: the generator active (stby at vss) loaded by the whole array (all
-* wordlines and rwl at vss, bitlines and rbl at vdd), gndh starting at 0 V and the
-* OTA output at its low rail, as after reset. Prints the time for gndh to reach
-* 140 mV (settle_ns), its peak (gndh_peak_mv), the time it falls back below
-* 160 mV (back_ns) and its value at the end (gndh_end_mv).
+* wordlines and rwl at vss, bitlines and rbl at vdd), gndh held at 0 V for the
+* operating point, as after power-up. Prints the time for gndh to reach 140 mV
+* (settle_ns), its peak (gndh_peak_mv), its value at 140 ns, where the wake bench's
+* first access comes (gndh_140_mv), and at the end (gndh_end_mv).
 * Circuit 2: the generator alone in standby (stby at vdd) on its own supply, gndh
 * at its operating point; prints its supply current averaged over the last
-* microsecond (istby_gen_ua), the ibias branch included (it is drawn from vdd).
+* microsecond of 1.5 us (istby_gen_ua), the ibias branch included (it is drawn from vdd).
 * ibias: 0.2 uA drawn out of each copy's ibias pin to vss (the block's stated bias).
 
 vsup vdda 0 {vdd}
@@ -61,20 +61,20 @@ xgen2 gndh2 vref ibias2 vdd2 vdd2 0 galram_gndh
 .control
 set num_threads=1
 save v(gndh) v(gndh2) i(vsup2)
-tran 0.2n 3u
+tran 0.2n 1.5u
 meas tran t140 when v(gndh)=0.14 rise=1
-meas tran gpk max v(gndh) from=0 to=3u
-meas tran gend find v(gndh) at=3u
-meas tran tback when v(gndh)=0.16 fall=1
-meas tran isb avg i(vsup2) from=2u to=3u
-meas tran g2end find v(gndh2) at=3u
+meas tran gpk max v(gndh) from=0 to=1.5u
+meas tran gend find v(gndh) at=1.5u
+meas tran g140 find v(gndh) at=140n
+meas tran isb avg i(vsup2) from=0.5u to=1.5u
+meas tran g2end find v(gndh2) at=1.5u
 let settle_ns = t140*1e9
 let gndh_peak_mv = gpk*1e3
 let gndh_end_mv = gend*1e3
-let back_ns = tback*1e9
+let gndh_140_mv = g140*1e3
 let istby_gen_ua = -isb*1e6
 let gndh_stby_end_mv = g2end*1e3
-print settle_ns gndh_peak_mv back_ns gndh_end_mv
+print settle_ns gndh_peak_mv gndh_140_mv gndh_end_mv
 print istby_gen_ua gndh_stby_end_mv
 .endc
 .end

@@ -1,12 +1,12 @@
 galram standby: array and GNDH generator current, macro idle in standby
-* Whole macro on transistors, sequencer in d_cosim holding the macro in standby
-* (tests/cases/standby.ops: reset, then 40 cycles with stby high: precharge on,
-* wordlines off, GNDH generator on its 2 uA pull-up). vdda (array, bitline
-* precharge, generator) has its own source; the periphery's vdd another. The
-* cells start from .ic states, gndh from the operating point; the figure is the
-* mean of i(vvdda) over the last 400 ns of 1 us, once the first cycles' edges
-* have passed.
-* Figure: istby_ua (array plus generator, current drawn from vdda).
+* Whole macro on transistors, sequencer in d_cosim (tests/cases/standby.ops: reset,
+* then 40 cycles with stby high: precharge on, wordlines off). vdda (array, bitline
+* precharge, generator) has its own source; the periphery's vdd another.
+* The macro's stby pin is held at vdd from t = 0 by its own source, so that the
+* operating point is the settled standby state: the generator's standby loop needs
+* 4-5 us to settle after entering standby. The cells start from .ic states.
+* Figures: istby_ua (current drawn from vdda, array plus generator) and
+* gndh_stby_mv, both averaged over the last 400 ns of 1 us.
 * Needs: make cosim stim.
 
 .model dsrc d_source(input_file="$ROOT/build/stim/standby.dsrc")
@@ -17,12 +17,13 @@ galram standby: array and GNDH generator current, macro idle in standby
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 vvref vref 0 0.15
+vstbyh stbyh 0 {vdd}
 iibias ibias 0 0.2u
 
 xdut pre_n wl_en wen ren a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ stby vref ibias vdd vdda 0 galram
++ stbyh vref ibias vdd vdda 0 galram
 
 xqb0 q0 0 0 vdd vdd qo0 sky130_fd_sc_hd__buf_1
 cq0 q0 0 20f

@@ -8,8 +8,10 @@
 * stby buffer. L = 0.5 everywhere in the mode logic: a minimum-length device leaks
 * 0.1-0.2 uA when off at 125 C. 4/2 um so that stbyb, which drives both kick
 * capacitors and the pull-up switch, switches in about 1 ns.
-xinvp stbyb stby vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinvn stbyb stby vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinvp stbyb stby vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinvn stbyb stby vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xind2p stbyd stbyb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xind2n stbyd stbyb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bias line. Every current source hangs on ibias itself, which stays biased in
 * both modes, and the active ones are switched at their drains. The earlier
@@ -89,7 +91,11 @@ xmsh gndh g vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.5
 * instead (to 37-66 mV on entering standby). 0.25 pF against the gate's 3.3 pF moves
 * it by 0.081-0.102 vdd, the spread of that step over the corners: gndh then
 * moves by at most +-30 mV, which the loop removes.
-xcko g stbyb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcko g stbyb sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+* The kick reaches gndh through cc (about 10 mV), and on leaving standby the
+* pull-up's drain node dumps its charge into gndh (about 8 mV): this capacitor
+* from stbyd, which swings the other way, takes both back (0.27 + 0.1 pF).
+xcs gndh stbyd sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
 
 * Floor clamp on the shunt gate, active only. The OTA drives o to its low rail while
 * gndh is far below vref (from 0 V), and the 2-3 pF Miller capacitor then needed
