@@ -87,10 +87,10 @@ xm4 o  n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 xmsh gndh g vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * Mode kick on the shunt gate. The pull-up changes 45-fold with stby, so the shunt's
-* gate must move by 122-168 mV over the corners; left to the loop, gndh went there
-* instead (to 37-66 mV on entering standby). 0.25 pF against the gate's 3.3 pF moves
-* it by 0.081-0.102 vdd, the spread of that step over the corners: gndh then
-* moves by at most +-30 mV, which the loop removes.
+* gate must move by 122-168 mV over the corners (0.081-0.102 vdd); left to the loop,
+* gndh went there instead (to 37-66 mV on entering standby). 0.29 pF against the
+* gate's 3.3 pF moves it by about 0.09 vdd: gndh is then off by at most 10-25 mV,
+* which the loop removes (4-5 us in standby).
 xcko g stbyb sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
 * The kick reaches gndh through cc (about 10 mV), and on leaving standby the
 * pull-up's drain node dumps its charge into gndh (about 8 mV): this capacitor

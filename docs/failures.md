@@ -36,14 +36,77 @@ mirror is built from equal unit devices counted with `m` (and `mult`).
 2.5 uA budget: a minimum-length off switch leaked 0.17 uA at 125 C. Fix: the
 mode switches and the stby inverter at L = 0.5 um (2.32 uA).
 
-**GNDH overshoots from 0 V (not fixed).** From reset, the OTA output starts at its
-low rail and slews through the 2 pF Miller capacitor on the 8 uA tail, so gndh
-overshoots to 410-470 mV and is back under 160 mV only after 216 ns (ff_hot) to
-326 ns (ss_cold) (gndh_settle bench, schematic); leaving standby it overshoots to
-225-265 mV for about 0.25 us. The wake count of 4 cycles (100 ns) does not cover
-this: the `wake` row (R4) is listed. Next: a clamp or slew boost on the OTA
-output, or a wake count of at least 14 cycles (the pattern's 72-cycle limit then
-needs a shorter wake, so the generator is the place to fix it).
+**Leaving standby, the active bias came back after 0.35-0.55 us.** The first
+generator switched the 58 uA pull-up and the 8 uA OTA tail off by pulling their
+gate line (pb2) to vdd. When stby fell, the NMOS mirror node nb1 (0.29 pF) charged
+on 1 uA and then pb2 (1.15 pF) fell on at most 3 uA, so the pull-up was missing
+for 0.35-0.55 us, well past the 4-cycle wake. Writes in that time walked gndh down
+about 8 mV each, and when pb2 settled gndh overshot to 225-265 mV. An earlier
+version of this note put the overshoot down to the OTA's output slew; the slow
+bias line was the cause. Fix: every current source of the generator now hangs on
+the ibias line itself, which stays biased in both modes, and the active pull-up,
+tail and boost are switched at their drains. The ibias diode is a stack of the
+same unit devices, so the ratios hold (active generator current 106.7 uA at tt,
+111.3 uA at ss_cold; `signoff sim signoff/galram.toml loop --corner C`,
+schematic). With the fixes below, the wake bench (gndh from 0 V after reset, a
+200 ns and a 4 us standby, writes and reads from the first cycle after ready)
+reads every bit right and keeps gndh within 139.1-167.7 mV at tt, 143.0-162.9 mV
+at ss_cold and 139.6-172.3 mV at ff_hot from the first access on (`signoff sim
+signoff/galram.toml wake --corner C`, schematic).
+
+**The drain switches kicked the bias line.** With the pull-up switched at its
+drain, the drain node swings between gndh and vdd, and the units' overlap
+capacitance moved ibias by about +-60 mV at ff_hot, a factor of 4 in every current
+for a microsecond after each mode change (design run of the generator with the
+array as a lumped 1.3 pF and its leakage, schematic). Fix: an 88 fF MIM capacitor
+from stbyb, which swings the other way, cancels it to within +-6 mV; the boost's
+drain has its own (45 fF from bst).
+
+**Entering standby, gndh collapsed.** The pull-up stopped within 15 ns while the
+shunt, its gate held by the Miller capacitor, kept sinking about 60 uA, and the
+0.1 uA standby tail needed microseconds to take the gate down. A 200 ns standby
+left gndh at 55 mV (ff_hot) and 76 mV (ss_cold), and a generator run with the
+array as a lumped load fell to 37-66 mV over the corners (schematic). Fix: a kick
+capacitor (0.29 pF MIM) from stbyb to the shunt gate moves it by about 0.09 vdd
+with each mode change, the step the gate needs to follow
+the pull-up's 45-fold change (122-168 mV over the corners, from the operating
+points of both modes). A split shunt with a transmission gate in the gate path
+was tried first and failed twice: the gate did not pass 0.75 V at ss_cold
+(1.5 V, both devices near threshold), and at fs_hot the standby OTA could not
+raise its output far enough to drive the smaller standby part.
+
+**The mode kick reached gndh.** Leaving a settled standby, gndh still rose by
+20-26 mV within 4 ns at every corner (a generator run with the real array,
+schematic): the kick on the shunt gate passes to gndh through the 3 pF Miller
+capacitor (about 10 mV), and the pull-up's drain node, charged to vdd in standby,
+dumps about 0.36 pC into gndh. The stby buffer, 0.42 um wide, also spread the
+kick over 15-20 ns while the pull-up came on at once. Fix: 0.37 pF MIM from gndh
+to stbyd, which swings opposite to stbyb, and a stby buffer of 8/4 um that
+switches in about 1 ns. In the same runs the exit then stayed within 141-162 mV.
+
+**The standby loop took 10 us to remove the kick's error.** The kick is fixed in
+proportion to vdd, and the step it must make varies by about +-10% over the
+corners, so gndh settles 10-25 mV off after a mode change. With a 0.1 uA standby
+tail the loop needed about 10 us to bring it back. Fix: 0.2 uA standby tail, 4-5
+us; the generator's standby current is 2.36 uA at ff_hot (`signoff sim
+signoff/galram.toml gndh_settle --corner ff_hot`, schematic; 2.52 uA at ss_cold).
+
+**GNDH overshot from 0 V.** Starting from 0 V, the OTA output sat at its low rail
+and slewed through the Miller capacitor on the 8 uA tail, so gndh overshot to
+410-470 mV and came back under 160 mV only after 216 ns (ff_hot) to 326 ns
+(ss_cold) (gndh_settle bench, schematic). Fix, three parts: a floor clamp that
+keeps the shunt gate within 30-50 mV of its working level (a 1/15 copy of the
+shunt against 4 uA, which drives a follower onto the gate while the shunt would
+sink less than 60 uA); a 44 uA boost of the pull-up while the OTA's pair is more
+than 2/3 to one side (gndh 25-40 mV or more below vref); and 90 uA of pull-up
+instead of 60. gndh now reaches 140 mV after 52 ns (ss_cold) to 66 ns (ff_hot),
+peaks at 181 and 164 mV, and is at 155 and 154 mV at 140 ns, where the first
+access comes (`signoff sim signoff/galram.toml gndh_settle --corner C`,
+schematic). On the way, the clamp's follower at 1 um could not source the OTA's
+sink at ss_cold and held the gate 190 mV low, and a boost keyed to the clamp
+turned off at 80 mV because the Miller capacitor lifted the gate above the
+clamp as gndh rose; the boost's detector, left low in standby, also fired on
+every wake until it was held high in standby.
 
 **Dummy-row latches started metastable and pulled gndh.** The dummy row's cells
 (the wordline load of `rwl`) had free latches, no write path and no `.ic`; the
@@ -66,11 +129,18 @@ budget, 31-33 mV on the low MIM value (17.8 pF). No timing of done can hold the
 swing to the budget at this corner (0.15 pC needs a pulse near 0.1 ns). Fix: 5.9
 pF of inverted-nfet decoupling on gndh beside the MIM (gate on vdd, channel on
 gndh), in the generator's block. Nominal ff_hot burst peak 176.97 mV against
-about 184 before; in the CI run of the README, gndh_high is 183.1 mV at ff_hot
-(mean + 3 sigma, 8 samples) and 170.9-178.5 mV at the other corners; the loop's phase margin is 51.1-55.8 deg active and 72.4-88.1
-standby over the corners (`signoff sim signoff/galram.toml loop`, schematic). The
-per-read charge budget of the architecture stays missed at ff_hot; the window's
-read side (8 + 8 + 15 mV) is met by the added capacitance, not by the charge.
+about 184 before; in the CI run of the README, gndh_high was 183.1 mV at ff_hot
+(mean + 3 sigma, 8 samples). The per-read charge budget of the architecture stays
+missed at ff_hot; the window's read side (8 + 8 + 15 mV) is met by the added
+capacitance, not by the charge. The extracted bitlines will add read charge, so
+the decoupling was raised to 21 pF (199 devices, 1990 um2 of gate placed under the
+MIM), with the pull-up at 90 uA and the Miller capacitor at 3 pF to keep the
+loop's phase margin: gndh_high is 175.7 mV at ff_hot (samples 163.8-171.7 mV,
+sigma 2.6 mV; `signoff sim signoff/galram.toml burst --corner ff_hot --samples 8`,
+schematic), and gndh_low at sf_cold, the lowest MIM, is 136.1 mV (was 131.0;
+`--corner sf_cold --samples 8`). Phase margin 50.2-55.0 deg active and 57.8-79.1
+standby over the corners (`signoff sim signoff/galram.toml loop --corner C`,
+schematic).
 
 ## Sequencer and benches
 
@@ -199,4 +269,13 @@ held at 150 mV by `.ic`, the two clamps fought and the OTA output sat at a rail
 in the benches, not the regulator. Fix: only the node that holds a 1 is set (at
 VDD); the '0' node is free, and gndh gets a `.nodeset` at 150 mV, so the
 operating point finds the regulated level. The generator's own start-up from
-0 V (below) is the `wake` bench's case (R4), not built yet.
+0 V is the `wake` bench's case (R4): that deck holds gndh at 0 V for its
+operating point instead.
+
+**The standby figure was taken inside a recovery.** The standby bench entered
+standby one cycle after reset and averaged its current over 640-1040 ns, while
+gndh was still coming back from the collapse on entering standby (R14). Fix: the
+deck holds the macro's stby pin at vdd from t = 0, so its operating point is the
+settled standby state, and it prints gndh there as gndh_stby_mv: 6.63 uA and
+145.3-157.9 mV at ff_hot (mean + 3 sigma and mean - 3 sigma, 8 samples; `signoff sim
+signoff/galram.toml standby --corner ff_hot --samples 8`, schematic).
