@@ -51,8 +51,9 @@ same unit devices, so the ratios hold (active generator current 106.7 uA at tt,
 schematic). With the fixes below, the wake bench (gndh from 0 V after reset, a
 200 ns and a 4 us standby, writes and reads from the first cycle after ready)
 reads every bit right and keeps gndh within 139.1-167.7 mV at tt, 143.0-162.9 mV
-at ss_cold and 139.6-172.3 mV at ff_hot from the first access on (`signoff sim
-signoff/galram.toml wake --corner C`, schematic).
+at ss_cold, 139.6-172.3 mV at ff_hot, 140.7-163.1 mV at sf_cold and 131.2-165.4 mV
+at fs_hot from the first access on (`signoff sim signoff/galram.toml wake
+--corner C`, schematic; the rows run the first three).
 
 **The drain switches kicked the bias line.** With the pull-up switched at its
 drain, the drain node swings between gndh and vdd, and the units' overlap
