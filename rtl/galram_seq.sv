@@ -21,11 +21,15 @@
 // cycle. Only one XOR input moves at a time, so the pulse has no glitch.
 //
 // Wake: after reset (rst_n, asynchronous, active low) and after stby falls,
-// ready stays low and ce is ignored for WAKE_CYCLES rising edges, while the
-// elevated cell ground GNDH charges from 0 V (50-70 ns at the slowest corner
-// with 60 uA into 20-23 pF; 4 cycles of 25 ns = 100 ns). While stby is high
-// ready is low and ce is ignored. stby is sampled on the rising edge.
-//
+// ready stays low and ce is ignored for WAKE_CYCLES rising edges. After reset
+// the elevated cell ground GNDH charges from 0 V on the generator's 60 uA
+// pull-up, boosted while gndh is far below its reference: 140 mV in 66-82 ns and
+// 155-165 mV at the first access. After stby falls the generator's bias is back
+// within a few nanoseconds (its current sources stay biased in standby), and the
+// wake cycles let gndh settle from the mode change. 4 cycles of 25 ns = 100 ns.
+// While stby is high ready is low and ce is ignored. stby is sampled on the
+// rising edge.
+
 // Every flop is reset, so every output is defined right after reset.
 
 module galram_seq #(

@@ -39,27 +39,26 @@ xmt0d t4 ibias t3 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 xmt0e tail ibias t4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
 
 * Active only, switched at the drain
-* mua: pull-up, 176 units = 88 uA (90 uA with mu0). 90 rather than 60 uA brings
-* gndh from 0 V within the wake count with the added decoupling below, and gives
-* the shunt 1.5x the gm for the same phase margin.
-xmua xu ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=176 m=176
+* mua: pull-up, 116 units = 58 uA (60 uA with mu0)
+xmua xu ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=116 m=116
 * nfet switch: a pfet cannot pass 150 mV
 xswu xu stbyb gndh vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mta: OTA tail, 24 units = 12 uA (12.2 uA with mt0), scaled with the pull-up
-xmta xt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=24 m=24
+* mta: OTA tail, 16 units = 8 uA (8.2 uA with mt0), scaled with the pull-up
+xmta xt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 xswt xt stby tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The switched drains swing by up to vdd and couple into ibias through the units'
-* overlap (about +-60 mV at ff_hot, a factor 4 in every current for a microsecond).
-* This capacitor from stbyb, which swings the other way, cancels it to +-6 mV.
-xckb ibias stbyb sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+* overlap (about +-60 mV at ff_hot with 200 units, a factor 4 in every current for
+* a microsecond). This capacitor from stbyb, which swings the other way, cancels it;
+* 58 fF for the 132 units switched here.
+xckb ibias stbyb sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
 
 * Start-up boost: 88 units = 44 uA more pull-up while gndh is far below vref, as
-* when it starts from 0 V. m5 copies the fb side of the pair (a quarter of m3)
-* against 4 units (2 uA): bs falls once that side carries more than 2/3 of the
-* active tail, about 25-40 mV below vref. Normal write dips stay above that.
+* when it starts from 0 V. m5 copies the fb side of the pair (3/8 of m3) against
+* 4 units (2 uA): bs falls once that side carries more than 2/3 of the active
+* tail, about 25-40 mV below vref. Normal write dips stay above that.
 xmbs xb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=88 m=88
 xswb xb bst gndh vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 bs n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 bs n1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbl xbl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 xswbl xbl stby bs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bs held high in standby, or it starts low and boosts on every wake
@@ -74,7 +73,7 @@ xckbst ibias bst sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * OTA: PMOS pair, the sensed gndh (fb) on the diode side, so that a rise of gndh
 * raises o and turns the shunt further on.
-* m1/m2: W/L = 64 keeps 6 uA in weak inversion; 64 um2 each for the offset; bodies
+* m1/m2: W/L = 64 keeps 4 uA in weak inversion; 64 um2 each for the offset; bodies
 * on the common source to keep |VGS| low enough at 1.5 V, -40 C, slow pfet.
 xm1 n1 fb   tail tail sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm2 o  vref tail tail sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -82,31 +81,32 @@ xm2 o  vref tail tail sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.
 xm3 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xm4 o  n1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* Shunt: W/L = 240 keeps 90 uA in weak-to-moderate inversion for the highest
+* Shunt: W/L = 240 keeps 60 uA in weak-to-moderate inversion for the highest
 * p2 = gm2 / C_gndh; L = 0.25 halves its gate, which also lowers p2.
 xmsh gndh g vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* Mode kick on the shunt gate. The pull-up changes 45-fold with stby, so the shunt's
-* gate must move by 122-168 mV over the corners (0.081-0.102 vdd); left to the loop,
-* gndh went there instead (to 37-66 mV on entering standby). 0.29 pF against the
-* gate's 3.3 pF moves it by about 0.09 vdd: gndh is then off by at most 10-25 mV,
-* which the loop removes (4-5 us in standby).
-xcko g stbyb sky130_fd_pr__cap_mim_m3_1 w=11.9 l=11.9
+* Mode kick on the shunt gate. The pull-up changes 30-fold with stby, so the shunt's
+* gate must move by about 110-150 mV over the corners (in weak inversion ln 30 /
+* ln 45 of the step a 45-fold change needed, 122-168 mV); left to the loop, gndh went
+* there instead (to 37-66 mV on entering standby). 0.26 pF against the gate's
+* 3.3 pF moves it by about 0.08 vdd, and the loop removes what is left (4-5 us in
+* standby).
+xcko g stbyb sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * The kick reaches gndh through cc (about 10 mV), and on leaving standby the
 * pull-up's drain node dumps its charge into gndh (about 8 mV): this capacitor
-* from stbyd, which swings the other way, takes both back (0.27 + 0.1 pF).
-xcs gndh stbyd sky130_fd_pr__cap_mim_m3_1 w=13.4 l=13.4
+* from stbyd, which swings the other way, takes both back (0.24 + 0.07 pF).
+xcs gndh stbyd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 
 * Floor clamp on the shunt gate, active only. The OTA drives o to its low rail while
 * gndh is far below vref (from 0 V), and the 2-3 pF Miller capacitor then needed
-* 0.2-0.3 us to bring it back. mr is a 1/15 copy of the shunt against 8 units
-* (4 uA): while the shunt would sink less than 60 uA, det rises and mcl holds g
-* there, 30-50 mV below its working level. Once o is above that, det sits at vss.
+* 0.2-0.3 us to bring it back. mr is a 1/15 copy of the shunt against 5 units
+* (2.5 uA): while the shunt would sink less than 37.5 uA, det rises and mcl holds g
+* there, below its working level at 60 uA. Once o is above that, det sits at vss.
 xmr det g vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xml xl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
+xml xl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
 xswl xl stby det vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetd det stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* mcl: sources the OTA's full 12 uA sink at 1.5 V, -40 C
+* mcl: sources the OTA's full 8 uA sink at 1.5 V, -40 C
 xcl vdd det g vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Miller compensation, cc = 3 x 2.0 pF from the OTA output to gndh: GBW = gm1 / cc

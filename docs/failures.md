@@ -99,10 +99,13 @@ and slewed through the Miller capacitor on the 8 uA tail, so gndh overshot to
 keeps the shunt gate within 30-50 mV of its working level (a 1/15 copy of the
 shunt against 4 uA, which drives a follower onto the gate while the shunt would
 sink less than 60 uA); a 44 uA boost of the pull-up while the OTA's pair is more
-than 2/3 to one side (gndh 25-40 mV or more below vref); and 90 uA of pull-up
-instead of 60. gndh now reaches 140 mV after 52 ns (ss_cold) to 66 ns (ff_hot),
-peaks at 181 and 164 mV, and is at 155 and 154 mV at 140 ns, where the first
-access comes (`signoff sim signoff/galram.toml gndh_settle --corner C`,
+than 2/3 to one side (gndh 25-40 mV or more below vref); and, in a first cut, 90 uA
+of pull-up instead of 60. The specification sets the pull-up at 60 uA, so it went
+back to 60 uA with the OTA tail at 8 uA, the clamp's threshold at 37.5 uA, the
+boost's detector at 3/8 of the mirror and the mode kicks scaled to the 30-fold
+step. gndh now reaches 140 mV after 66 ns (sf_cold) to 82 ns (ff_hot), peaks at
+163-169 mV, and is at 156-165 mV at 140 ns, where the first access comes
+(`signoff sim signoff/galram.toml gndh_settle --corner ss_cold,ff_hot,sf_cold`,
 schematic). On the way, the clamp's follower at 1 um could not source the OTA's
 sink at ss_cold and held the gate 190 mV low, and a boost keyed to the clamp
 turned off at 80 mV because the Miller capacitor lifted the gate above the
@@ -135,12 +138,13 @@ about 184 before; in the CI run of the README, gndh_high was 183.1 mV at ff_hot
 missed at ff_hot; the window's read side (8 + 8 + 15 mV) is met by the added
 capacitance, not by the charge. The extracted bitlines will add read charge, so
 the decoupling was raised to 21 pF (199 devices, 1990 um2 of gate placed under the
-MIM), with the pull-up at 90 uA and the Miller capacitor at 3 pF to keep the
-loop's phase margin: gndh_high is 175.7 mV at ff_hot (samples 163.8-171.7 mV,
-sigma 2.6 mV; `signoff sim signoff/galram.toml burst --corner ff_hot --samples 8`,
-schematic), and gndh_low at sf_cold, the lowest MIM, is 136.1 mV (was 131.0;
-`--corner sf_cold --samples 8`). Phase margin 50.2-55.0 deg active and 57.8-79.1
-standby over the corners (`signoff sim signoff/galram.toml loop --corner C`,
+MIM), with the Miller capacitor at 3 pF to keep the loop's phase margin. With the
+pull-up at 90 uA (a first cut), gndh_high was 175.7 mV at ff_hot (8 samples) and
+gndh_low 136.1 mV at sf_cold (was 131.0). Back at 60 uA, the nominal ff_hot burst
+peaks at 169.1 mV and the sf_cold burst dips to 143.7 mV (`signoff sim
+signoff/galram.toml burst --corner ff_hot,sf_cold --samples 0`, schematic); the
+phase margin is 50.2-55.3 deg active and 58.0-79.2 standby over the corners, and
+the active output impedance 0.79-1.15 kOhm (`signoff sim signoff/galram.toml loop`,
 schematic).
 
 ## Sequencer and benches
