@@ -1,57 +1,64 @@
 * galram_sa: 16 latch-type voltage sense amplifiers with PMOS bitline
-* isolation, untrimmed, each with an SR output latch set only by sae (R1).
+* isolation, untrimmed, each with an output latch written only while sae is high (R1).
 *
 * Per column: while sae is low the isolation pfets connect bl/blb to the latch
 * nodes sn/snb, which follow the bitlines' split; sae rising closes them and turns
-* on the tail, and the cross-coupled pair resolves the split to the rails. The
-* output latch (two cross-coupled NAND2) is set or reset only through NAND2
-* gates that take sae, so a write (sae stays low, bitlines pulled to 0 V and the
-* latch nodes following them down) never reaches q: q changes only on a read.
+* on the tail, and the cross-coupled pair resolves the split to the rails. Two
+* inverters buffer sn/snb (no kickback into the latch) into ns/nr, and each drives
+* one nfet pull-down stack whose foot is gated by sae. The stacks write a small
+* keeper (hold, holdb). In a write sae stays low, so the latch nodes follow a
+* bitline pulled to 0 V without reaching the keeper: q changes only on a read.
 *
 * Offset (budget sigma <= 15 mV, untrimmed): the latch nfets are 1.68/0.3 and
 * the latch pfets 0.84/0.3, about 4x the area of a unit device, so their Vt
 * mismatch is about half a unit pair's; the tail 1.5/0.15 sets the resolution
 * current. Isolation pfets 0.84/0.15: the latch nodes (about 8 fF with the
-* output inverters) track the bitlines within 50 ps.
-*
-* q drives the next stage (a logic buffer input and up to 20 fF of wire): the
-* output inverter is 1/2 um (n/p).
+* buffer inverters) track the bitlines within 50 ps.
 *
 * Junctions: ad = W x 0.29, pd = 2 (W + 0.29).
 * Estimated wire loads (schematic only): sn/snb 5 um inside the SA -> 1 fF each
 * (neglected beside the device capacitance); sae is loaded in galram_rtimer.
 
-.subckt sa_inv a y vdd vss wn=0.42 wp=0.84
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends sa_inv
-
-.subckt sa_nand2 a b y vdd vss wn=0.84 wp=0.84
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-.ends sa_nand2
-
 .subckt sa_col sae bl blb q vdd vss
 * isolation
 xi1 bl  sae sn  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 blb sae snb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
 * cross-coupled latch and tail
 xp1 sn  snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp2 snb sn  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn1 sn  snb tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xn2 snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xt  tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* output stage: set when snb falls (bl held high: a stored 1), reset when sn falls
-xo1 snb ns vdd vss sa_inv
-xo2 sn  nr vdd vss sa_inv
-xs  sae ns sb vdd vss sa_nand2
-xr  sae nr rb vdd vss sa_nand2
-* SR latch (active-low set and reset)
-xl1 sb qlb ql  vdd vss sa_nand2
-xl2 rb ql  qlb vdd vss sa_nand2
-xq  qlb q vdd vss sa_inv wn=1.0 wp=2.0
+
+* buffers: equal loads on sn and snb, trip near VDD/2 so that neither rises
+* while both latch nodes sag together before the split
+xbp1 ns snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbn1 ns snb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xbp2 nr sn  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbn2 nr sn  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* set (snb fell: a stored 1) pulls holdb low, reset (sn fell) pulls hold low.
+* sae at the foot, so a write (ns or nr high, sae low) only shares the stack's
+* inner node with the keeper. The set stack (1.68) overcomes the keeper's
+* strong pfet xkp1, the reset stack (0.84) its weak one.
+xsn holdb ns sx  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xsf sx    sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrn hold  nr rx  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrf rx    sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* keeper: holds q between reads. A set drives q through holdb directly; a reset
+* reaches holdb through xkp1, so xkp1 is 0.84/0.15 to keep q's fall as fast as
+* its rise (sae to q 0.37 ns rising, 0.38 ns falling at sf_cold), and xkp2 is weak.
+xkp1 holdb hold  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xkn1 holdb hold  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp2 hold  holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkn2 hold  holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output: a kit buffer input and 20 fF of wire, edges of 0.1-0.3 ns (10-90 %)
+* over the corners
+xqp q holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn q holdb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sa_col
 
 .subckt galram_sa sae
