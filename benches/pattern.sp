@@ -3,7 +3,7 @@ galram pattern: the whole macro writes and reads tests/cases/pattern.ops at 40 M
 * sequencer in d_cosim (benches/seq.inc, outputs at the corner's t_seq with
 * 0.2 ns edges through 1 kOhm). 69 cycles: reset, 4 wake cycles, 16 x (write,
 * read back), 16 writes of the complement in a row, 16 reads. The cells start
-* from .ic states (build/stim/pattern.ic, the ops file's init lines); gndh from
+* from held states (build/stim/pattern.ic, the ops file's init lines); gndh from
 * the operating point, where the generator regulates it.
 * Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF of wire.
 * vref is a 150 mV source; ibias draws 0.2 uA out of the macro's ibias pin.
@@ -72,6 +72,9 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+* Deselect ngspice's transient operating point, its last resort: it would run
+* on silently from an unsettled state, where a failed operating point must stop.
+optran 1 1 1 0 10u 0
 tran 0.5n 1740n
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 .endc

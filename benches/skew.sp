@@ -76,6 +76,9 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+* Deselect ngspice's transient operating point, its last resort: it would run
+* on silently from an unsettled state, where a failed operating point must stop.
+optran 1 1 1 0 10u 0
 tran 0.5n 415n
 let t_late_ad_ns = late_ad*1e9
 let t_late_wen_ns = late_wen*1e9

@@ -31,20 +31,20 @@ first_edge_ns = period_ns / 2 the RST inputs are already there at t = 0). The fi
 with the falling clk edge of the last cycle; a deck runs to end_ns, the end
 of the last cycle, which the file's header states.
 
-With a third argument the array's initial contents are also written as an
-ngspice .ic include for a deck whose macro instance is xdut: the storage nodes
-the node of every cell that holds a 1 (q, the bl side, for a 1 bit; qb for a 0
-bit) at {vdd}. The node that holds a 0 is left free: it sits at gndh, not at
-0 V, and an .ic of 0 V on 256 such nodes pulled gndh itself to 0 V at the
-operating point (the pull-up's current flowed into the clamps), after which the
-generator's start-up overshoot (460 mV) spoiled the first reads. gndh gets a
-.nodeset at 150 mV, a starting guess: the operating point then finds the
-regulator's own level, with the OTA and shunt gate consistent with it.
-Each sense amplifier's SR output latch (both inputs high while sae is low, so a
-free bistable) starts with qlb at {vdd}, q at 0. Left free, they made the
-operating point of one sf_cold burst sample need true gmin stepping (2,795
-iterations at about 0.3 s each); set, it took 547. Other samples still need gmin
-stepping (docs/failures.md).
+With a third argument the array's initial state is also written as an
+include for a deck whose macro instance is xdut. The node of every cell that
+holds a 1 (q, the bl side, for a 1 bit; qb for a 0 bit), and each sense
+amplifier's output keeper at holdb (q starts at 0), is tied to a rail at {vdd}
+through a switch that is closed at the operating point and opens at 15 ps, so
+the transient starts from these states and then runs free, as with .ic. We use
+switches, not .ic: ngspice re-imposes every .ic node on every operating-point
+iteration by searching the whole matrix for it, which made each iteration about
+30 times dearer, and the cold corners' operating points need hundreds of
+iterations (docs/failures.md). A switch costs what a resistor costs and, unlike
+a .nodeset, holds through gmin stepping. The node that holds a 0
+is left free: it sits at gndh, not at 0 V (a 0 V clamp on 256 of them pulled
+gndh to 0 V). gndh gets a .nodeset at 150 mV, a starting guess: the operating
+point then finds the regulator's own level.
 
 Usage: python3 -m galram.stimulus OPS_FILE DSRC_FILE [IC_FILE]
 """
@@ -242,20 +242,24 @@ def dsrc_text(ops: Ops, source: str = "") -> str:
 
 
 def ic_text(ops: Ops, source: str = "") -> str:
-    """The array's initial contents as .ic lines for the macro instance xdut."""
-    lines = ["* galram initial array contents for a deck whose macro is xdut",
+    """The initial state (array contents, output keepers) for the macro instance xdut."""
+    lines = ["* galram initial state for a deck whose macro is xdut",
              f"* from {source}" if source else "* from an ops file",
-             "* written by galram/stimulus.py; cell q (bl side) holds the data bit;",
-             "* the node that holds a 1 is set, the one at 0 sits at gndh",
+             "* written by galram/stimulus.py; cell q (bl side) holds the data bit",
              "* gndh: a starting guess for the operating point (the regulator sets it)",
-             ".nodeset v(xdut.gndh)=0.15"]
+             ".nodeset v(xdut.gndh)=0.15",
+             "* each node that holds a 1 is tied to the rail until 15 ps",
+             "vinit_rail init_rail 0 {vdd}",
+             "vinit_release init_release 0 pwl(0 1 10p 1 20p 0)",
+             ".model init_switch sw vt=0.5 vh=0 ron=1 roff=1e15"]
     for word, data in enumerate(ops.init):
         for bit in range(N_BITS):
             node = "q" if (data >> bit) & 1 else "qb"
-            lines.append(f".ic v(xdut.xarray.xr{word}.xc{bit}.{node})={{vdd}}")
-    lines.append("* each sense amplifier's output latch: qlb at vdd, so q starts at 0")
+            lines.append(f"sinit_r{word}_b{bit} xdut.xarray.xr{word}.xc{bit}.{node} "
+                         "init_rail init_release 0 init_switch")
+    lines.append("* each sense amplifier's output keeper: holdb high, so q starts at 0")
     for bit in range(N_BITS):
-        lines.append(f".ic v(xdut.xsa.xs{bit}.qlb)={{vdd}}")
+        lines.append(f"sinit_sa{bit} xdut.xsa.xs{bit}.holdb init_rail init_release 0 init_switch")
     return "\n".join(lines) + "\n"
 
 

@@ -137,29 +137,58 @@ R 2 8001
 """
 
 
-def test_init_words_and_ic_lines():
+def _held_nodes(text):
+    """Node of every switch that ties a node to the initial-state rail."""
+    return [ln.split()[1] for ln in text.splitlines() if ln.startswith("sinit_")]
+
+
+def test_init_words_and_held_nodes():
     ops = stimulus.parse_ops(INIT)
     assert ops.init[2] == 0x8001 and ops.init[15] == 0x0004
     assert sum(1 for w in ops.init if w) == 2
     text = stimulus.ic_text(ops)
-    # bit 15 and bit 0 of word 2 hold 1: q at vdd; bit 1 holds 0: qb at vdd;
-    # the node at 0 is never set (it sits at gndh)
-    assert ".ic v(xdut.xarray.xr2.xc15.q)={vdd}" in text
-    assert ".ic v(xdut.xarray.xr2.xc0.q)={vdd}" in text
-    assert ".ic v(xdut.xarray.xr2.xc1.qb)={vdd}" in text
-    assert "xr2.xc1.q)" not in text and "xr2.xc15.qb" not in text
-    assert ".ic v(xdut.xarray.xr15.xc2.q)={vdd}" in text
-    assert ".ic v(xdut.xarray.xr15.xc3.qb)={vdd}" in text
-    assert "=0" not in text.replace(".nodeset v(xdut.gndh)=0.15", "")
-    # one line for every cell; gndh only a starting guess for the operating point
+    held = _held_nodes(text)
+    # bit 15 and bit 0 of word 2 hold 1: q is held; bit 1 holds 0: qb is held;
+    # the node at 0 is never held (it sits at gndh)
+    assert "xdut.xarray.xr2.xc15.q" in held
+    assert "xdut.xarray.xr2.xc0.q" in held
+    assert "xdut.xarray.xr2.xc1.qb" in held
+    assert "xdut.xarray.xr2.xc1.q" not in held and "xdut.xarray.xr2.xc15.qb" not in held
+    assert "xdut.xarray.xr15.xc2.q" in held
+    assert "xdut.xarray.xr15.xc3.qb" in held
+    # one node for every cell, none twice
+    cells = [n for n in held if n.startswith("xdut.xarray.")]
+    assert len(cells) == 16 * 16 and len(set(cells)) == 16 * 16
+    assert {n.rsplit(".", 1)[0] for n in cells} == {
+        f"xdut.xarray.xr{w}.xc{b}" for w in range(16) for b in range(16)}
+    # and every sense amplifier's output keeper, q at 0 (holdb high)
+    assert [n for n in held if n.startswith("xdut.xsa.")] == [
+        f"xdut.xsa.xs{bit}.holdb" for bit in range(16)]
+    assert len(held) == 16 * 16 + 16
+    # gndh only a starting guess for the operating point; no .ic anywhere
     assert ".nodeset v(xdut.gndh)=0.15" in text
-    assert ".ic v(xdut.gndh)" not in text
-    assert sum(1 for ln in text.splitlines() if ln.startswith(".ic v(xdut.xarray")) == 16 * 16
-    # and every sense amplifier's output latch, q at 0 (qlb at vdd)
-    for bit in (0, 15):
-        assert f".ic v(xdut.xsa.xs{bit}.qlb)={{vdd}}" in text
-    assert sum(1 for ln in text.splitlines() if ln.startswith(".ic v(xdut.xsa")) == 16
-    assert sum(1 for ln in text.splitlines() if ln.startswith(".ic")) == 16 * 16 + 16
+    assert not any(ln.startswith(".ic") for ln in text.splitlines())
+
+
+def test_held_nodes_go_to_the_rail_and_are_released():
+    text = stimulus.ic_text(stimulus.parse_ops(INIT))
+    lines = text.splitlines()
+    # every switch ties its node to the vdd rail under the release control
+    for ln in lines:
+        if ln.startswith("sinit_"):
+            assert ln.split()[2:] == ["init_rail", "init_release", "0", "init_switch"]
+    assert "vinit_rail init_rail 0 {vdd}" in lines
+    # the control is high (closed) at t = 0 and low (open) from 20 ps on,
+    # across the switch threshold
+    release = next(ln for ln in lines if ln.startswith("vinit_release "))
+    points = release[release.index("pwl(") + 4:release.rindex(")")].split()
+    times = [float(t.replace("p", "e-12")) for t in points[0::2]]
+    levels = [float(v) for v in points[1::2]]
+    model = next(ln for ln in lines if ln.startswith(".model init_switch sw"))
+    vt = float(model.split("vt=")[1].split()[0])
+    assert times[0] == 0 and levels[0] > vt
+    assert levels[-1] < vt and 0 < times[-1] <= 1e-10
+    assert "ron=1 " in model and "roff=1e15" in model
 
 
 @pytest.mark.parametrize("bad", [
