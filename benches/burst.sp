@@ -94,6 +94,9 @@ save v(xdut.bl12) v(xdut.blb12) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc
 save v(xdut.bl13) v(xdut.blb13) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc13.qb)
 save v(xdut.bl14) v(xdut.blb14) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc14.qb)
 save v(xdut.bl15) v(xdut.blb15) v(xdut.xarray.xr15.xc15.q) v(xdut.xarray.xr15.xc15.qb)
+* Deselect ngspice's transient operating point, its last resort: it would run
+* on silently from an unsettled state, where a failed operating point must stop.
+optran 1 1 1 0 10u 0
 tran 0.5n 440n
 wrdata burst.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
 + v(xdut.wl15) v(xdut.sae)
