@@ -14,8 +14,14 @@ galram standby: array and GNDH generator current, macro idle in standby
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/standby.ic
 
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdd}
+* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
+* source resistance and 1 nF of decoupling on each supply
+vvdd vsup 0 {vdd}
+rvdd vsup vdd 1
+cvdd vdd 0 1n
+vvdda vsupa 0 {vdd}
+rvdda vsupa vdda 1
+cvdda vdda 0 1n
 vvref vref 0 0.15
 vstbyh stbyh 0 {vdd}
 iibias ibias 0 0.2u
@@ -68,11 +74,15 @@ end
 fclose $stim_fh
 unset silent_fileio
 save i(vvdda) v(xdut.gndh)
+* Deselect ngspice's transient operating point, its last resort: it would run
+* on silently from an unsettled state, where a failed operating point must stop.
+optran 1 1 1 0 10u 0
 tran 0.5n 1040n
 meas tran ia avg i(vvdda) from=640n to=1040n
 meas tran gndh_v avg v(xdut.gndh) from=640n to=1040n
 let istby_ua = -ia*1e6
 let gndh_stby_mv = gndh_v*1e3
 print istby_ua gndh_stby_mv
+shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end

@@ -17,8 +17,14 @@ galram wake: gndh from 0 V after reset and standby exits, accesses from ready
 * holds it at 0 V for the operating point instead, as after power-up.
 .ic v(xdut.gndh)=0
 
-vvdd vdd 0 {vdd}
-vvdda vdda 0 {vdd}
+* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
+* source resistance and 1 nF of decoupling on each supply
+vvdd vsup 0 {vdd}
+rvdd vsup vdd 1
+cvdd vdd 0 1n
+vvdda vsupa 0 {vdd}
+rvdda vsupa vdda 1
+cvdda vdda 0 1n
 vvref vref 0 0.15
 iibias ibias 0 0.2u
 
@@ -73,7 +79,11 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+* Deselect ngspice's transient operating point, its last resort: it would run
+* on silently from an unsettled state, where a failed operating point must stop.
+optran 1 1 1 0 10u 0
 tran 0.5n 4990n
 wrdata wake.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
+shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end

@@ -10,29 +10,39 @@ replica-bitline timer ends every access, latch-type sense amplifiers with PMOS i
 read the bitlines, and a clocked SystemVerilog sequencer runs the cycle. The circuits are
 hand-written ngspice subcircuits, one block a file in `spice/`.
 
+The GNDH generator keeps gndh in its 110-190 mV window through both mode changes. Its
+current sources all hang on the always-biased `ibias` line and the active ones are
+switched at their drains, so the 60 uA pull-up is back within nanoseconds of `stby`
+falling; a capacitive kick moves the shunt gate with each mode change; and a floor clamp
+and a start-up boost bring gndh up from 0 V after reset within the sequencer's four wake
+cycles.
+
 ```
  clk rst_n ce we addr[3:0] din[15:0] stby                       vref ibias stby
    |                                                               |
  [galram_seq] SystemVerilog; d_cosim (Verilator) in ngspice    [galram_gndh] 5T OTA -> NMOS shunt,
    | pre_n wl_en wen ren a[3:0] d[15:0] ready                      |  60/2 uA pull-up, 20 pF MIM
-                                                                   |  + 5.9 pF MOS decoupling
+                                                                   |  + 21 pF MOS decoupling
    v                                                               | gndh: every cell's source rail
  [galram_rowdec] wl0-15, rwl (dummy row), wle --> [galram_array] 16x16 6T + dummy row + replica column
    ^ done                                       | bl/blb0-15                 | rbl
    +--------------+                       [galram_colio] precharge/eq (after wle falls), write
                   |                       drivers to GND on wen & wle & precharge-off & !done
-                  |                       [galram_sa] 16 latch VSAs, PMOS isolation, SR out latch --> q0-15
+                  |                       [galram_sa] 16 latch VSAs, PMOS isolation, keeper set by sae --> q0-15
              [galram_rtimer] <-- rbl;  done (every access), sae = done & ren (reads only)
 ```
 
 ## Results
 
-Every locked row of `signoff/galram.limits.toml`, with its figure at each corner
-that the row runs (the worst over its samples on the limit's side), from the run
-named in the last column. All figures are from the schematic: no layout is drawn
-yet, and no figure comes from the model. A pending row's reason is its line in
-`signoff/pending`. `make results` writes the table (`python3 -m galram.results`)
-from the folder that `make check` leaves, `build/signoff/galram`.
+Every row that `signoff run signoff/galram.toml` judged: the locked rows of
+`signoff/galram.limits.toml` and the project's own rows of `signoff/galram.toml`. Each
+row's limit and status are signoff's own words from its `spec/table.md`; the corner
+columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
+samples, the mean + 3 sigma or mean - 3 sigma it judged, or the sigma). All figures come
+from the schematic: no layout is drawn yet, and no figure comes from the model. A pending
+row's reason is its line in `signoff/pending`. `make results` writes the table
+(`python3 -m galram.results`) from the folder that `make check` leaves,
+`build/signoff/galram`.
 
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
@@ -89,7 +99,9 @@ and runs `make check`. Other jobs: `make cosim` (the sequencer as a d_cosim libr
 by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial states from
 `tests/cases/*.ops`), `make tables` (gm/ID and delay tables into `build/tables/`),
 `make test` (the Python tests), `make pending`, `make results` (the table above, from
-the last `make check`), `make clean`.
+the last `make check`), `make crossings` (each block's shortest bench at the crossings of
+supply, temperature and passives that the locked corners leave out, outside CI; results
+in `docs/crossings.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
 help`), with ngspice 45, Verilator 5, Python 3.11 with NumPy and pytest, and the SKY130 kit
@@ -104,9 +116,10 @@ not signed off.
 |---|---|
 | `spice/` | the six leaf blocks (`galram_array`, `galram_rowdec`, `galram_colio`, `galram_sa`, `galram_rtimer`, `galram_gndh`) and the top `galram.spice` |
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
-| `benches/` | plain ngspice decks: `pattern`, `burst`, `wm`, `snm`, `standby`, `loop`, `skew`, `seq_smoke`; `seq.inc` drives the macro from the sequencer |
-| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus |
+| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
+| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run |
-| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches), `pending` |
+| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `pending` |
+| `crossings/` | the two crossing configurations and the script that scales the wire loads |
 | `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |
 | `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |
