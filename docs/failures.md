@@ -126,48 +126,87 @@ machine, the same option took 7 min 27 s against 3 min 28 s with the default
 solver (tstep 2 ns in both; 0.5 ns without KLU: 3 min 8 s). Not used: `[spice]
 options` keeps the default solver and the benches keep `tran 0.5n`.
 
-**CI takes far longer than 30 minutes (not met).** The first whole CI run (clean
-clone, 8 cores) spent 84 minutes in `signoff run`; the run of `.ci/run` on a clean
-clone of fc7b6b0 took 85 minutes in `make check` (620 run-minutes, of which
-burst 360 and pattern 216), and the run on a clean clone of b4020ae, the one in
-the README with each bench's summed and longest run times, 72 minutes (572
-run-minutes: burst 258, pattern 240). The rows ask for 14 pattern runs of 69 cycles, 40 burst runs of 17 cycles
-and 8 standby runs, each on about 2,800 BSIM4 devices whose model cards ngspice
-holds one copy an instance. Measured on the sf_cold burst's sample 3, rerun
-with two other runs on the machine: 1,594 accepted and 321 rejected time points, 9,651 Newton iterations (six a point),
-15 ms of device evaluation an iteration, 218 s of analysis and 273 s in all,
-against 405 s for the same run in CI with eight runs sharing the machine (a
-whole-macro run holds 2.4 GB, and the eight share one 32 MB L3 cache). The architecture's budget
-assumed 1.5 minutes a burst run at ss_cold; the runs took 6.3-18.4 minutes in
-the fc7b6b0 CI run and 3.7-10 minutes in the b4020ae run. The spread between
-samples of one corner is wide (sf_cold burst: 2.6 to 30 minutes in the first),
-and the cause is not the number of time points (below).
-Attempts: (1) the step cap from 10 ps to 0.5 ns (10 minutes to about 1 minute
-for 155 ns, kept); (2) `xtrtol=7` against the XSPICE devices' trtol of 1
-(about half the points, kept); (3) KLU (slower, above; not kept); (4) a 2 ns
-step cap (on the ss_cold pattern 1,172 to 819 points but only 12% less analysis
-time, since the points gather at the edges; not kept). Why some samples are slow: not their
-time points. The sf_cold burst's sample 8 (29.8 minutes in CI) reran with the
-same 1,618 accepted points and 10,562 transient iterations as sample 3, but
-827 s of device loading against 141 s: its operating point failed plain Newton
-and dynamic gmin stepping and needed true gmin stepping, 2,795 iterations
-against sample 3's 63. Each operating-point iteration costs about 0.3 s here,
-because ngspice re-imposes every `.ic` node on every such iteration by
-searching the matrix for that node's row against every node of the circuit (the
-256 cell nodes set by `.ic`, on a matrix grown by the kit's body-resistor nodes),
-so an operating point that converges slowly costs minutes. Tried on sample 8's
-deck, operating point alone: an `.ic` on each sense amplifier's output latch
-(16 free latches) let dynamic gmin stepping complete, 547 iterations and 166 s;
-`.nodeset` in place of the cells' `.ic` took 46 s but left 131 of the 256 cells
-in the wrong state after gmin stepping (not usable); nodesets on the generator's
-internal nodes did not avoid gmin stepping. The output latches' `.ic` is now
-written with the cells' (galram/stimulus.py). Over the whole CI run it saved more
-than a quarter of the burst's run time (360 to 258 run-minutes), with every figure the
-same to within 0.03 ns, 0.1 mV and 0.5 uA, but it did not cure the operating point:
-another sample (sf_cold burst, sample 5: 2.8 minutes before, 24.7 after) now
-needs true gmin stepping. Next steps: find the node that keeps the operating point from converging in
-such samples, and fewer devices (the sense amplifier's output stage has 22 of
-its 29 devices a column).
+**CI took far longer than 30 minutes.** The `.ci/run` on a clean clone of
+b4020ae took 72 minutes on 8 cores (572 run-minutes: burst 258, pattern 240),
+and single runs took up to 25-30 minutes. Earlier attempts kept the 0.5 ns step
+cap and `xtrtol=7` (above); a 2 ns cap saved only 12% on the ss_cold pattern,
+since the points gather at the edges, and an `.ic` on the sense amplifiers'
+output latches only moved the slowness between samples (sf_cold burst: sample
+8's operating point from 2,795 to 547 iterations, while sample 5 went from 2.8
+to 24.7 minutes in CI). The spread came from the transient's operating point,
+for two reasons that multiplied.
+
+First, plain Newton does not converge at the cold corners for most mismatch
+samples (burst, sf_cold: 6 of 8). At -40 C some nodes are held only by the
+junctions' gmin, 1 pS, such as the inner nodes of the predecoder's NAND3 stacks,
+whose end devices are both off while `wled` is low. Newton moves them by volts
+from one iteration to the next, and the iteration never settles: with the
+transient operating point deselected, ngspice's dump of the last iterate of
+sf_cold sample 5 marks `xrowdec.xpbn1.m1`/`m2` at -1.7 V/-0.5 V and `pbn1` at
+1.5 V/2.0 V. Other starts wandered instead into the gndh cluster (gndh near
+0.9 V, the cells' free nodes above VDD), fed by pull-up mirrors whose bias starts at
+0 V. Which trap a run meets depends on its sample. ngspice then falls to gmin
+stepping (200-2,800 iterations, dynamic and then true gmin stepping).
+
+Second, each of those iterations cost 0.32 s against 9 ms, because ngspice
+re-imposes every `.ic` node on every operating-point iteration, searching the
+matrix for its row against all 15,285 equations; the decks set 272 nodes by
+`.ic` (every cell's node at 1, and the sense amplifiers' output latches). In the
+burst at sf_cold (8 samples, two runs at a time) the runs took 2.9 minutes with
+plain Newton, 5.1-6.0 with dynamic and 13.7 with true gmin stepping (sample 5:
+2,036 operating-point iterations, 660 s of loading).
+
+Fix: the initial state is held by switches instead of `.ic`
+(galram/stimulus.py). Each held node is tied to a rail at VDD through 1 Ohm
+until 15 ps and then released (1e15 Ohm). A switch costs what a resistor costs
+and holds through every gmin-stepping rung, which a `.nodeset` does not (dynamic
+gmin stepping discards it). The same sample 5 deck then took 465 iterations and
+5 s of loading, and the run 3.0 minutes against 13.7, with the same figures to
+within 0.02 ns, 0.003 mV and 0.02 uA (samples 3 and 5, decks run by hand from
+signoff's run folders). The whole-macro decks also deselect ngspice's transient
+operating point (`optran 1 1 1 0 10u 0`). That last resort runs on from an
+unsettled state without an error: on sample 5 it left `stby` at VDD/2 (its
+d_source output still unknown), and in a variant without the analog and event
+alternation it also flipped a sense amplifier's output latch and left gndh at
+0.58 V.
+
+After both changes (this one and the sense amplifiers' output stage below),
+every run's operating point took 200-470 iterations and 3.5-5.5 s of loading,
+and 2,200 iterations and 20 s in the samples that still reach true gmin stepping
+(sf_cold burst sample 3). Run times, two to six whole-macro runs on the machine
+at once (schematic): burst 127 s (tt), 147 s (ss_cold), 148 s (ff_hot), 115 s
+(fs_hot) and 131-183 s over the eight sf_cold samples, against 172-822 s for
+those samples before; pattern 531 s (tt), 619 s (ss_cold), 658 s (sf_cold),
+630 s (ff_hot), 467 s (fs_hot), 496-594 s at 1.35 V and 0 C; standby 86 s
+(ff_hot).
+No run is over 1.3 times its bench's median. Summed over the CI's runs (pattern
+14, burst 40, standby 8, skew 3, taken as the burst at tt) that is 240
+run-minutes, plus 8 for the small benches; with eight runs at once each run is
+1.1-1.5 times slower (burst, ss_cold: 162 s with six runs on the machine against
+147 s; an sf_cold burst sample of the first macro: 405 s in CI against 273 s
+with two other runs), so a clean-clone `.ci/run` should take about 34-46 minutes
+on 8 cores, more than half of it in the pattern. Eight runs at once hold 18 GB.
+
+Tried and not kept (sample 5, operating point alone): a start for plain Newton
+from `.nodeset`s on every cell's free node at 150 mV and on the predecoder's
+stack nodes converged in 60 iterations with those nodes at their solved values
+(about 1 mV) but not at 0 V, so it is no fix; gmin 1e-11 and 1e-10, gshunt 1e-12
+to 1e-10, abstol 1e-10, KLU, spice3 gmin stepping from 1e-2, 1e-7 or 1e-9, and
+source stepping (unfinished after 12 minutes) did not converge or were slower.
+
+**The sense amplifiers' output stage held 22 of each column's 29 devices.** Its
+SR latch was built from gates (two inverters, two NAND2 gated by sae, a NAND2
+latch and the output inverter) in helper subcircuits whose sizes were
+expressions (`w={wp}`, `ad={wp*0.29}`). Such instances cost more to expand and
+hold than devices with literal sizes: 200 inverters took 3.7 s and 433 MB
+against 1.5 s and 342 MB written flat (tt, a deck of nothing else, run by hand).
+Fix: the output stage is two buffer inverters, two nfet stacks footed by sae and
+a four-device keeper ahead of the output inverter, 14 devices, written flat
+(`spice/galram_sa.spice`). The burst deck at tt, parsed and run to its operating
+point side by side with the old one, took 27 s against 46 s to parse and expand,
+14,585 equations against 15,285 and 2.26 GB against 2.44 GB. q is faster: access
+2.835 ns against 2.874 ns at tt, mean 5.65 ns against 5.79 ns over the sf_cold
+samples (burst, schematic); iavg 192.4 uA against 194.0 uA at tt.
 
 **Address launched 1 ns late read the previous row.** With `a` and `d` launched
 1.0 ns after `wl_en` and `wen` (skew bench, tt), the two reads after a change of
