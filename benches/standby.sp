@@ -4,7 +4,8 @@ galram standby: array and GNDH generator current, macro idle in standby
 * precharge, generator) has its own source; the periphery's vdd another.
 * The macro's stby pin is held at vdd from t = 0 by its own source, so that the
 * operating point is the settled standby state: the generator's standby loop needs
-* 4-5 us to settle after entering standby. The cells start from .ic states.
+* 4-5 us to settle after entering standby. The cells start from the states that
+* build/stim/standby.ic holds them in until the transient starts.
 * Figures: istby_ua (current drawn from vdda, array plus generator) and
 * gndh_stby_mv, both averaged over the last 400 ns of 1 us.
 * Needs: make cosim stim.

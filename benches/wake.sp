@@ -1,7 +1,8 @@
 galram wake: gndh from 0 V after reset and standby exits, accesses from ready
 * Whole macro on transistors, the sequencer in d_cosim (benches/seq.inc), running
-* tests/cases/wake.ops: 199 cycles at 40 MHz. The cells start from .ic states
-* (build/stim/wake.ic); gndh starts at 0 V.
+* tests/cases/wake.ops: 199 cycles at 40 MHz. The cells start from the states
+* that build/stim/wake.ic holds them in until the transient starts; gndh starts
+* at 0 V.
 * Each q drives a kit buffer input and 20 fF; vref is a 150 mV source and ibias
 * draws 0.2 uA out of the macro's ibias pin.
 * Figures (galram.pattern): errors, bits_checked, q_changes_in_writes, q_margin_mv,

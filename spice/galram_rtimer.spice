@@ -12,8 +12,9 @@
 *
 * Loads: done drives 17 wordline NOR2 gates (3 um pfet + 2 um nfet each, about
 * 8 fF) and the colio's inverter: about 140 fF with 40 um of wire (8 fF).
-* sae drives 16 SAs (2 isolation pfets 0.84, tail 1.5, two NAND2 inputs 1.68):
-* about 5.4 um of gate each, 16 x 8 fF = 130 fF, plus 70 um of wire (14 fF).
+* sae drives 16 SAs (2 isolation pfets 0.84, tail 1.5, the output stage's two
+* stack feet 2.52): about 5.7 um of gate each, 16 x 8 fF = 130 fF, plus 70 um of
+* wire (14 fF).
 * Each final inverter is sized for an edge of about 0.1 ns into its load at tt
 * (pfet current density at VGS = VDD from the tables).
 *
