@@ -96,14 +96,20 @@ come from RESULTS_RUN.
      - leaving standby, the active bias returns 0.35-0.55 us after ``stby`` falls,
        so writes after ``ready`` walk GNDH down and it later overshoots
      - high
-     - FIX_R13
-     - ``wake_*`` rows: RESULT_R13
+     - every current source hangs on the always-biased ``ibias`` line and the
+       active ones are switched at their drains, so the 60 uA pull-up and the tail
+       are back within nanoseconds; a capacitor from the inverted ``stby`` cancels
+       the drains' kick on ``ibias``
+     - ``wake_*`` rows (a short and a settled standby, accesses from ``ready``):
+       RESULT_R13
    * - R14
      - entering standby, the shunt still sinks 60 uA and GNDH collapses for
        microseconds
      - medium
-     - FIX_R14
-     - ``standby_gndh_*``, ``wake_*``: RESULT_R14
+     - a capacitor from the inverted ``stby`` kicks the shunt gate by the step the
+       30-fold change of pull-up needs, and a second one on gndh takes back what
+       reaches it; the standby bench measures a settled standby
+     - ``standby_gndh`` and the ``wake_*`` rows: RESULT_R14
    * - R15
      - ``wen`` is not ordered against the self-timed wordline
      - medium
@@ -115,7 +121,11 @@ come from RESULTS_RUN.
      - CI took 72 minutes on 8 cores; single samples took 25-30 minutes in gmin
        stepping
      - high
-     - FIX_R16
+     - the benches hold the initial state through switches released at 15 ps
+       instead of ``.ic``, so an operating-point iteration costs 9 ms instead of
+       0.32 s; ngspice's transient operating point is deselected so that a failed
+       one stops the run; the sense amplifier's output stage has 14 devices
+       instead of 22
      - ``.ci/run`` time and the README's time table: RESULT_R16
    * - R17
      - the README's table re-judged what signoff judges
@@ -134,3 +144,27 @@ come from RESULTS_RUN.
      - low
      - the check is made
      - ``tests/test_wm.py`` (an upset before the ramp must fail): passes
+   * - R20
+     - near balance at 1.5 V and -40 C the sense amplifier's latch regenerates
+       with a time constant near 2 ns, so a small split would cost access time
+     - none needed while the split at ``sae`` is large; the offset bench decides
+       from the latch nodes
+     - ``wl_pulse_split``: RESULT_R20
+   * - R21
+     - at ff_hot the replica-timed wordline pulse is short against a weak cell's
+       flip (0.078 ns of margin, mean - 3 sigma, in the first runs)
+     - none yet: the margin is positive at every corner
+     - ``wl_pulse_flip`` at every corner: RESULT_R21
+   * - R22
+     - from reset, gndh starts at 0 V and the OTA output at its low rail, so gndh
+       overshot to 410-470 mV and settled only after 216-326 ns
+     - a floor clamp on the shunt gate and a pull-up boost while gndh is far below
+       ``vref``
+     - ``wake_*`` rows, ``gndh_settle`` (140 mV in 66-82 ns, peak 163-169 mV):
+       RESULT_R22
+   * - R23
+     - the ``ibias`` line now carries about 3 pF of mirror gates and decoupling, so
+       at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
+       before the generator's currents are right
+     - none yet: the host must have ``ibias`` up before it releases reset
+     - not simulated; listed in ``signoff/pending`` (``ibias_powerup``)
