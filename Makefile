@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small clean
+.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small margin clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -111,6 +111,14 @@ crossings-small: cross-wires
 crossings: cosim stim cross-wires
 	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
+
+# The burst with every estimated wire load x 1.5, outside CI: the margin left in
+# the GNDH window for the extracted bitlines' read charge (docs/crossings.md).
+MARGIN_CORNERS ?= ff_hot,sf_cold
+margin: cosim stim
+	$(PYTHON) crossings/wires.py 1.5 build/crossings/wires_x1.5
+	signoff sim crossings/galram_margin.toml burst --corner $(MARGIN_CORNERS) --samples 0 \
+	    -j 2 --out build/crossings/burst-margin
 
 clean:
 	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings

@@ -1,6 +1,6 @@
 galram wake: gndh from 0 V after reset and standby exits, accesses from ready
 * Whole macro on transistors, the sequencer in d_cosim (benches/seq.inc), running
-* tests/cases/wake.ops: 199 cycles at 40 MHz. The cells start from the states
+* tests/cases/wake.ops: 29 cycles at 40 MHz. The cells start from the states
 * that build/stim/wake.ic holds them in until the transient starts; gndh starts
 * at 0 V.
 * Each q drives a kit buffer input and 20 fF; vref is a 150 mV source and ibias
@@ -83,7 +83,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * Deselect ngspice's transient operating point, its last resort: it would run
 * on silently from an unsettled state, where a failed operating point must stop.
 optran 1 1 1 0 10u 0
-tran 0.5n 4990n
+tran 0.5n 740n
 wrdata wake.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

@@ -147,17 +147,20 @@ come from RESULTS_RUN.
    * - R20
      - near balance at 1.5 V and -40 C the sense amplifier's latch regenerates
        with a time constant near 2 ns, so a small split would cost access time
+     - low
      - none needed while the split at ``sae`` is large; the offset bench decides
        from the latch nodes
      - ``wl_pulse_split``: RESULT_R20
    * - R21
      - at ff_hot the replica-timed wordline pulse is short against a weak cell's
        flip (0.078 ns of margin, mean - 3 sigma, in the first runs)
+     - medium
      - none yet: the margin is positive at every corner
      - ``wl_pulse_flip`` at every corner: RESULT_R21
    * - R22
      - from reset, gndh starts at 0 V and the OTA output at its low rail, so gndh
        overshot to 410-470 mV and settled only after 216-326 ns
+     - high
      - a floor clamp on the shunt gate and a pull-up boost while gndh is far below
        ``vref``
      - ``wake_*`` rows, ``gndh_settle`` (140 mV in 66-82 ns, peak 163-169 mV):
@@ -166,5 +169,22 @@ come from RESULTS_RUN.
      - the ``ibias`` line now carries about 3 pF of mirror gates and decoupling, so
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
        before the generator's currents are right
+     - medium
      - none yet: the host must have ``ibias`` up before it releases reset
      - not simulated; listed in ``signoff/pending`` (``ibias_powerup``)
+   * - R24
+     - at ff_hot every read swings the bitlines fully into gndh (about 0.6 pC,
+       four times the read budget), and the extracted bitlines will add to it;
+       gndh_high stood at 183.1 mV against 190
+     - high
+     - 21 pF of MOS decoupling on gndh beside the MIM; the burst rerun with every
+       estimated wire load x 1.5 shows what is left for the extraction
+     - ``gndh_high``: RESULT_R24; ``make margin`` (wires x 1.5): RESULT_R24M
+   * - R25
+     - in a write only one bitline is driven, and the other floats; at sf_cold the
+       selected cell pulled it to 0.39 V, so a weak cell (sample 4 of the burst)
+       was not written
+     - high
+     - cross-coupled pfet keepers on every bitline pair hold the undriven side at
+       vdda
+     - ``wl_pulse_flip`` and the burst's reads at sf_cold: RESULT_R25

@@ -80,7 +80,9 @@ def load_values(path: Path) -> dict[str, dict[str, list[float]]]:
             value = float(rec["value"])
         except (TypeError, ValueError) as e:
             raise ResultsError(f"{path}, line {n}: value {rec['value']!r} is not a number") from e
-        corner = (rec["where"] or "").split(",")[0].strip()
+        # "tt, 3sigma of 8 samples" or, for a row with `at`, "ss_cold temp=0 vdd=1.35"
+        place = (rec["where"] or "").split(",")[0].split()
+        corner = place[0] if place else ""
         if corner not in CORNERS:
             raise ResultsError(f"{path}, line {n}: no known corner in {rec['where']!r}")
         out[rec["row"]][corner].append(value)

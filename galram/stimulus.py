@@ -6,6 +6,7 @@ An ops file lists one macro cycle a line:
     period_ns 25          # clock period
     first_edge_ns 15      # time of the first rising clk edge (cycle 0); >= period/2
     RST                   # a cycle with rst_n low (ce low)
+    RS                    # a cycle with rst_n low in standby (stby high, ce low)
     N                     # a cycle with no access (ce low)
     S                     # a cycle in standby (stby high, ce low)
     W 3 a5c3              # write word 3 (decimal 0-15) with hex data
@@ -17,7 +18,9 @@ starts at 0. After the two header lines, the k-th op line is cycle k, whose risi
 is at first_edge_ns + k * period_ns. The inputs of cycle k are applied at the
 falling edge before it, half a period earlier. addr and din keep their last
 value in cycles that do not set them (N, S, RST, and din in R). The first op
-must be RST: the sequencer has no defined state before a reset.
+must be RST or RS: the sequencer has no defined state before a reset. A deck
+that starts with RS and first_edge_ns = period_ns / 2 has stby high at t = 0,
+so its operating point is the settled standby.
 
 The d_source file carries 25 columns after the time, in the order of the
 sequencer's d_cosim input vector, highest bit first:
@@ -146,7 +149,7 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
                 raise OpsError(f"{where}: word {addr} has two 'init' lines")
             seen_init.add(addr)
             init[addr] = data
-        elif kind in ("RST", "N", "S"):
+        elif kind in ("RST", "RS", "N", "S"):
             if len(tok) != 1:
                 raise OpsError(f"{where}: '{kind}' takes no operands, got '{body}'")
             ops.append(Op(kind, None, None, lineno))
@@ -154,7 +157,7 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
             addr, data = _addr_data(tok, kind, body, where)
             ops.append(Op(kind, addr, data, lineno))
         else:
-            raise OpsError(f"{where}: unknown op '{kind}' (RST N S W R)")
+            raise OpsError(f"{where}: unknown op '{kind}' (RST RS N S W R)")
     if len(header) < 2:
         raise OpsError(f"{name}: missing header (period_ns, first_edge_ns)")
     period, first = header["period_ns"], header["first_edge_ns"]
@@ -165,8 +168,8 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
                        f"({period / 2:g})")
     if not ops:
         raise OpsError(f"{name}: no op lines")
-    if ops[0].kind != "RST":
-        raise OpsError(f"{name}:{ops[0].line}: the first op must be RST "
+    if ops[0].kind not in ("RST", "RS"):
+        raise OpsError(f"{name}:{ops[0].line}: the first op must be RST or RS "
                        f"(the sequencer is undefined before a reset), got '{ops[0].kind}'")
     return Ops(period, first, tuple(ops), tuple(init))
 
@@ -188,6 +191,8 @@ def input_levels(ops: Ops) -> list[dict[str, int]]:
         rst_n, ce, we, stby = 1, 0, 0, 0
         if op.kind == "RST":
             rst_n = 0
+        elif op.kind == "RS":
+            rst_n, stby = 0, 1
         elif op.kind == "S":
             stby = 1
         elif op.kind == "W":

@@ -1,5 +1,6 @@
-* galram_colio: per column PMOS precharge and equalize, NMOS write drivers to
-* true vss; the rbl precharge; the precharge and write-enable control.
+* galram_colio: per column PMOS precharge and equalize, bitline keepers, NMOS
+* write drivers to true vss; the rbl precharge; the precharge and write-enable
+* control.
 *
 * Control (shared by the 16 columns):
 *   pch_on = NOR2(pre_n, wle): precharge turns on only once pre_n is low AND the
@@ -60,10 +61,18 @@ xnd m3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 *     driver against 2.5 kOhm for the 0.42 um pass gate, so the bitline stays
 *     within about 30 mV of vss, 80-160 mV below the cell ground).
 *   d input: one unit inverter (db); each driver gate is a unit NOR2.
+*   bitline keepers: cross-coupled 0.42/0.15 pfets to vdda. In a write the
+*     bitline that is not driven floats, and the selected cell discharges it
+*     through its low node (it fell to 0.39 V at sf_cold, so a weak cell did not
+*     flip). The keeper on that side turns on as the driven bitline falls and
+*     holds it at vdda. In a read it only holds the high side; both are off
+*     while the pair is precharged.
 .subckt cio_col pchb wgob d bl blb vdd vdda vss
 xpre1 bl  pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpre2 blb pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xeq   bl  pchb blb  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp1  bl  blb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp2  blb bl   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdi d db vdd vss cio_inv
 xg1 wgob d  gbl  vdd vss cio_nor2
 xg2 wgob db gblb vdd vss cio_nor2

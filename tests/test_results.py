@@ -69,6 +69,12 @@ def test_several_figures_at_one_corner_are_all_shown_in_order(tmp_path):
     assert "| `hi` | at most 190 | 150, 120 |" in (tmp_path / "README.md").read_text()
 
 
+def test_a_row_run_at_its_own_supply_and_temperature_keeps_its_corner(tmp_path):
+    vals = "hi,ss_cold temp=0 vdd=1.35,0,bits,schematic\n"
+    assert main(setup(tmp_path, vals)) == 0
+    assert "| `hi` | at most 190 |  | 0 |" in (tmp_path / "README.md").read_text()
+
+
 def test_bench_times_and_peak_memory(tmp_path):
     runs = (("b", "tt", 60.0, 2400), ("b", "ff_hot", 180.0, 2450), ("b", "ss_cold", 120.0, 2300),
             ("c", "tt", 30.0, None))

@@ -73,6 +73,20 @@ def test_standby_and_idle_levels():
     assert lv[3] == dict(rst_n=1, ce=0, we=0, stby=0, addr=15, din=0xFFFF)
 
 
+def test_a_reset_in_standby_holds_stby_high_from_t_zero():
+    # With the first edge half a period in, the RS inputs replace the power-up
+    # row at t = 0, so the operating point sees stby high and rst_n low.
+    ops = stimulus.parse_ops("period_ns 20\nfirst_edge_ns 10\nRS\nS\nN\n")
+    lv = stimulus.input_levels(ops)
+    assert lv[0] == dict(rst_n=0, ce=0, we=0, stby=1, addr=0, din=0)
+    assert lv[1]["stby"] == 1 and lv[1]["rst_n"] == 1
+    assert lv[2]["stby"] == 0
+    ev = stimulus.dsrc_events(ops)
+    assert ev[0] == (0.0, [0, 0, 0, 0, 1] + [0] * 20)
+    falls = [t for (t, b), (_, p) in zip(ev[1:], ev) if b[4] == 0 and p[4] == 1]
+    assert falls == pytest.approx([40.0])
+
+
 def test_cli_writes_file(tmp_path):
     src = tmp_path / "tiny.ops"
     src.write_text(TINY)
@@ -93,6 +107,7 @@ GARBLED = {
     "extra operand": "period_ns 25\nfirst_edge_ns 15\nRST\nN 3\n",
     "unknown op": "period_ns 25\nfirst_edge_ns 15\nRST\nX 3 0000\n",
     "lower-case op": "period_ns 25\nfirst_edge_ns 15\nRST\nw 3 0000\n",
+    "operand on a reset in standby": "period_ns 25\nfirst_edge_ns 15\nRS 1\n",
     "no header": "RST\nW 3 0000\n",
     "headers swapped": "first_edge_ns 15\nperiod_ns 25\nRST\n",
     "bad period": "period_ns fast\nfirst_edge_ns 15\nRST\n",

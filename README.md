@@ -27,7 +27,8 @@ cycles.
  [galram_rowdec] wl0-15, rwl (dummy row), wle --> [galram_array] 16x16 6T + dummy row + replica column
    ^ done                                       | bl/blb0-15                 | rbl
    +--------------+                       [galram_colio] precharge/eq (after wle falls), write
-                  |                       drivers to GND on wen & wle & precharge-off & !done
+                  |                       drivers to GND on wen & wle & precharge-off & !done,
+                  |                       cross-coupled bitline keepers
                   |                       [galram_sa] 16 latch VSAs, PMOS isolation, keeper set by sae --> q0-15
              [galram_rtimer] <-- rbl;  done (every access), sae = done & ren (reads only)
 ```

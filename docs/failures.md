@@ -147,6 +147,21 @@ phase margin is 50.2-55.3 deg active and 58.0-79.2 standby over the corners, and
 the active output impedance 0.79-1.15 kOhm (`signoff sim signoff/galram.toml loop`,
 schematic).
 
+**A weak cell at sf_cold did not flip: the bitline that is not driven floated.**
+In the CI run of e7cf2dc, sample 4 of the sf_cold burst left cell 2 of word 15
+unwritten (q - qb = -1.35 V at the cycle's end), so its next read failed. The
+write drivers only pull one bitline of the pair to ground, and the other one
+floats after precharge. As the wordline opened, the cell discharged the floating
+bitline through its low node faster than the late driver pulled the other side,
+to 0.39 V, and the pass gate then held q low against the cell's own pull-up.
+The wm bench did not see it, because it holds the high bitline at VDD. Fix: a
+cross-coupled pair of 0.42/0.15 pfets to vdda on every bitline pair
+(`spice/galram_colio.spice`). The keeper on the high side turns on as the driven
+side falls and pulls the floating bitline back up. The same sample then flipped
+with 0.35 ns of margin, and over the eight sf_cold samples the flip margin was
+0.35-0.61 ns, wl_pulse_flip 0.135 ns (mean - 3 sigma) and access 5.77 ns
+(`signoff sim signoff/galram.toml burst --corner sf_cold --samples 8`, schematic).
+
 ## Sequencer and benches
 
 **Loop bench: every cell metastable at the operating point.** The array drew
