@@ -112,5 +112,25 @@ crossings: cosim stim cross-wires
 	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
+# The sequencer's self-checking bench around the model, and its reset test, in
+# Icarus: prints failures and reset_unknowns (signoff's logic bench runs this).
+# A missing tool or a failed compile stops with an error and prints no figure.
+# The RTL carries no timescale and takes the bench's.
+IVERILOG   ?= iverilog
+VVP        ?= vvp
+LOGIC_DIR  ?= build/logic
+LOGIC_SRC  := $(SEQ_RTL) model/galram_model.sv
+LOGIC_TB   := galram_seq_tb galram_seq_reset_tb
+
+.PHONY: logic
+logic:
+	@for tool in $(IVERILOG) $(VVP); do command -v $$tool >/dev/null 2>&1 \
+	    || { echo "error: $$tool not found" >&2; exit 1; }; done
+	@mkdir -p $(LOGIC_DIR)
+	@for tb in $(LOGIC_TB); do \
+	    $(IVERILOG) -g2012 -Wall -Wno-timescale -o $(LOGIC_DIR)/$$tb.vvp tb/$$tb.sv $(LOGIC_SRC) \
+	    || exit 1; done
+	@for tb in $(LOGIC_TB); do $(VVP) -n $(LOGIC_DIR)/$$tb.vvp || exit 1; done
+
 clean:
 	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings

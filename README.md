@@ -98,14 +98,15 @@ On a fresh machine with the tools below, from the project's root:
 and runs `make check`. Other jobs: `make cosim` (the sequencer as a d_cosim library, built
 by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial states from
 `tests/cases/*.ops`), `make tables` (gm/ID and delay tables into `build/tables/`),
-`make test` (the Python tests), `make pending`, `make results` (the table above, from
-the last `make check`), `make crossings` (each block's shortest bench at the crossings of
+`make test` (the Python tests), `make logic` (the sequencer's self-checking
+bench around the model and its reset test, in Icarus), `make pending`, `make results`
+(the table above, from the last `make check`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
 in `docs/crossings.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
-help`), with ngspice 45, Verilator 5, Python 3.11 with NumPy and pytest, and the SKY130 kit
-under `$PDK_ROOT/sky130A`. `signoff run` ends with one line: only **SIGNOFF PASS** is
+help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and
+the SKY130 kit under `$PDK_ROOT/sky130A`. `signoff run` ends with one line: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `make check` prints; while it holds a binding row, the macro is
 not signed off.
@@ -116,9 +117,10 @@ not signed off.
 |---|---|
 | `spice/` | the six leaf blocks (`galram_array`, `galram_rowdec`, `galram_colio`, `galram_sa`, `galram_rtimer`, `galram_gndh`) and the top `galram.spice` |
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
+| `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
 | `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
-| `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run |
+| `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
 | `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `pending` |
 | `crossings/` | the two crossing configurations and the script that scales the wire loads |
 | `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |

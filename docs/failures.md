@@ -188,6 +188,13 @@ samples were then the same with the strobe 1.5 ns and 4 ns after sae's edge,
 and the deck prints how many decisions were still unresolved (`unresolved`). In
 the macro the split at sae is over 1 V (burst, tt and ss_cold), far from balance.
 
+**Access monitor tripped by the mid-run reset.** The logic bench's monitor of
+`pre_n` and `wl_en` against `ready` reported an access with ready low at the
+instant of the asynchronous reset that the bench applies during a write. Reset
+clears `ready` and both pulse flops in one time step, and Icarus updated `ready`
+first. Cause: a zero-width overlap of zero-delay simulation, not a fault of the
+sequencer. Fix: the bench's monitors judge the pins 1 ps after each change.
+
 ## Simulation time
 
 **A whole-macro transient took 10 minutes for 155 ns.** `tran 10p` caps
