@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small clean
+.PHONY: all cosim stim tables test sim flow check signoff pending results cross-wires crossings crossings-small clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -54,6 +54,12 @@ SIM_RUN := build/signoff/galram.sim.pattern/spec/pattern/tt
 sim: cosim stim
 	signoff sim signoff/galram.toml pattern --corner tt --samples 0
 	$(PYTHON) -m galram.pattern --table --vdd 1.8 tests/cases/pattern.ops $(SIM_RUN)/pattern.txt
+
+# The sequencer through the stock ORFS flow on sky130hd, built in build/flow/:
+# slack at the slow and fast corners, route violations, each output's clock to
+# output and the launch skew between the outputs. The flow bench runs the same.
+flow:
+	$(PYTHON) flow/flow.py
 
 # The tests, then signoff on each configuration in signoff/ (the locked limits
 # files are included by them, not run alone), then the pending list.
@@ -113,4 +119,4 @@ crossings: cosim stim cross-wires
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
 clean:
-	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings
+	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings build/flow

@@ -188,6 +188,22 @@ samples were then the same with the strobe 1.5 ns and 4 ns after sae's edge,
 and the deck prints how many decisions were still unresolved (`unresolved`). In
 the macro the split at sae is over 1 V (burst, tt and ss_cold), far from balance.
 
+**The sequencer's pulse outputs miss t_seq at the flow's slow corner.** In the
+flow (`make flow`, ss_n40C_1v44 with the 5% derate) pre_n and wl_en settle 2.51
+ns after the registers' clock against the 1.8 ns budget (setup slack -0.711 ns).
+The path is acc_tog_f (dfrtn_1, the only size of a falling-edge flop with reset)
+at 1.40 ns, the XOR at 0.44 ns and the buffer that drives both ports at 0.67 ns.
+The rising edge, through acc_tog_r, takes 2.46 ns. The registered outputs (a, d,
+wen, ren, ready) take 1.52-1.64 ns. Port buffers first cost 0.4-0.7 ns on every
+output (a and d at 1.84 ns), so the flow now drives the ports straight from
+their registers. A stronger XOR without the buffer was worse (2.87 ns on
+placement estimates), because its input load slows the flop. Cause: a flop with
+asynchronous reset already takes about 1.4 ns of the 1.8 ns at 1.44 V and -40 C,
+which leaves no room for the XOR and the drive of two ports. Fix: not made yet.
+The pulse needs a shorter path in the RTL than a flop with asynchronous reset,
+an XOR and a shared drive. Counted from the clk port instead, the worst output
+takes 3.39 ns, of which about 0.9 ns is the clock tree.
+
 ## Simulation time
 
 **A whole-macro transient took 10 minutes for 155 ns.** `tran 10p` caps
