@@ -314,6 +314,21 @@ run-minutes, plus 8 for the small benches; with eight runs at once each run is
 with two other runs), so a clean-clone `.ci/run` should take about 34-46 minutes
 on 8 cores, more than half of it in the pattern. Eight runs at once hold 18 GB.
 
+The clean-clone `.ci/run` of e7cf2dc then took 50 minutes, its `signoff run` 2,963 s.
+Two things beside the runs themselves made it long. The wake deck ran 199 cycles
+(a 4 us standby) at 9.4 minutes a run, and its three runs started last, 41
+minutes in, so they alone set the last 9 minutes. And eight more whole-macro
+runs outside CI shared the machine for six minutes, when the kernel's
+out-of-memory killer ended nine pattern runs (exit code -9), so that run judged
+no pattern row. Fix: the settled standby has a deck of its own whose operating
+point is taken in standby (`benches/wake_settled.sp`, 16 cycles, 2.1 minutes at
+tt), and the wake deck keeps the start from 0 V and the short standby (29
+cycles, 3.4-4.0 minutes). Nothing else may run beside CI: eight whole-macro
+runs hold 18 GB of the 23. Three simulator settings were tried on the tt burst and
+not kept: `tran 0.5n 440n 0 1n` took 13% less time but moved iavg by 3% and the
+split by 66 mV, `bypass=1` took 10% less and moved iavg by 1.4%, and
+`reltol=2e-3` failed nine writes.
+
 Tried and not kept (sample 5, operating point alone): a start for plain Newton
 from `.nodeset`s on every cell's free node at 150 mV and on the predecoder's
 stack nodes converged in 60 iterations with those nodes at their solved values
