@@ -119,10 +119,11 @@ not signed off.
 | `spice/` | the six leaf blocks (`galram_array`, `galram_rowdec`, `galram_colio`, `galram_sa`, `galram_rtimer`, `galram_gndh`) and the top `galram.spice` |
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
-| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
+| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
 | `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `pending` |
-| `crossings/` | the two crossing configurations and the script that scales the wire loads |
+| `crossings/` | the two crossing configurations, the wire-load margin configuration (`make margin`) and the script that scales the wire loads |
+| `flow/` | the sequencer through the stock OpenROAD flow on sky130hd (`make flow`) |
 | `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |
 | `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |
