@@ -188,3 +188,11 @@ come from RESULTS_RUN.
      - cross-coupled pfet keepers on every bitline pair hold the undriven side at
        vdda
      - ``wl_pulse_flip`` and the burst's reads at sf_cold: RESULT_R25
+   * - R26
+     - at the hot corners the active loop crosses over at 3.6-4.2 MHz, below the
+       5 MHz the output-impedance budget assumes
+     - medium
+     - none yet: the output impedance stays within 1.2 kOhm up to the crossover
+       and gndh in its window through the bursts and runs; listed in
+       ``signoff/pending`` (``loop_crossover``)
+     - ``loop`` (ff_hot, fs_hot), ``docs/crossings.md``: RESULT_R26

@@ -4,67 +4,88 @@ The five locked corners tie each process to one supply, one temperature and one
 end of the MIM capacitance. Before the corners count as closed, each block's
 shortest bench also runs once at the crossings that the specification's ranges
 allow but no locked corner covers: slow and cold at the high supply, fast and
-hot at the low supply, the two skewed processes the other way round, and the
-passives against the transistors.
+hot at the low supply, and the two skewed processes the other way round. At
+each crossing the MIM and the wire capacitance go to the far end from the
+transistors' own corner.
 
 ## Corners
 
-`crossings/galram_crossings.toml` includes the project's configuration
-(`signoff/galram.toml`, and through it the locked limits) and adds four
-corners. Only `signoff sim` with `--corner` is run on it, so each bench's rows
-are judged at these corners alone; `make check` never reads it.
+Two configurations in `crossings/` include the project's configuration
+(`signoff/galram.toml`, and through it the locked limits) and add two corners
+each. Only `signoff sim` with `--corner` is run on them, so each bench's rows
+are judged at these corners alone; `make check` never reads them.
 
-| corner | process | vdd (V) | temp (C) | res, cap | why that end of the passives |
-|---|---|---|---|---|---|
-| `ss_hv_cold` | ss | 1.95 | -40 | low | slow devices with the least MIM on gndh (ss_cold has the most) |
-| `ff_lv_hot` | ff | 1.5 | 125 | high | fast devices with the most MIM, the generator's slowest output node (ff_hot has the least) |
-| `fs_lv_cold` | fs | 1.5 | -40 | low | fast nfets and slow pfets with the least MIM (fs_hot has the most) |
-| `sf_hv_hot` | sf | 1.95 | 125 | high | slow nfets and fast pfets with the most MIM (sf_cold has the least) |
+| corner | process | vdd (V) | temp (C) | res, cap | wire loads | why that end |
+|---|---|---|---|---|---|---|
+| `ss_hv_cold` | ss | 1.95 | -40 | low | x 0.8 | slow devices with the least capacitance (ss_cold has the most) |
+| `fs_lv_cold` | fs | 1.5 | -40 | low | x 0.8 | fast nfets and slow pfets with the least capacitance (fs_hot has the most) |
+| `ff_lv_hot` | ff | 1.5 | 125 | high | x 1.2 | fast devices with the most capacitance (ff_hot has the least) |
+| `sf_hv_hot` | sf | 1.95 | 125 | high | x 1.2 | slow nfets and fast pfets with the most capacitance (sf_cold has the least) |
 
-The kit moves resistors and capacitors together, and galram has no kit resistor,
-so the res and cap ends move the 20 pF MIM capacitor on gndh alone. The wire
-loads estimated in the schematics are fixed capacitors and stay where they are.
-`t_seq` is 1.8 ns at every crossing, the flow's slow bound, so access times at
-the 1.95 V crossings read long.
+The kit moves resistors and capacitors together, and galram has no kit
+resistor, so the res and cap ends move the 20 pF MIM on gndh. The wire loads
+estimated in the schematics are plain capacitors, so `crossings/wires.py`
+writes copies of the six leaves with every one of them scaled (x 0.8 into
+`build/crossings/wires_low/`, x 1.2 into `build/crossings/wires_high/`), and
+each configuration's `[[cell]]` entries point the leaves there. `t_seq` is 1.8
+ns at every crossing, the flow's slow bound, so the access times at the 1.95 V
+crossings read long.
 
 ## Running it
 
     make crossings-small    # loop, wm, snm, sa_offset
     make crossings          # those, then burst and seq_smoke (builds cosim and stim first)
 
-Each bench runs as `signoff sim crossings/galram_crossings.toml BENCH --corner
-ss_hv_cold,ff_lv_hot,fs_lv_cold,sf_hv_hot -j 2 --out build/crossings/BENCH`.
-`wm`, `snm` and `sa_offset` keep their rows' 30 mismatch samples; `loop` has
-none; `burst` and `seq_smoke` run one nominal run a corner (`--samples 0`),
-which prints every figure of the bench with no row to judge its statistic.
+Each bench runs as `signoff sim crossings/galram_crossings_END.toml BENCH
+--corner A,B -j 2 --out build/crossings/BENCH-END`, once for each end. `wm`,
+`snm` and `sa_offset` keep their rows' 30 mismatch samples; `loop` has none;
+`burst` and `seq_smoke` run one nominal run a corner (`--samples 0`), which
+prints every figure of the bench with no row to judge a statistic.
 
 ## Results
 
-`make crossings-small`, run on 2026-12-26 on the schematic, two runs at a time.
-A margin row gives mean - 3 sigma (wm, snm), `sa_offset` the sigma of column 0,
-over 30 samples.
+`make crossings` on 2026-12-26 (the project at f52ea01 with the bitline keepers,
+schematic, two runs at a time). A margin row gives mean - 3 sigma (wm, snm),
+`sa_offset` the sigma of column 0 over 30 samples, and the whole-macro figures
+are single nominal runs.
 
-| bench | row | limit | ss_hv_cold | ff_lv_hot | fs_lv_cold | sf_hv_hot |
+| bench | figure | limit | ss_hv_cold | fs_lv_cold | ff_lv_hot | sf_hv_hot |
 |---|---|---|---|---|---|---|
-| loop | `stability_active` (deg) | >= 45 | 49.8 | 55.5 | 50.5 | 54.2 |
-| loop | `stability_standby` (deg) | >= 45 | 75.3 | 85.4 | 75.4 | 71.7 |
-| loop | active output impedance, largest up to crossover (kOhm) | <= 1.5 (budget) | 0.82 | 1.06 | 0.83 | 1.09 |
-| loop | active crossover (MHz) | >= 5 (budget) | 9.9 | 6.0 | 9.7 | 5.9 |
-| wm | `write_margin` (mV) | >= 100 | 553.6 | 393.9 | 214.0 | 743.3 |
-| wm | `write_margin_no_assist` (mV) | reported | 512.2 | 352.8 | 177.4 | 701.8 |
-| snm | `read_snm` (mV) | >= 100 | 374.1 | 203.7 | 282.3 | 235.1 |
-| sa_offset | `sa_offset` (mV) | <= 15 | 10.64 | 10.13 | 10.81 | 9.90 |
+| loop | `stability_active` (deg) | >= 45 | 48.5 | 49.2 | 55.1 | 53.7 |
+| loop | `stability_standby` (deg) | >= 45 | 61.7 | 61.7 | 74.6 | 55.9 |
+| loop | active output impedance up to crossover (kOhm) | <= 1.5 (budget) | 0.80 | 0.80 | 1.15 | 1.20 |
+| loop | active crossover (MHz) | >= 5 (budget) | 6.4 | 6.4 | 3.6 | 3.6 |
+| wm | `write_margin` (mV) | >= 100 | 553.6 | 214.0 | 393.9 | 743.3 |
+| wm | `write_margin_no_assist` (mV) | reported | 512.2 | 177.4 | 352.8 | 701.8 |
+| snm | `read_snm` (mV) | >= 100 | 374.1 | 282.3 | 203.7 | 235.1 |
+| sa_offset | `sa_offset` (mV) | <= 15 | 10.56 | 10.61 | 9.96 | 9.79 |
+| burst | access (ns) | <= 8 | 3.66 | 4.93 | 4.42 | 3.68 |
+| burst | gndh lowest (mV) | >= 110 | 144.0 | 145.8 | 146.1 | 143.4 |
+| burst | gndh highest (mV) | <= 190 | 166.8 | 161.5 | 164.1 | 171.2 |
+| burst | average current (uA) | <= 300 | 197.3 | 150.5 | 174.4 | 242.5 |
+| burst | flip margin (ns) | >= 0 | 0.26 | 0.48 | 0.42 | 0.28 |
+| burst | split at sae (mV) | >= 90 | 1689 | 1121 | 1151 | 1662 |
+| seq_smoke | `sequencer_smoke` (cycles) | 0 | 0 | 0 | 0 | 0 |
 
-Every row is met at every crossing. With the loop broken at the OTA's input
-instead, the active phase margin is 48.9-54.4 deg. gndh sits at 150.8-151.1 mV
-active and 151.4-152.3 mV in standby at the loop's operating point. The lowest
-write margin is at fs_lv_cold, close to the locked fs_hot (206.9 mV in the
-README's CI run of b4020ae), and the lowest SNM at ff_lv_hot. The
-sense amplifier's offset barely moves (9.9-10.8 mV, against 10.6 mV at ss_cold
-and 10.5 mV at fs_hot). At fs_lv_cold, 52-60 of the 128 decisions of each run
-had latch nodes still within vdd/2 of each other 1.5 ns after sae's edge
-(`unresolved`), as at ss_cold and sf_cold: near balance the latch regenerates
-slowly at -40 C and 1.5 V.
+Every row is met at every crossing, and no block needed a repair, so no
+crossing became a row. The loop's crossover falls below the 5 MHz of the
+budget at the two hot crossings with the most capacitance (3.6 MHz), as it does
+at the locked ff_hot (4.2 MHz) and fs_hot (3.7 MHz) in the CI run of e7cf2dc.
+The output impedance stays under 1.5 kOhm up to the crossover and gndh within
+143-172 mV through the burst, but the budget's crossover is missed and stays in
+`signoff/pending`. gndh sits at 150.8-151.1
+mV active and 151.1-151.8 mV in standby at the loop's operating point. The
+lowest write margin is at fs_lv_cold, next to the locked fs_hot, and the lowest
+SNM at ff_lv_hot. The sense amplifier's offset barely moves. At fs_lv_cold,
+49-55 of the 128 decisions of each offset run had latch nodes still within
+vdd/2 of each other 1.5 ns after sae's edge (`unresolved`), as at ss_cold and
+sf_cold: near balance the latch regenerates slowly at -40 C and 1.5 V.
 
-Not run yet: the whole-macro `burst` (decoder, column, timer and array with the
-generator) and `seq_smoke` at the crossings, which `make crossings` runs.
+## Margin ahead of the extraction
+
+The extracted bitlines will add read charge into gndh, which is largest at
+ff_hot, where every read discharges the bitlines fully. `make margin` runs the
+burst at ff_hot and sf_cold with every estimated wire load x 1.5
+(`crossings/galram_margin.toml`).
+
+MARGIN_RESULTS
