@@ -63,7 +63,7 @@ come from RESULTS_RUN.
      - the flow's check of ``t_seq`` did not cover 1.5 V
      - medium
      - the flow's slow corner at ss_n40C_1v44 with a 5% derate
-     - ``flow_setup``: not built yet (pending)
+     - ``flow_setup``: RESULT_R7
    * - R8
      - the CI time budget did not add up
      - medium

@@ -199,21 +199,18 @@ def clock_to_output(arrival, period, reference):
     """Each output's clock-to-output by corner: {(port, edge): {(corner, delay): ns}}.
 
     With reference, it counts from the clock's arrival at the register the port
-    delays refer to, as the check does (so a setup slack is t_seq less this),
-    and takes both transitions of pre_n and wl_en on either edge, as the check
-    does, because the XOR that makes them is not unate. Without, it counts from
-    the clock edge at the clk port and takes only what the macro can see: a, d,
-    wen, ren and ready move either way on the rising edge, pre_n and wl_en rise
-    on the rising edge and fall on the falling edge.
+    delays refer to, as the check does (so a setup slack is t_seq less this).
+    Without, it counts from the clock edge at the clk port. Either way it takes
+    what the macro can see: a, d, wen, ren and ready move either way on the
+    rising edge, pre_n and wl_en rise on the rising edge and fall on the falling
+    edge. The pulses' other two transitions have no setup path, because the SDC
+    declares the returns of the flops that make them false.
     """
     launch = {"rise": 0.0, "fall": period / 2}
     table = {}
     for port in LEVELS + PULSES:
         if port not in PULSES:
             cases = [("rise", "rise"), ("rise", "fall")]
-        elif reference:
-            cases = [(edge, transition) for edge in ("rise", "fall")
-                     for transition in ("rise", "fall")]
         else:
             cases = [("rise", "rise"), ("fall", "fall")]
         for corner in CORNERS:

@@ -41,3 +41,13 @@ set_output_delay {*}$outside -clock_fall -add_delay -min [expr {-$t_hold}] $puls
 # period away, so those two checks are false. Hold keeps both.
 set_false_path -setup -rise_from [get_clocks clk] -through $pulses -fall_to [get_clocks clk]
 set_false_path -setup -fall_from [get_clocks clk] -through $pulses -rise_to [get_clocks clk]
+
+# Each pulse is the OR of (launch & armed) over two pairs of flops. A launch
+# flop falls on a rising edge only while its armed flop is low, and an armed
+# flop rises on a falling edge only while its launch flop is low, each held so
+# for half a period, so neither transition can move a pulse. Setup through those
+# two transitions is false. Hold keeps them.
+set launch_q [get_pins {g_pulse*launch*/Q}]
+set armed_q  [get_pins {g_pulse*armed*/Q}]
+set_false_path -setup -rise_from [get_clocks clk] -fall_through $launch_q -to $pulses
+set_false_path -setup -fall_from [get_clocks clk] -rise_through $armed_q -to $pulses

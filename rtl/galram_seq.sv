@@ -1,36 +1,11 @@
 // galram_seq: the clocked read/write sequencer of the galram macro.
 //
-// One access per clock cycle (40 MHz, 25 ns):
-//   rising clk edge with ce & ready & !stby:
-//     registers we, addr, din; drives a and d (held until the next access);
-//     ren = !we and wen = we, each held from this rising edge to the next (both
-//     low in idle cycles); raises pre_n (precharge off) and wl_en.
-//   falling clk edge: wl_en and pre_n fall together (the macro orders
-//     precharge after its own delayed wordline enable).
-//   no access: pre_n low (precharge on), wl_en, wen and ren low.
-//
-// wen is a level, like a, d and ren, because the write drivers inside the
-// macro are timed by its delayed wordline enable and by done: a wen pulse
-// that arrived late would shorten the write while the replica-timed wordline
-// pulse does not wait for it. As a level it only has to settle before the
-// delayed enable rises, the same bound as the address.
-//
-// The pulses come from flops only, never from the clock gated by data: a
-// rising-edge flop toggles on each access, a falling-edge flop copies it, and
-// their XOR is high from the rising edge to the falling edge of an access
-// cycle. Only one XOR input moves at a time, so the pulse has no glitch.
-//
-// Wake: after reset (rst_n, asynchronous, active low) and after stby falls,
-// ready stays low and ce is ignored for WAKE_CYCLES rising edges. After reset
-// the elevated cell ground GNDH charges from 0 V on the generator's 60 uA
-// pull-up, boosted while gndh is far below its reference: 140 mV in 66-82 ns and
-// 155-165 mV at the first access. After stby falls the generator's bias is back
-// within a few nanoseconds (its current sources stay biased in standby), and the
-// wake cycles let gndh settle from the mode change. 4 cycles of 25 ns = 100 ns.
-// While stby is high ready is low and ce is ignored. stby is sampled on the
-// rising edge.
-
-// Every flop is reset, so every output is defined right after reset.
+// On a rising clk edge with ce, ready and !stby the sequencer registers we, addr
+// and din, drives a and d until the next access and wen or ren for the cycle,
+// and raises pre_n (precharge off) and wl_en until the falling edge. In other
+// cycles pre_n, wl_en, wen and ren stay low. After reset and after stby falls,
+// ready stays low and ce is ignored for WAKE_CYCLES rising edges while gndh
+// settles.
 
 module galram_seq #(
     parameter int WAKE_CYCLES = 4  // rising edges ignored after reset or stby fall; >= 1
@@ -63,6 +38,10 @@ module galram_seq #(
     assign access = ce & ready & ~stby;
 
     // Wake counter: loaded by reset and by standby, counts rising edges down.
+    // After reset gndh charges from 0 V on the generator's boosted 60 uA pull-up
+    // (140 mV in 66-82 ns, 155-165 mV at the first access). After stby falls the
+    // bias is back within a few nanoseconds, and the wake cycles let gndh settle
+    // from the mode change. 4 cycles of 25 ns = 100 ns.
     logic [CW-1:0] wake_cnt;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -80,6 +59,9 @@ module galram_seq #(
     end
 
     // Address, data, read and write enables, launched on the rising edge.
+    // wen is a level like ren, because the macro times its write drivers from its
+    // own delayed wordline enable and done, and a late wen pulse would shorten
+    // the write.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             a   <= '0;
@@ -96,26 +78,66 @@ module galram_seq #(
         end
     end
 
-    // Pulse toggle: rising-edge toggle, falling-edge copy
-    logic acc_tog_r, acc_tog_f;
+    // Pulses
+    // Accesses take turns on two pairs of flops. A pair's launch flop rises on
+    // the rising edge of its access, and its armed flop, a falling-edge copy of
+    // the launch flop's complement, falls half a cycle later, so the pulse is the
+    // OR of (launch & armed) over the pairs. A launch flop falls only while its
+    // armed flop is low, and an armed flop rises only while its launch flop is
+    // low, so neither return moves the pulse (the SDC declares those two
+    // transitions false). Alternating the pairs gives back-to-back accesses a
+    // fresh rising edge each.
+    logic       pair;
+    logic [1:0] taken;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            acc_tog_r <= 1'b0;
+            pair <= 1'b0;
         else if (access)
-            acc_tog_r <= ~acc_tog_r;
+            pair <= ~pair;
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // Copy of the launch flops for the armed flops to read, so that every
+    // launch flop drives only its own gate
+    (* keep *)
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            acc_tog_f <= 1'b0;
+            taken <= '0;
         else
-            acc_tog_f <= acc_tog_r;
+            taken <= {access & pair, access & ~pair};
     end
 
-    logic acc_pulse;
-    assign acc_pulse = acc_tog_r ^ acc_tog_f;
-    assign pre_n     = acc_pulse;
-    assign wl_en     = acc_pulse;
+    // One set of flops and gates for each port. The flow would otherwise merge
+    // the copies and drive both ports from one gate, 0.2 ns slower.
+    logic [1:0] pulse;
+
+    for (genvar p = 0; p < 2; p++) begin : g_pulse
+        logic [1:0] launch, armed;
+        (* keep *) logic [1:0] fire_n;
+
+        (* keep *)
+        always_ff @(posedge clk or negedge rst_n) begin
+            if (!rst_n)
+                launch <= '0;
+            else
+                launch <= {access & pair, access & ~pair};
+        end
+
+        (* keep *)
+        always_ff @(negedge clk or negedge rst_n) begin
+            if (!rst_n)
+                armed <= '0;
+            else
+                armed <= ~taken;
+        end
+
+        // NAND into NAND: fire_n is kept so that synthesis cannot fold the two
+        // levels into an AND-OR cell, whose stacked pull-up is 0.3 ns slower.
+        assign fire_n   = ~(launch & armed);
+        assign pulse[p] = ~&fire_n;
+    end
+
+    assign pre_n = pulse[0];
+    assign wl_en = pulse[1];
 
 endmodule

@@ -210,21 +210,42 @@ clears `ready` and both pulse flops in one time step, and Icarus updated `ready`
 first. Cause: a zero-width overlap of zero-delay simulation, not a fault of the
 sequencer. Fix: the bench's monitors judge the pins 1 ps after each change.
 
-**The sequencer's pulse outputs miss t_seq at the flow's slow corner.** In the
-flow (`make flow`, ss_n40C_1v44 with the 5% derate) pre_n and wl_en settle 2.51
+**The sequencer's pulse outputs missed t_seq at the flow's slow corner.** In the
+flow (`make flow`, ss_n40C_1v44 with the 5% derate) pre_n and wl_en settled 2.51
 ns after the registers' clock against the 1.8 ns budget (setup slack -0.711 ns).
-The path is acc_tog_f (dfrtn_1, the only size of a falling-edge flop with reset)
-at 1.40 ns, the XOR at 0.44 ns and the buffer that drives both ports at 0.67 ns.
-The rising edge, through acc_tog_r, takes 2.46 ns. The registered outputs (a, d,
-wen, ren, ready) take 1.52-1.64 ns. Port buffers first cost 0.4-0.7 ns on every
-output (a and d at 1.84 ns), so the flow now drives the ports straight from
-their registers. A stronger XOR without the buffer was worse (2.87 ns on
-placement estimates), because its input load slows the flop. Cause: a flop with
-asynchronous reset already takes about 1.4 ns of the 1.8 ns at 1.44 V and -40 C,
-which leaves no room for the XOR and the drive of two ports. Fix: not made yet.
-The pulse needs a shorter path in the RTL than a flop with asynchronous reset,
-an XOR and a shared drive. Counted from the clk port instead, the worst output
-takes 3.39 ns, of which about 0.9 ns is the clock tree.
+Each pulse was the XOR of a rising-edge toggle flop and a falling-edge copy, and
+one buffer drove both ports. The falling-edge flop (dfrtn_1, the only size of a
+falling-edge flop with reset) took 1.40 ns, the XOR 0.44 ns and the buffer 0.67
+ns. The registered outputs (a, d, wen, ren, ready) took 1.52-1.64 ns. Port
+buffers had first cost 0.4-0.7 ns on every output, so the flow drives the ports
+straight from their cells. Cause: a flop with asynchronous reset takes 1.1-1.4
+ns of the 1.8 ns at 1.44 V and -40 C even into one gate, which leaves about 0.5
+ns for logic. The XOR cell is two stages and not unate, so its worst arc counts
+for every transition, and the shared drive of two 20 fF ports cost the rest.
+
+Fix: each pulse is the OR of (launch & armed) over two pairs of flops that take
+the accesses in turn. The launch flop rises on the rising edge of its pair's
+access and the armed flop, a falling-edge copy of its complement, falls half a
+cycle later. The gates are NAND into NAND, and each port has its own flops and
+gates. The rise now goes through dfrtp_1 (1.13 ns into one gate), a NAND and a
+nand2_4 on the port, and the fall through dfrtn_1 (1.15 ns) and the same two
+gates. The flow then gives a setup slack of +0.070 ns at the slow corner
+(pre_n and wl_en 1.66-1.73 ns, a and d 1.33-1.60 ns), a hold slack of 0.059 ns
+at ff_n40C_1v95, no route violations and a skew margin of 0.18 ns, the address
+lagging wl_en by at most 0.22 ns (`make flow`). The variants were worse in the
+same flow. One gate driving both ports gave -0.044 ns, and an AND-OR cell
+(a22o_1) per port, which synthesis picks unless the NAND outputs are kept,
+gave -0.258 ns.
+
+The two return transitions of the pair flops are declared false for setup in
+the SDC. A launch flop falls on a rising edge only while its armed flop is low,
+and an armed flop rises on a falling edge only while its launch flop is low,
+each for half a period, so neither can move a pulse. Timed anyway on the same
+routed result, they would leave -0.098 ns (the armed flop's rise, 1.35 ns in
+dfrtn_1) and -0.063 ns (the launch flop's fall, 1.27 ns in dfrtp_1). The slower
+transition of every flop with reset in the kit's library takes about 1.3 ns or
+more at this corner, and two gates after it take 0.5 ns, so a pulse in which
+every transition of every flop is timed does not fit 1.8 ns.
 
 ## Simulation time
 
