@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small clean
+.PHONY: all cosim stim tables test sim check signoff pending results cross-wires crossings crossings-small model sweeps clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -112,5 +112,26 @@ crossings: cosim stim cross-wires
 	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
+# The model bench (model_agreement) at one corner while designing: make model CORNER=ss_cold.
+CORNER ?= tt
+model: cosim stim
+	signoff sim signoff/galram.toml model --corner $(CORNER)
+
+# Write margin against supply and GNDH, and leakage against temperature, model
+# beside schematic, outside CI: the sweeps bench at each corner (two at a time),
+# then docs/sweeps.md from their run folders.
+SWEEP_CORNERS ?= tt fs_hot ff_hot
+SWEEP_OUT     := build/sweeps
+empty :=
+space := $(empty) $(empty)
+comma := ,
+sweeps:
+	@status=0; \
+	signoff sim signoff/galram.toml sweeps --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    -j 2 --out $(SWEEP_OUT) || status=1; \
+	$(PYTHON) -m galram.sweeps --report docs/sweeps.md --command "make sweeps" \
+	    $(addprefix $(SWEEP_OUT)/spec/sweeps/,$(SWEEP_CORNERS)) || status=1; \
+	exit $$status
+
 clean:
-	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings
+	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings build/sweeps
