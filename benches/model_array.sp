@@ -1,4 +1,4 @@
-galram model: decoder and replica wordline delays, rbl capacitance, array leakage
+galram model: decoder and replica wordline delays, rbl capacitance
 * Run by galram/model.py, which puts the corner's models, the leaf cells and the
 * params vdd, gndh, v_m (from model_cell) and i_test ahead of this body.
 *
@@ -11,8 +11,9 @@ galram model: decoder and replica wordline delays, rbl capacitance, array leakag
 *           copy), t_en (enp to wled, the skew stage), t_rwl (wled to rwl)
 * Pins are driven through 1 kOhm with 0.2 ns edges, as from the sequencer; t_in
 * starts at the source, as t_seq ends there.
-* Leakage: the idle array and the bitline precharge on vdda, gndh at its level,
-* against temperature (model_array_leak.txt).
+* The cells hold a checkerboard: model_array_states.inc, which the script writes,
+* ties the high node of each cell to init_rail (at vdd) through a switch that is
+* closed at the operating point and opens at 15 ps.
 
 .param t_pre=1n
 .param t_draw=2n
@@ -22,6 +23,7 @@ galram model: decoder and replica wordline delays, rbl capacitance, array leakag
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 vgndh gndh 0 {gndh}
+.include model_array_states.inc
 
 * pins
 va a_src 0 {vdd}
@@ -67,9 +69,9 @@ irbl rbl 0 pwl(0 0 {t_draw} 0 {t_draw+10p} {i_test} {t_stop} {i_test} {t_stop+10
 .control
 set wr_singlescale
 set wr_vecnames
-save v(wl_en_src) v(xrd.enp) v(xrd.wled) v(rwl) v(rbl) i(vvdda)
+save v(wl_en_src) v(xrd.enp) v(xrd.wled) v(rwl) v(rbl)
 
-tran 2p 8n
+tran 10p 20n 0 100p
 meas tran v_start find v(rbl) at=$&tdraw
 meas tran t_cross when v(rbl)=$&vmc fall=1
 let c_rbl_ff = itest * (t_cross - tdraw) / (v_start - vmc) * 1e15
@@ -81,9 +83,5 @@ let t_in_ns = (t_enp - t_src) * 1e9
 let t_en_ns = (t_wled - t_enp) * 1e9
 let t_rwl_ns = (t_rwl - t_wled) * 1e9
 print c_rbl_ff t_in_ns t_en_ns t_rwl_ns
-
-dc temp -40 125 5
-let leak_ua = -i(vvdda) * 1e6
-wrdata model_array_leak.txt leak_ua
 .endc
 .end

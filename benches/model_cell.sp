@@ -64,7 +64,6 @@ wrdata model_cell_iv.txt v_bl i_cell
 
 dc vrbt 0 $&vddc 0.001
 meas dc v_m_v when v(xrt.dm)=v(rbt)
-print v_m_v
 
 tran $&tmax $&tstop 0 $&tmax
 let bl1 = v(bl1)

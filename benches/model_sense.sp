@@ -56,7 +56,7 @@ sinit1 xsa.xs1.hold init_rail init_release 0 init_switch
 
 .control
 save v(rbl) v(sae) v(xsa.xs0.holdb) v(xsa.xs1.holdb) v(q0) v(q1)
-tran 2p 6n
+tran 10p 16n 0 100p
 meas tran t_vm when v(rbl)=$&vmc fall=1
 meas tran t_sae when v(sae)=$&vhalf rise=1
 meas tran t_hold_set when v(xsa.xs0.holdb)=$&vhalf fall=1

@@ -4,8 +4,8 @@ Three short block decks at the corner give the model's parameters:
 
     benches/model_cell.sp     I_cell (one replica cell), V_M (the timer's first
                               inverter), write margin at two GNDH and two supplies
-    benches/model_array.sp    t_in, t_en, t_rwl (row decoder into the array), C_rbl,
-                              array leakage against temperature
+    benches/model_array.sp    t_in, t_en, t_rwl (row decoder into the array), C_rbl
+    benches/model_leak.sp     array leakage against temperature
     benches/model_sense.sp    t_rt (rbl at V_M to sae), t_sa, t_out
 
 Icarus then runs model/galram_model.sv under model/galram_model_read.sv, which
@@ -133,6 +133,28 @@ def parse_figures(text: str, names: list[str], where: str) -> dict[str, float]:
     return out
 
 
+_ROOT_INCLUDE = re.compile(r"^\.include\s+\"?\$ROOT/([^\"\s]+)\"?\s*$", re.IGNORECASE)
+
+
+def with_root(lines: list[str], root: Path, depth: int = 0) -> list[str]:
+    """$ROOT made the project's root, and each '.include $ROOT/...' put in place
+    (ngspice would take $ROOT in an included file's control block for a variable)."""
+    if depth > 4:
+        raise MeasurementError("includes nest more than four deep")
+    out = []
+    for line in lines:
+        m = _ROOT_INCLUDE.match(line.strip())
+        if m:
+            path = root / m.group(1)
+            if not path.is_file():
+                raise MeasurementError(f"{line.strip()}: {path}: no such file")
+            out.append(f"* included from {m.group(1)}")
+            out += with_root(path.read_text().splitlines(), root, depth + 1)
+        else:
+            out.append(line.replace("$ROOT", str(root)))
+    return out
+
+
 def deck_text(deck: Path, corner: Corner, params: dict[str, float]) -> str:
     """The deck as run: its title, the corner's header and cells, the params, its body."""
     if not deck.is_file():
@@ -140,7 +162,7 @@ def deck_text(deck: Path, corner: Corner, params: dict[str, float]) -> str:
     lines = deck.read_text().splitlines()
     if not lines or lines[0].startswith(("*", ".")):
         raise MeasurementError(f"{deck}: the first line must be the deck's title")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(corner.root))
+    body = "\n".join(with_root(lines[1:], corner.root))
     head = [lines[0], f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     head += [f".param {k}={v:.9g}" for k, v in params.items()]
     return "\n".join(head) + "\n" + body + "\n"
@@ -205,17 +227,24 @@ def write_margin_fit(vdd: float, vdd_other: float, wm_low: float, wm_high: float
 
 
 def leakage_fit(temp_c: np.ndarray, leak_ua: np.ndarray) -> dict[str, float]:
-    """Least squares of ln(leakage) on temperature: the leakage at 27 C and the
-    temperature step that doubles it."""
-    if temp_c.size < 2 or np.ptp(temp_c) <= 0:
-        raise MeasurementError("the leakage needs at least two temperatures")
+    """A floor plus an exponential: least squares of ln(leakage) on temperature
+    over the points at least ten times the smallest (where the exponential
+    rules), giving the exponential's value at 27 C and the step that doubles it;
+    the floor is what the coldest point holds beyond the exponential."""
+    if temp_c.size < 3 or np.ptp(temp_c) <= 0:
+        raise MeasurementError("the leakage needs at least three temperatures")
     if np.any(leak_ua <= 0):
         raise MeasurementError(f"array leakage is not positive (least {leak_ua.min():.3g} uA)")
-    slope, intercept = np.polyfit(temp_c - LEAK_TEMP_REF_C, np.log(leak_ua), 1)
+    steep = leak_ua >= 10.0 * leak_ua.min()
+    if np.count_nonzero(steep) < 2:
+        raise MeasurementError("array leakage does not grow with temperature")
+    slope, intercept = np.polyfit(temp_c[steep] - LEAK_TEMP_REF_C, np.log(leak_ua[steep]), 1)
     if slope <= 0:
         raise MeasurementError("array leakage does not grow with temperature")
-    return {"LEAK_REF_UA": float(math.exp(intercept)), "LEAK_TEMP_REF_C": LEAK_TEMP_REF_C,
-            "LEAK_DOUBLING_C": float(math.log(2.0) / slope)}
+    cold = int(np.argmin(temp_c))
+    floor = leak_ua[cold] - math.exp(intercept + slope * (temp_c[cold] - LEAK_TEMP_REF_C))
+    return {"LEAK_FLOOR_UA": max(0.0, float(floor)), "LEAK_REF_UA": float(math.exp(intercept)),
+            "LEAK_TEMP_REF_C": LEAK_TEMP_REF_C, "LEAK_DOUBLING_C": float(math.log(2.0) / slope)}
 
 
 def slower_edge(figures: dict[str, float]) -> tuple[float, float]:
@@ -307,14 +336,31 @@ class ArrayFigures:
     leak_params: dict[str, float]
 
 
+def state_ties(instance: str, rows: int = 16, columns: int = 16) -> str:
+    """Switches that hold a checkerboard in the cells of an array instance until
+    15 ps: the high node of each cell (q for a 1) is tied to init_rail, at vdd."""
+    lines = ["* cell states: a checkerboard, held until 15 ps",
+             "vinit_rail init_rail 0 {vdd}",
+             "vinit_release init_release 0 pwl(0 1 10p 1 20p 0)",
+             ".model init_switch sw vt=0.5 vh=0 ron=1 roff=1e15"]
+    for row in range(rows):
+        for column in range(columns):
+            node = "q" if (row + column) % 2 else "qb"
+            lines.append(f"sinit_r{row}_c{column} {instance}.xr{row}.xc{column}.{node} "
+                         "init_rail init_release 0 init_switch")
+    return "\n".join(lines) + "\n"
+
+
 def measure_array(corner: Corner, cell: CellFigures) -> ArrayFigures:
     i_test = REPLICA_CELLS * cell.i_cell_ua * 1e-6
+    (corner.run_dir / "model_array_states.inc").write_text(state_ties("xarray"))
     figures = run_ngspice(corner.root / "benches" / "model_array.sp", corner,
                           {"gndh": GNDH_V, "v_m": cell.v_m, "i_test": i_test},
                           ["c_rbl_ff", "t_in_ns", "t_en_ns", "t_rwl_ns"])
     if figures["c_rbl_ff"] <= 0:
         raise MeasurementError(f"C_rbl = {figures['c_rbl_ff']:.4g} fF is not positive")
-    leak = read_wrdata(corner.run_dir / "model_array_leak.txt")
+    run_ngspice(corner.root / "benches" / "model_leak.sp", corner, {"gndh": GNDH_V}, [])
+    leak = read_wrdata(corner.run_dir / "model_leak.txt")
     temps, leak_ua = leak.scale, leak.col("leak_ua")
     return ArrayFigures({k: figures[k] for k in ("t_in_ns", "t_en_ns", "t_rwl_ns")},
                         figures["c_rbl_ff"], temps, leak_ua, leakage_fit(temps, leak_ua))

@@ -41,10 +41,11 @@ module galram_model #(
     parameter real WM_PER_VDD = 400.0,
     parameter real WM_PER_GNDH = 1000.0,
 
-    // array leakage, exponential in temperature
-    parameter real LEAK_REF_UA = 0.02,
+    // array leakage: a floor and an exponential in temperature
+    parameter real LEAK_FLOOR_UA = 0.0001,
+    parameter real LEAK_REF_UA = 0.002,
     parameter real LEAK_TEMP_REF_C = 27.0,
-    parameter real LEAK_DOUBLING_C = 12.0
+    parameter real LEAK_DOUBLING_C = 11.0
 ) (
     input  logic        pre_n,
     input  logic        wl_en,
@@ -76,7 +77,7 @@ module galram_model #(
     endfunction
 
     function automatic real array_leakage_ua(input real temp_c);
-        return LEAK_REF_UA * 2.0 ** ((temp_c - LEAK_TEMP_REF_C) / LEAK_DOUBLING_C);
+        return LEAK_FLOOR_UA + LEAK_REF_UA * 2.0 ** ((temp_c - LEAK_TEMP_REF_C) / LEAK_DOUBLING_C);
     endfunction
 
     // figures at this corner, for benches to read

@@ -88,16 +88,30 @@ def test_the_write_margin_plane(vdd, vdd_other):
 
 
 def test_leakage_doubling_is_recovered():
-    temps = np.arange(-40.0, 126.0, 5.0)
-    leak = 0.05 * 2.0 ** ((temps - 27.0) / 18.0)
+    temps = np.arange(-40.0, 126.0, 15.0)
+    leak = 0.002 * 2.0 ** ((temps - 27.0) / 11.0)
     fit = leakage_fit(temps, leak)
-    assert fit["LEAK_REF_UA"] == pytest.approx(0.05, rel=1e-6)
-    assert fit["LEAK_DOUBLING_C"] == pytest.approx(18.0, rel=1e-6)
+    assert fit["LEAK_REF_UA"] == pytest.approx(0.002, rel=1e-6)
+    assert fit["LEAK_DOUBLING_C"] == pytest.approx(11.0, rel=1e-6)
+    assert fit["LEAK_FLOOR_UA"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_a_leakage_floor_is_kept_apart():
+    temps = np.arange(-40.0, 126.0, 15.0)
+    leak = 1e-4 + 0.002 * 2.0 ** ((temps - 27.0) / 11.0)
+    fit = leakage_fit(temps, leak)
+    assert fit["LEAK_DOUBLING_C"] == pytest.approx(11.0, rel=0.03)
+    assert fit["LEAK_REF_UA"] == pytest.approx(0.002, rel=0.1)
+    assert fit["LEAK_FLOOR_UA"] == pytest.approx(1e-4, rel=0.2)
+    model = fit["LEAK_FLOOR_UA"] + fit["LEAK_REF_UA"] * 2.0 ** ((temps - 27.0)
+                                                              / fit["LEAK_DOUBLING_C"])
+    assert np.all(np.abs(model / leak - 1.0) < 0.15)
 
 
 @pytest.mark.parametrize("leak, message", [
     (np.array([0.1, 0.05, 0.02]), "does not grow"),
     (np.array([0.0, 0.05, 0.2]), "not positive"),
+    (np.array([0.01, 0.011, 0.012]), "does not grow"),
 ])
 def test_leakage_that_cannot_be_fitted_fails(leak, message):
     with pytest.raises(MeasurementError, match=message):
@@ -135,7 +149,24 @@ def test_a_deck_gets_the_corner_ahead_of_its_body(tmp_path):
     assert lines[0] == "title line"
     assert lines[1].endswith('header.spice"') and lines[2].endswith('cells.spice"')
     assert lines[3] == ".param v_m=0.85"
-    assert lines[4] == f".include {ROOT}/spice/galram.spice"
+    assert lines[4] == "* included from spice/galram.spice"
+    assert ".subckt galram pre_n wl_en wen ren a0 a1 a2 a3" in text
+
+
+def test_root_includes_are_put_in_place(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include $ROOT/benches/seq.inc\n.end\n")
+    text = deck_text(deck, corner_in(tmp_path), {})
+    assert "$ROOT" not in text
+    assert f'simulation="{ROOT}/build/cosim/galram_seq_cosim.so"' in text
+    assert "aseq_src [" in text
+
+
+def test_a_missing_root_include_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title line\n.include $ROOT/benches/nothing.inc\n.end\n")
+    with pytest.raises(MeasurementError, match="no such file"):
+        deck_text(deck, corner_in(tmp_path), {})
 
 
 def test_a_deck_without_a_title_fails(tmp_path):
