@@ -44,6 +44,8 @@ REPLICA_CELLS = 4         # k: replica cells on rwl
 WM_GNDH_LOW = 0.11        # the write margin's GNDH points (model_cell.sp)
 WM_GNDH_HIGH = 0.19
 LEAK_TEMP_REF_C = 27.0
+KELVIN = 273.15
+BOLTZMANN_EV = 8.617333e-5   # eV/K
 SUPPLY_RANGE = (1.5, 1.95)
 
 NGSPICE_INIT = """set num_threads=1
@@ -227,10 +229,10 @@ def write_margin_fit(vdd: float, vdd_other: float, wm_low: float, wm_high: float
 
 
 def leakage_fit(temp_c: np.ndarray, leak_ua: np.ndarray) -> dict[str, float]:
-    """A floor plus an exponential: least squares of ln(leakage) on temperature
-    over the points at least ten times the smallest (where the exponential
-    rules), giving the exponential's value at 27 C and the step that doubles it;
-    the floor is what the coldest point holds beyond the exponential."""
+    """A floor plus an Arrhenius term: least squares of ln(leakage) on 1/T over the
+    points at least ten times the smallest (where the Arrhenius term rules),
+    giving its value at 27 C and its activation energy; the floor is what the
+    coldest point holds beyond it."""
     if temp_c.size < 3 or np.ptp(temp_c) <= 0:
         raise MeasurementError("the leakage needs at least three temperatures")
     if np.any(leak_ua <= 0):
@@ -238,13 +240,21 @@ def leakage_fit(temp_c: np.ndarray, leak_ua: np.ndarray) -> dict[str, float]:
     steep = leak_ua >= 10.0 * leak_ua.min()
     if np.count_nonzero(steep) < 2:
         raise MeasurementError("array leakage does not grow with temperature")
-    slope, intercept = np.polyfit(temp_c[steep] - LEAK_TEMP_REF_C, np.log(leak_ua[steep]), 1)
+    inverse = 1.0 / (LEAK_TEMP_REF_C + KELVIN) - 1.0 / (temp_c + KELVIN)
+    slope, intercept = np.polyfit(inverse[steep], np.log(leak_ua[steep]), 1)
     if slope <= 0:
         raise MeasurementError("array leakage does not grow with temperature")
     cold = int(np.argmin(temp_c))
-    floor = leak_ua[cold] - math.exp(intercept + slope * (temp_c[cold] - LEAK_TEMP_REF_C))
+    floor = leak_ua[cold] - math.exp(intercept + slope * inverse[cold])
     return {"LEAK_FLOOR_UA": max(0.0, float(floor)), "LEAK_REF_UA": float(math.exp(intercept)),
-            "LEAK_TEMP_REF_C": LEAK_TEMP_REF_C, "LEAK_DOUBLING_C": float(math.log(2.0) / slope)}
+            "LEAK_TEMP_REF_C": LEAK_TEMP_REF_C, "LEAK_EA_EV": float(slope * BOLTZMANN_EV)}
+
+
+def leakage_ua(params: dict[str, float], temp_c: float) -> float:
+    """The model's array leakage (the same equation as galram_model.sv)."""
+    inverse = 1.0 / (params["LEAK_TEMP_REF_C"] + KELVIN) - 1.0 / (temp_c + KELVIN)
+    return params["LEAK_FLOOR_UA"] + params["LEAK_REF_UA"] * math.exp(
+        params["LEAK_EA_EV"] / BOLTZMANN_EV * inverse)
 
 
 def slower_edge(figures: dict[str, float]) -> tuple[float, float]:

@@ -41,11 +41,11 @@ module galram_model #(
     parameter real WM_PER_VDD = 400.0,
     parameter real WM_PER_GNDH = 1000.0,
 
-    // array leakage: a floor and an exponential in temperature
-    parameter real LEAK_FLOOR_UA = 0.0001,
-    parameter real LEAK_REF_UA = 0.002,
+    // array leakage: a floor and an Arrhenius term
+    parameter real LEAK_FLOOR_UA = 2.4e-5,
+    parameter real LEAK_REF_UA = 0.0041,
     parameter real LEAK_TEMP_REF_C = 27.0,
-    parameter real LEAK_DOUBLING_C = 11.0
+    parameter real LEAK_EA_EV = 0.56
 ) (
     input  logic        pre_n,
     input  logic        wl_en,
@@ -76,8 +76,12 @@ module galram_model #(
         return WM_REF_MV + WM_PER_VDD * (vdd - WM_VDD_REF) + WM_PER_GNDH * (gndh - WM_GNDH_REF);
     endfunction
 
+    localparam real KELVIN = 273.15;
+    localparam real BOLTZMANN_EV = 8.617333e-5;
+
     function automatic real array_leakage_ua(input real temp_c);
-        return LEAK_FLOOR_UA + LEAK_REF_UA * 2.0 ** ((temp_c - LEAK_TEMP_REF_C) / LEAK_DOUBLING_C);
+        return LEAK_FLOOR_UA + LEAK_REF_UA * $exp(LEAK_EA_EV / BOLTZMANN_EV
+            * (1.0 / (LEAK_TEMP_REF_C + KELVIN) - 1.0 / (temp_c + KELVIN)));
     endfunction
 
     // figures at this corner, for benches to read

@@ -7,10 +7,12 @@ import numpy as np
 import pytest
 
 from galram.model import (Corner, access_error_pct, deck_text, harmonic_mean_current,
-                          leakage_fit, other_supply, parse_figures, replica_ns, run_model,
-                          slower_edge, write_margin_fit)
+                          leakage_fit, leakage_ua, other_supply, parse_figures, replica_ns,
+                          run_icarus, run_model, slower_edge, write_margin_fit)
+from galram.sweeps import model_points
 from galram.wave import MeasurementError
 from synth import ROOT, run_tool
+
 
 def test_figures_are_read_by_name():
     text = "Circuit: x\nc_rbl_ff = 2.512e+01\n  t_in_ns   =  0.4125\nnoise line\n"
@@ -87,24 +89,27 @@ def test_the_write_margin_plane(vdd, vdd_other):
         write_margin_fit(vdd, vdd, 1, 2, 3)
 
 
-def test_leakage_doubling_is_recovered():
+def arrhenius(temps, ref_ua, ea_ev):
+    return ref_ua * np.exp(ea_ev / 8.617333e-5 * (1 / 300.15 - 1 / (temps + 273.15)))
+
+
+def test_leakage_activation_energy_is_recovered():
     temps = np.arange(-40.0, 126.0, 15.0)
-    leak = 0.002 * 2.0 ** ((temps - 27.0) / 11.0)
-    fit = leakage_fit(temps, leak)
-    assert fit["LEAK_REF_UA"] == pytest.approx(0.002, rel=1e-6)
-    assert fit["LEAK_DOUBLING_C"] == pytest.approx(11.0, rel=1e-6)
+    fit = leakage_fit(temps, arrhenius(temps, 0.004, 0.56))
+    assert fit["LEAK_REF_UA"] == pytest.approx(0.004, rel=1e-6)
+    assert fit["LEAK_EA_EV"] == pytest.approx(0.56, rel=1e-6)
     assert fit["LEAK_FLOOR_UA"] == pytest.approx(0.0, abs=1e-9)
+    assert leakage_ua(fit, 125.0) == pytest.approx(float(arrhenius(np.array(125.0), 0.004, 0.56)))
 
 
 def test_a_leakage_floor_is_kept_apart():
     temps = np.arange(-40.0, 126.0, 15.0)
-    leak = 1e-4 + 0.002 * 2.0 ** ((temps - 27.0) / 11.0)
+    leak = 1e-4 + arrhenius(temps, 0.004, 0.56)
     fit = leakage_fit(temps, leak)
-    assert fit["LEAK_DOUBLING_C"] == pytest.approx(11.0, rel=0.03)
-    assert fit["LEAK_REF_UA"] == pytest.approx(0.002, rel=0.1)
+    assert fit["LEAK_EA_EV"] == pytest.approx(0.56, rel=0.03)
+    assert fit["LEAK_REF_UA"] == pytest.approx(0.004, rel=0.05)
     assert fit["LEAK_FLOOR_UA"] == pytest.approx(1e-4, rel=0.2)
-    model = fit["LEAK_FLOOR_UA"] + fit["LEAK_REF_UA"] * 2.0 ** ((temps - 27.0)
-                                                              / fit["LEAK_DOUBLING_C"])
+    model = np.array([leakage_ua(fit, t) for t in temps])
     assert np.all(np.abs(model / leak - 1.0) < 0.15)
 
 
@@ -201,3 +206,25 @@ def test_the_model_at_its_pins(tmp_path):
                     str(ROOT / "model" / "galram_model.sv")], check=True)
     r = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert "model_pins failures = 0" in r.stdout, r.stdout
+
+
+def test_the_sweep_driver_gives_the_equations(tmp_path):
+    corner = corner_in(tmp_path)
+    (tmp_path / "sweep_points.txt").write_text("wm 1.5 0.11\nwm 1.95 0.19\nleak -40\nleak 125\n")
+    params = {"WM_REF_MV": 400.0, "WM_VDD_REF": 1.8, "WM_GNDH_REF": 0.11, "WM_PER_VDD": 500.0,
+              "WM_PER_GNDH": 300.0, "LEAK_FLOOR_UA": 1e-4, "LEAK_REF_UA": 0.004,
+              "LEAK_TEMP_REF_C": 27.0, "LEAK_EA_EV": 0.56}
+    out = run_icarus(corner, params, "galram_model_sweep")
+    wm = model_points(out, "wm")
+    assert wm[(1.5, 0.11)] == pytest.approx(400.0 - 150.0, abs=1e-3)
+    assert wm[(1.95, 0.19)] == pytest.approx(400.0 + 75.0 + 24.0, abs=1e-3)
+    leak = model_points(out, "leak")
+    for temp in (-40.0, 125.0):
+        assert leak[(temp,)] == pytest.approx(leakage_ua(params, temp), rel=1e-4)
+
+
+def test_garbled_sweep_lines_fail():
+    with pytest.raises(MeasurementError, match="garbled"):
+        model_points("wm 1.5 x 300\n", "wm")
+    with pytest.raises(MeasurementError, match="numbers"):
+        model_points("leak 25\n", "leak")
