@@ -19,6 +19,7 @@ import argparse
 import datetime
 import math
 import os
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -131,57 +132,75 @@ def _table(path: Path) -> list[list[str]]:
     return rows
 
 
+def _paragraph(text: str) -> list[str]:
+    return textwrap.wrap(text, width=88) + [""]
+
+
 def report(run_dirs: list[Path], command: str) -> str:
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    out = ["# Write margin and leakage sweeps", "",
-           "The real-number model (`model/galram_model.sv`) gives the write margin as a "
-           "plane in supply and GNDH and the array's leakage as an exponential in "
-           "temperature. Its parameters come from the model bench's block decks at "
-           "each corner (`benches/model_cell.sp`, `benches/model_array.sp`): the plane "
-           "passes through the cell's margins at the corner's supply with GNDH at 110 "
-           "and 190 mV and at a second supply 0.2 V away, and the exponential is a "
-           "least-squares fit to the array deck's leakage from -40 to 125 C. The "
-           "schematic columns are one cell on transistors over the grid "
-           "(`benches/model_sweep.sp`, the wm bench's ramp) and the array deck's "
-           "leakage itself, so the leakage columns show how far the exponential "
-           "bends from the transistors.", "",
-           f"Run on {when} with `{command}`: the `sweeps` bench (`python3 -m "
-           "galram.sweeps`) once at each corner below, no mismatch. Every figure "
-           "is either *schematic* (ngspice on the transistors) or *model* "
-           "(Icarus on the real-number model).", ""]
+    out = ["# Write margin and leakage sweeps", ""]
+    out += _paragraph(
+        "The real-number model (`model/galram_model.sv`) gives the write margin as a "
+        "plane in supply and GNDH, and the array's leakage as a floor plus an Arrhenius "
+        "term in temperature. Its parameters come from the model bench's block decks at "
+        "each corner. The plane passes through one cell's margins at the corner's supply "
+        "with GNDH at 110 and 190 mV and at a second supply 0.2 V away "
+        "(`benches/model_cell.sp`). The leakage terms are fitted to the idle array's "
+        "leakage from -40 to 125 C in steps of 15 C (`benches/model_leak.sp`). Here the "
+        "model is set beside the transistors: one cell over a grid of supply and GNDH "
+        "(`benches/model_sweep.sp`, the wm bench's ramp), and the leakage deck's own "
+        "points, so the leakage columns show how well the fitted curve follows them.")
+    out += _paragraph(
+        f"Run on {when} with `{command}`: the `sweeps` bench (`python3 -m galram.sweeps`) "
+        "once at each corner below, without mismatch, two corners at a time. A schematic "
+        "figure is ngspice on the transistors; a model figure is Icarus on the "
+        "real-number model with that corner's parameters.")
+    summary = ["| corner | write margin, largest model - schematic (mV) | leakage, model / "
+               "schematic | write-margin points without a figure |", "|---|---|---|---|"]
+    sections = []
     for run_dir in run_dirs:
         head = _table(run_dir / "sweep_corner.txt")[0]
         name, process, vdd, temp = head[:4]
-        out += [f"## Corner {name} ({process}, {vdd} V, {temp} C)", "",
-                "Write margin (mV), the highest bitline voltage that still flips the "
-                "cell, at the corner's process and temperature:", "",
-                "| supply (V) | GNDH (mV) | schematic | model | model - schematic |",
-                "|---|---|---|---|---|"]
-        missed = []
-        for row in _table(run_dir / "sweep_wm.txt")[1:]:
-            vdd_v, gndh_mv, sch, mod, note = row
+        wm_rows = _table(run_dir / "sweep_wm.txt")[1:]
+        leak_rows = _table(run_dir / "sweep_leak.txt")[1:]
+        section = [f"## Corner {name} ({process}, {vdd} V, {temp} C)", "",
+                   "Write margin (mV), the highest bitline voltage that still flips the "
+                   "cell, at the corner's process and temperature:", "",
+                   "| supply (V) | GNDH (mV) | schematic | model | model - schematic |",
+                   "|---|---|---|---|---|"]
+        missed, worst = [], 0.0
+        for vdd_v, gndh_mv, sch, mod, note in wm_rows:
             if note != "-":
                 missed.append(f"{vdd_v} V, {gndh_mv} mV: {note.replace('_', ' ')}")
-                out.append(f"| {vdd_v} | {gndh_mv} | no figure | {mod} | |")
-            else:
-                out.append(f"| {vdd_v} | {gndh_mv} | {sch} | {mod} | "
-                           f"{float(mod) - float(sch):+.1f} |")
-        out.append("")
-        if missed:
-            out += ["Points without a schematic figure:", ""] + [f"- {m}" for m in missed] + [""]
-        out += [f"Array leakage (uA) from vdda, idle, bitlines precharged, GNDH at "
-                f"{GNDH_V * 1e3:g} mV, at {vdd} V:", "",
-                "| temperature (C) | schematic | model | model / schematic |",
-                "|---|---|---|---|"]
-        rows = _table(run_dir / "sweep_leak.txt")[1:]
-        step = max(1, len(rows) // 12)
-        for k, (temp_c, sch, mod) in enumerate(rows):
-            if k % step and k != len(rows) - 1:
+                section.append(f"| {vdd_v} | {gndh_mv} | no figure | {mod} | |")
                 continue
-            out.append(f"| {temp_c} | {float(sch):.4g} | {float(mod):.4g} | "
-                       f"{float(mod) / float(sch):.2f} |")
-        out.append("")
-    return "\n".join(out)
+            diff = float(mod) - float(sch)
+            worst = diff if abs(diff) > abs(worst) else worst
+            section.append(f"| {vdd_v} | {gndh_mv} | {sch} | {mod} | {diff:+.1f} |")
+        section.append("")
+        if missed:
+            section += ["Points without a schematic figure:", ""]
+            section += [f"- {m}" for m in missed] + [""]
+        section += [f"Array leakage (uA), idle, wordlines at 0 V, bitlines at {vdd} V, GNDH at "
+                    f"{GNDH_V * 1e3:g} mV:", "",
+                    "| temperature (C) | schematic | model | model / schematic |",
+                    "|---|---|---|---|"]
+        ratios = []
+        for temp_c, sch, mod in leak_rows:
+            ratio = float(mod) / float(sch)
+            ratios.append(ratio)
+            section.append(f"| {temp_c} | {float(sch):.4g} | {float(mod):.4g} | {ratio:.2f} |")
+        section.append("")
+        sections += section
+        summary.append(f"| {name} | {worst:+.1f} | {min(ratios):.2f} to {max(ratios):.2f} | "
+                       f"{len(missed)} of {len(wm_rows)} |")
+    out += ["## Summary", ""] + summary + [""]
+    out += _paragraph(
+        "The plane passes exactly through its three points, so its error grows towards "
+        "the far corners of the grid. The leakage terms are fitted where the Arrhenius "
+        "term rules (ten times the coldest point and more), so the largest ratios "
+        "come at the cold end, on the smallest leakage.")
+    return "\n".join(out + sections).rstrip() + "\n"
 
 
 def main(argv: list[str]) -> int:

@@ -337,3 +337,34 @@ deck holds the macro's stby pin at vdd from t = 0, so its operating point is the
 settled standby state, and it prints gndh there as gndh_stby_mv: 6.63 uA and
 145.3-157.9 mV at ff_hot (mean + 3 sigma and mean - 3 sigma, 8 samples; `signoff sim
 signoff/galram.toml standby --corner ff_hot --samples 8`, schematic).
+
+## Model bench
+
+**The array's leakage read 590 uA at -40 C.** The first leakage sweep ran on the
+array as the decoder deck left it, with every cell free. Some cells came out of
+the operating point half-way, both nodes near VDD/2, and drew crowbar current
+(590 uA at -40 C, then 124 uA at -35 C as the sweep moved on). Fix: the model
+bench writes switches that hold a checkerboard in the cells, as the whole-macro
+decks do, and the leakage counts their current with the supply's.
+
+**One temperature of the leakage sweep had word 15 selected.** With the row
+decoder in the same deck, the DC sweep at 35 C converged with `wl15` and `rwl`
+at 1.8 V although `wl_en` was low, and each point of the sweep took about 7 s.
+Fix: the leakage has its own deck, the array alone with its wordlines held at
+0 V and its bitlines at VDD (`benches/model_leak.sp`, 6-8 s).
+
+**gmin set the array's leakage at low temperature.** With ngspice's default
+gmin of 1 pS from each of about 2,000 nodes near VDD, the array's leakage sat at
+2.6-2.7 nA from -40 to -10 C. Fix: `.option gmin=1e-15` in the leakage deck;
+the array then reads 0.12 nA at -40 C and the same 745 nA at 125 C (tt,
+schematic).
+
+**The decoder deck took two minutes for 8 ns.** `tran 2p 8n` capped the step at
+2 ps over about 2,300 MOSFETs. Fix: `tran 10p 20n 0 100p`, whose step follows the
+edges (25-31 s a run under signoff, of which 10-20 s is netlist expansion).
+
+**The block decks' windows ended before a slow decoder finished.** With the
+skew stage at 1.5 um (the planted fault), `rwl` rose after the 8 ns window of the
+decoder deck and the bench stopped with a failed measure instead of giving an
+access time. Fix: 20 ns windows in the decoder deck and 16 ns in the sense deck,
+so a slow circuit gives a long access, which its rows then judge.
