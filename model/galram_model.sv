@@ -1,15 +1,10 @@
 // galram_model: real-number model of the galram macro at the sequencer's pins.
 //
-// An access starts on the rise of wl_en. The macro samples a, d, wen, ren, pre_n
-// and stby when its delayed wordline enable rises (t_in after wl_en), and the
-// replica timer ends the access. A write stores d when the cell's write margin
-// at VDD and GNDH is positive; a read sets q when the sense amplifiers fire and
-// the output stage follows, access_ns() - T_SEQ_NS after wl_en. q holds
-// otherwise, since the output latch is set only by a read.
-//
-// The parameters are the terms of the access equation, the write margin and the
-// array leakage at one corner; the defaults are the typical corner (tt, 1.8 V,
-// 27 C), and the model bench fills them from its block decks at each corner.
+// An access starts on the rise of wl_en, and the macro samples its pins t_in later,
+// when its delayed wordline enable rises. A write stores d if the write margin at
+// VDD and GNDH is positive, and a read sets q access_ns() - T_SEQ_NS after wl_en,
+// which the output latch then holds. The defaults are the typical corner (tt,
+// 1.8 V, 27 C), and the model bench fills every parameter from its block decks.
 
 `timescale 1ns / 1ps
 
@@ -21,31 +16,31 @@ module galram_model #(
     parameter real T_SEQ_NS = 0.8,
 
     // access terms, ns
-    parameter real T_IN_NS = 0.55,
-    parameter real T_EN_NS = 0.25,
-    parameter real T_RWL_NS = 0.05,
-    parameter real T_RT_NS = 0.15,
-    parameter real T_SA_NS = 0.15,
-    parameter real T_OUT_NS = 0.2,
+    parameter real T_IN_NS = 0.259,
+    parameter real T_EN_NS = 0.582,
+    parameter real T_RWL_NS = 0.442,
+    parameter real T_RT_NS = 0.260,
+    parameter real T_SA_NS = 0.198,
+    parameter real T_OUT_NS = 0.085,
 
     // replica bitline
-    parameter real C_RBL_FF = 25.0,
-    parameter real V_M = 0.85,
+    parameter real C_RBL_FF = 17.3,
+    parameter real V_M = 0.883,
     parameter real K_REPLICA = 4.0,
-    parameter real I_CELL_UA = 40.0,
+    parameter real I_CELL_UA = 106.2,
 
     // write margin about a reference point, mV and mV/V
-    parameter real WM_REF_MV = 550.0,
+    parameter real WM_REF_MV = 675.0,
     parameter real WM_VDD_REF = 1.8,
     parameter real WM_GNDH_REF = 0.11,
-    parameter real WM_PER_VDD = 400.0,
-    parameter real WM_PER_GNDH = 1000.0,
+    parameter real WM_PER_VDD = 553.3,
+    parameter real WM_PER_GNDH = 373.2,
 
     // array leakage: a floor and an Arrhenius term
-    parameter real LEAK_FLOOR_UA = 2.4e-5,
-    parameter real LEAK_REF_UA = 0.0041,
+    parameter real LEAK_FLOOR_UA = 1.14e-4,
+    parameter real LEAK_REF_UA = 0.00353,
     parameter real LEAK_TEMP_REF_C = 27.0,
-    parameter real LEAK_EA_EV = 0.56
+    parameter real LEAK_EA_EV = 0.566
 ) (
     input  logic        pre_n,
     input  logic        wl_en,
