@@ -76,7 +76,8 @@ the sequencer in d_cosim. The reference is taken as the burst bench's
 the read access limit of 8 ns).
 
 Runs of `signoff sim signoff/galram.toml model --corner C` on 776bcfe (two at a
-time, with other designers' runs sharing the machine):
+time, with other designers' runs sharing the machine; the tt run repeated on
+09a8866 gave the same figures):
 
 | corner | model (ns) | reference, schematic (ns) | error (%) | run (s) |
 |---|---|---|---|---|
@@ -96,6 +97,21 @@ reaches V_M 0.49 ns after `rwl` passes VDD/2, against 0.08 ns in the equation.
 The timer term then sees rbl falling at 10 V/ns in its deck, against 2.4 V/ns in
 the macro, which costs another 0.18 ns (ss_cold, from a reference run with the
 inner nodes saved, schematic).
+
+## Planted fault
+
+`tests/faults/skew_stage_length.patch` gives the decoder's skew stage a channel
+length of 1.5 um instead of 0.5 um. The decoder deck sees it, so the model's
+`T_EN_NS` and its access move with the circuit, and `model_access` fails. In the
+fault run of `signoff run signoff/galram.toml --only faults -j 2` the model read
+9.59 ns at ss_cold, 9.20 ns at sf_cold and 8.09 ns at fs_hot (4.74 ns at tt, 3.90 ns
+at ff_hot), while `model_agreement` stayed between 0.2 and 7.1 %. Its five runs
+took 300 s two at a time, about 10 core-minutes.
+
+A replica column with k = 1 in place of 4 was tried first. The replica term is
+only 0.03-0.08 ns, so the macro slowed by 0.15-0.47 ns and `model_agreement` read
+16.9 % at ss_cold but 8.1 % at ff_hot. That catch would rest on the model's own
+bias at ss_cold, so it is not used.
 
 ## Sweeps
 
