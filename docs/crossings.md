@@ -88,4 +88,19 @@ ff_hot, where every read discharges the bitlines fully. `make margin` runs the
 burst at ff_hot and sf_cold with every estimated wire load x 1.5
 (`crossings/galram_margin.toml`).
 
-MARGIN_RESULTS
+`make margin` on 2026-12-26 (the project at f52ea01, schematic, one nominal run
+a corner), beside the same burst with the wire loads as estimated (`signoff sim
+signoff/galram.toml burst --corner ff_hot,sf_cold --samples 0` on the same
+netlist):
+
+| corner | wire loads | gndh lowest (mV) | gndh highest (mV) | access (ns) | average current (uA) |
+|---|---|---|---|---|---|
+| ff_hot | as estimated | 143.2 | 169.5 | 2.04 | 228.8 |
+| ff_hot | x 1.5 | 142.0 | 173.9 | 2.25 | 239.0 |
+| sf_cold | x 1.5 | 140.4 | 165.6 | 6.06 | 157.3 |
+
+Half as much wire again raises the ff_hot peak by 4.4 mV. Read linearly, the
+wire loads would have to reach about 2.5 times their estimate before the nominal
+peak came to 183 mV, where the first CI runs had 7 mV left for mismatch. With x
+1.5 wires the nominal peak keeps 16 mV below 190 mV at ff_hot, and the low side
+keeps 30 mV above 110 mV at sf_cold.
