@@ -74,7 +74,7 @@ come from RESULTS_RUN.
      - the model's access equation missed stages and used the wrong swing
      - medium
      - timer and input terms added, the replica term with V_M from the timer
-     - ``model_agreement``: not built yet (pending)
+     - ``model_agreement`` at every corner: RESULT_R9
    * - R10
      - ``a`` and ``d`` launched after ``wl_en`` write the wrong row or data
      - high

@@ -40,7 +40,8 @@ Every row that `signoff run signoff/galram.toml` judged: the locked rows of
 row's limit and status are signoff's own words from its `spec/table.md`; the corner
 columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
 samples, the mean + 3 sigma or mean - 3 sigma it judged, or the sigma). All figures come
-from the schematic: no layout is drawn yet, and no figure comes from the model. A pending
+from the schematic (no layout is drawn yet), except `model_agreement` and `model_access`,
+which set the real-number model against a schematic reference. A pending
 row's reason is its line in `signoff/pending`. `make results` writes the table
 (`python3 -m galram.results`) from the folder that `make check` leaves,
 `build/signoff/galram`.
@@ -103,7 +104,10 @@ by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial state
 bench around the model and its reset test, in Icarus), `make pending`, `make results`
 (the table above, from the last `make check`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
-in `docs/crossings.md`), `make clean`.
+in `docs/crossings.md`), `make margin` (the burst with the wire loads x 1.5), `make flow`
+(the sequencer through the stock OpenROAD flow), `make model CORNER=...` (the model
+bench at one corner), `make sweeps` (write margin and leakage, model beside schematic,
+into `docs/sweeps.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
 help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and
@@ -118,6 +122,7 @@ not signed off.
 |---|---|
 | `spice/` | the six leaf blocks (`galram_array`, `galram_rowdec`, `galram_colio`, `galram_sa`, `galram_rtimer`, `galram_gndh`) and the top `galram.spice` |
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
+| `model/` | the real-number SystemVerilog model (`galram_model.sv`, its equations in `model/README.md`) and the drivers that time one read and evaluate the sweeps |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
 | `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
