@@ -64,10 +64,9 @@ flow:
 # The tests, then signoff on each configuration in signoff/ (the locked limits
 # files are included by them, not run alone), then the pending list.
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
-check: all
-	$(PYTHON) -m pytest -q tests
+check: all test
 	@status=0; for c in $(CONFIGS); do \
-	    echo "== signoff run $$c"; signoff run $$c || status=1; \
+	    echo "== signoff run $$c"; MAKEFLAGS= MFLAGS= signoff run $$c || status=1; \
 	done; $(MAKE) --no-print-directory pending; exit $$status
 
 signoff: all

@@ -81,7 +81,10 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * Deselect ngspice's transient operating point, its last resort: it would run
 * on silently from an unsettled state, where a failed operating point must stop.
 optran 1 1 1 0 10u 0
-tran 0.5n 1740n
+* Step cap 1 ns: the pattern judges the data read and gndh's extremes. Against
+* 0.5 ns the cap left every bit right and moved gndh's extremes by up to 3 mV
+* (ss_cold), and it takes 13-16% less time at tt, where 10 of the 14 runs are.
+tran 0.5n 1740n 0 1n
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

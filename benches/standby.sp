@@ -1,13 +1,15 @@
 galram standby: array and GNDH generator current, macro idle in standby
 * Whole macro on transistors, sequencer in d_cosim (tests/cases/standby.ops: reset,
-* then 40 cycles with stby high: precharge on, wordlines off). vdda (array, bitline
+* then 20 cycles with stby high: precharge on, wordlines off). vdda (array, bitline
 * precharge, generator) has its own source; the periphery's vdd another.
 * The macro's stby pin is held at vdd from t = 0 by its own source, so that the
 * operating point is the settled standby state: the generator's standby loop needs
 * 4-5 us to settle after entering standby. The cells start from the states that
 * build/stim/standby.ic holds them in until the transient starts.
 * Figures: istby_ua (current drawn from vdda, array plus generator) and
-* gndh_stby_mv, both averaged over the last 400 ns of 1 us.
+* gndh_stby_mv, both averaged over the last 200 ns of 540 ns (eight clock cycles).
+* The step cap is 1 ns: nothing switches in standby but the sequencer's clock, and
+* a 1 us run at 0.5 ns gave the same current to 1 nA (ff_hot).
 * Needs: make cosim stim.
 
 .model dsrc d_source(input_file="$ROOT/build/stim/standby.dsrc")
@@ -78,9 +80,9 @@ save i(vvdda) v(xdut.gndh)
 * Deselect ngspice's transient operating point, its last resort: it would run
 * on silently from an unsettled state, where a failed operating point must stop.
 optran 1 1 1 0 10u 0
-tran 0.5n 1040n
-meas tran ia avg i(vvdda) from=640n to=1040n
-meas tran gndh_v avg v(xdut.gndh) from=640n to=1040n
+tran 0.5n 540n 0 1n
+meas tran ia avg i(vvdda) from=340n to=540n
+meas tran gndh_v avg v(xdut.gndh) from=340n to=540n
 let istby_ua = -ia*1e6
 let gndh_stby_mv = gndh_v*1e3
 print istby_ua gndh_stby_mv

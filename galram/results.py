@@ -14,8 +14,12 @@ The block is written between the README's two marker lines:
 
     <!-- results: begin -->  ...  <!-- results: end -->
 
+signoff's table names each row by its `about` text; the configuration
+(`signoff/galram.toml` and the files it includes) gives the row's own name.
+
 Usage:
     python3 -m galram.results SIGNOFF_DIR --run TEXT [--pending FILE] [--readme FILE]
+        [--config FILE]
 """
 
 from __future__ import annotations
@@ -26,6 +30,7 @@ import re
 import statistics
 import subprocess
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -89,6 +94,30 @@ def load_values(path: Path) -> dict[str, dict[str, list[float]]]:
     return out
 
 
+def load_names(path: Path) -> dict[str, str]:
+    """about text -> row name, over the configuration and the files it includes."""
+    out: dict[str, str] = {}
+    seen: set[Path] = set()
+
+    def read(p: Path) -> None:
+        if p in seen:
+            return
+        seen.add(p)
+        try:
+            config = tomllib.loads(p.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as e:
+            raise ResultsError(f"cannot read {p}: {e}") from e
+        include = config.get("include", [])
+        for inc in [include] if isinstance(include, str) else include:
+            read(Path(inc))
+        for spec in config.get("spec", []):
+            if "name" in spec:
+                out[spec.get("about", spec["name"])] = spec["name"]
+
+    read(path)
+    return out
+
+
 def load_pending(path: Path) -> dict[str, str]:
     """spec row -> reason, from the pending list's NAME:spec:ROW keys."""
     try:
@@ -106,12 +135,13 @@ def load_pending(path: Path) -> dict[str, str]:
     return out
 
 
-def results_table(rows, values, pending: dict[str, str]) -> str:
+def results_table(rows, values, pending: dict[str, str],
+                  names: dict[str, str] | None = None) -> str:
     head = ("| row | limit | " + " | ".join(CORNERS) + " | unit | status |\n"
             "|---|---|" + "---|" * len(CORNERS) + "---|---|\n")
     lines = []
     for r in rows:
-        name = r["Row"]
+        name = (names or {}).get(r["Row"], r["Row"])
         got = values.get(name, {})
         cells = [", ".join(f"{v:.4g}" for v in got.get(c, [])) for c in CORNERS]
         status = r["Status"]
@@ -143,7 +173,10 @@ def bench_times(signoff_dir: Path) -> str:
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         minutes, peaks = [], []
         for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+            # a deck's run writes run.log, a command bench's run command.log
             log = run / "run.log"
+            if not log.exists():
+                log = run / "command.log"
             if not log.exists():
                 continue
             minutes.append((log.stat().st_mtime - created(log)) / 60)
@@ -173,15 +206,17 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--run", required=True, help="the run that made the figures (command, date)")
     ap.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     ap.add_argument("--readme", type=Path, default=Path("README.md"))
+    ap.add_argument("--config", type=Path, default=Path("signoff/galram.toml"))
     a = ap.parse_args(argv)
     try:
         rows = load_table(a.signoff_dir / "spec" / "table.md")
         values = load_values(a.signoff_dir / "spec" / "values.csv")
         pending = load_pending(a.pending)
+        names = load_names(a.config)
         body = (f"{BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->\n\n"
                 f"From {a.run}. Limit and status are signoff's own (spec/table.md); the "
                 "corner columns hold the figures it wrote for each row (spec/values.csv).\n\n"
-                + results_table(rows, values, pending)
+                + results_table(rows, values, pending, names)
                 + "\nTime and memory of each bench's runs in that run:\n\n"
                 + bench_times(a.signoff_dir) + END)
         text = a.readme.read_text()

@@ -75,6 +75,30 @@ def test_a_row_run_at_its_own_supply_and_temperature_keeps_its_corner(tmp_path):
     assert "| `hi` | at most 190 |  | 0 |" in (tmp_path / "README.md").read_text()
 
 
+def test_a_command_bench_is_timed_from_its_command_log(tmp_path):
+    setup(tmp_path, VALUES)
+    d = tmp_path / "run" / "spec" / "model" / "tt"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("access_error_pct = 4.7\n")
+    os.utime(d / "command.log", (BORN + 120.0, BORN + 120.0))
+    assert main(["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
+                 str(tmp_path / "run"), "--run", "CI, today"]) == 0
+    assert "| model | 1 | 2.0 | 2.0 | 1.00 | 2.0 | not printed by 1 of 1 runs |" in \
+        (tmp_path / "README.md").read_text()
+
+
+def test_rows_named_by_their_about_text_get_their_names_from_the_configuration(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "hi"\nabout = "highest GNDH"\n')
+    (tmp_path / "config.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                          '[[spec]]\nname = "lo"\nabout = "lowest GNDH"\n')
+    table = TABLE.replace("| hi |", "| highest GNDH |").replace("| lo |", "| lowest GNDH |")
+    args = setup(tmp_path, VALUES, table=table) + ["--config", str(tmp_path / "config.toml")]
+    assert main(args) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert row(text, "hi").startswith("| `hi` | at most 190 | 170.2 |")
+    assert row(text, "lo").startswith("| `lo` | at least 110 | 140 |")
+
+
 def test_bench_times_and_peak_memory(tmp_path):
     runs = (("b", "tt", 60.0, 2400), ("b", "ff_hot", 180.0, 2450), ("b", "ss_cold", 120.0, 2300),
             ("c", "tt", 30.0, None))

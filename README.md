@@ -39,7 +39,8 @@ Every row that `signoff run signoff/galram.toml` judged: the locked rows of
 `signoff/galram.limits.toml` and the project's own rows of `signoff/galram.toml`. Each
 row's limit and status are signoff's own words from its `spec/table.md`; the corner
 columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
-samples, the mean + 3 sigma or mean - 3 sigma it judged, or the sigma). All figures come
+samples, mean - 3 sigma and mean + 3 sigma, or the sigma, or each sample's figure where
+every sample is judged). All figures come
 from the schematic (no layout is drawn yet), except `model_agreement` and `model_access`,
 which set the real-number model against a schematic reference. A pending
 row's reason is its line in `signoff/pending`. `make results` writes the table
@@ -49,44 +50,67 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status | from |
+From .ci/run on a clean clone of fba9079, 2026-12-26 (make check 2,935 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status |
 |---|---|---|---|---|---|---|---|---|
-| `function_typical` | <= 0 bits | 0 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `function_corners` | <= 0 bits | 0 | 0 | 0 | 0 | 0 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `function_mismatch` | <= 0 bits, each of 8 samples | 0 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `function_low_supply` (stretch) | <= 0 bits |  | 0 |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `write_margin` | >= 100 mV, 3sigma 30 samples | 517.4 | 307.7 | 630 | 516.6 | 206.9 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `write_margin_no_assist` (stretch) | none (reported), 3sigma 30 samples | 475.4 to 819.6 | 271.6 to 596.7 | 582.1 to 931 | 476.5 to 796.8 | 164 to 511.2 | reported | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `read_snm` | >= 100 mV, 3sigma 30 samples | 299.1 | 239.3 | 268.7 | 172.9 | 272.7 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `access_time` | <= 8 ns, 3sigma 8 samples | 2.932 | 6.545 | 2.165 | 5.912 | 4.917 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `gndh_low` | >= 110 mV, 3sigma 8 samples | 137.6 | 138.5 | 136.3 | 131 | 140.2 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `gndh_high` | <= 190 mV, 3sigma 8 samples | 178.5 | 170.9 | 183.1 | 173.8 | 171.3 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `standby_current` | <= 8 uA, 3sigma 8 samples |  |  | 6.547 |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `macro_current` | <= 300 uA, 3sigma 8 samples | 218.8 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `stability_active` | >= 45 deg | 53.56 | 52.91 | 53.37 | 51.05 | 55.77 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `stability_standby` | >= 45 deg | 72.41 | 76.54 | 87.63 | 75.6 | 88.13 | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `model_agreement` | <= 15 % |  |  |  |  |  | pending | the real-number model (model/galram_model.sv) and its one-command bench are not built yet (R9) |
-| `logic_bench` | <= 0 |  |  |  |  |  | pending | the self-checking bench of sequencer and model is not built yet |
-| `logic_reset` | <= 0 |  |  |  |  |  | pending | the Icarus reset test of the sequencer is not built yet |
-| `flow_setup` | >= 0 ns |  |  |  |  |  | pending | the stock OpenROAD flow script (flow/, sky130hd, ss_n40C_1v44 and ff_n40C_1v95, 5% derate) is not built yet (R7) |
-| `flow_hold` | >= 0 ns |  |  |  |  |  | pending | the stock OpenROAD flow script is not built yet |
-| `flow_routing` | <= 0 |  |  |  |  |  | pending | the stock OpenROAD flow script is not built yet |
-| `skew_late_address` (project row) | <= 0 bits | 0 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `skew_early_precharge` (project row) | <= 0 bits | 0 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
-| `sequencer_smoke` (project row) | <= 0 cycles | 0 |  |  |  |  | met | schematic; .ci/run on a clean clone of b4020ae, 2026-12-25 |
+| `function_typical` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
+| `function_corners` | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | met on the schematic |
+| `function_mismatch` | at most 0 | 0, 0, 0, 0, 0, 0, 0, 0 |  |  |  |  | bits | met on the schematic |
+| `function_low_supply` | at most 0 |  | 0 |  |  |  | bits | met on the schematic (stretch) |
+| `write_margin` | at least 100 | 517.4, 862 | 307.7, 632.9 | 630, 980.3 | 516.6, 838.6 | 206.9, 552 | mV | met on the schematic |
+| `write_margin_no_assist` | no limit | 475.4, 819.6 | 271.6, 596.7 | 582.1, 931 | 476.5, 796.8 | 164, 511.2 | mV | measured on the schematic (stretch) |
+| `read_snm` | at least 100 | 299.1, 428 | 239.3, 364.4 | 268.7, 401.6 | 172.9, 290.5 | 272.7, 403.6 | mV | met on the schematic |
+| `access_time` | at most 8 | 2.691, 2.879 | 5.71, 6.405 | 1.978, 2.127 | 5.485, 5.767 | 4.62, 4.96 | ns | met on the schematic |
+| `gndh_low` | at least 110 | 141.4, 148.1 | 142.9, 149.5 | 138.9, 147.9 | 141.4, 148.9 | 143.5, 150.5 | mV | met on the schematic |
+| `gndh_high` | at most 190 | 163, 172 | 156.9, 165.8 | 166.8, 173.3 | 157.6, 167.4 | 159.1, 166.9 | mV | met on the schematic |
+| `standby_current` | at most 8 |  |  | 6.305, 6.638 |  |  | uA | met on the schematic |
+| `macro_current` | at most 300 | 184.9, 199.4 |  |  |  |  | uA | met on the schematic |
+| `stability_active` | at least 45 | 52.68 | 52.65 | 51.97 | 50.15 | 55.31 | deg | met on the schematic |
+| `stability_standby` | at least 45 | 57.96 | 64.62 | 76.2 | 62.09 | 79.25 | deg | met on the schematic |
+| `model_agreement` | at most 15 | 4.703 | 9.876 | 0.488 | 5.537 | 3.283 | % | met on the schematic |
+| `logic_bench` | at most 0 | 0 |  |  |  |  |  | met |
+| `logic_reset` | at most 0 | 0 |  |  |  |  |  | met |
+| `flow_setup` | at least 0 | 0.0703 |  |  |  |  | ns | met |
+| `flow_hold` | at least 0 | 0.0594 |  |  |  |  | ns | met |
+| `flow_routing` | at most 0 | 0 |  |  |  |  |  | met |
+| `skew_late_address` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
+| `skew_late_wen` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
+| `skew_early_precharge` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
+| `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met on the schematic |
+| `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic |
+| `wl_pulse_flip` | at least 0 | 0.1341, 0.2741 | 0.4472, 0.8103 | 0.07067, 0.2369 | 0.1351, 0.8151 | 0.1603, 0.349 | ns | met on the schematic |
+| `wl_pulse_split` | at least 90 | 1157, 1674 | 732.5, 1415 | 1240, 1616 | 1326, 1368 | 418.9, 842.5 | mV | met on the schematic |
+| `runs_gndh_low` | at least 110 | 143.5 | 141.4 | 143.9 | 143.9 | 146.8 | mV | met on the schematic |
+| `runs_gndh_high` | at most 190 | 168.4 | 166.2 | 169.8 | 165.9 | 163.1 | mV | met on the schematic |
+| `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic |
+| `wake_gndh_low` | at least 110 | 140 | 142.9 | 137 |  |  | mV | met on the schematic |
+| `wake_gndh_high` | at most 190 | 170.9 | 165.9 | 173.5 |  |  | mV | met on the schematic |
+| `wake_settled_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic |
+| `wake_settled_gndh_low` | at least 110 | 147 | 145.5 | 141.8 |  |  | mV | met on the schematic |
+| `wake_settled_gndh_high` | at most 190 | 169.8 | 165.2 | 173.8 |  |  | mV | met on the schematic |
+| `standby_gndh` | at least 110, at most 190 |  |  | 149.1, 155.2 |  |  | mV | met on the schematic |
+| `flow_skew` | at least 0 | 0.1835 |  |  |  |  | ns | met |
+| `model_access` | at most 8 |  | 5.537 |  | 5.262 | 4.529 | ns | met on the schematic |
 
-Time spent on each bench in that run (8 cores; a run's time is from the creation of its log, when it gets its core, to the log's last line):
+Time and memory of each bench's runs in that run:
 
-| bench | runs | run-minutes, summed | longest run, minutes |
-|---|---|---|---|
-| burst | 40 | 258.4 | 24.7 |
-| loop | 5 | 3.1 | 0.7 |
-| pattern | 14 | 240.0 | 18.9 |
-| seq_smoke | 1 | 0.5 | 0.5 |
-| skew | 2 | 6.2 | 3.2 |
-| snm | 150 | 2.1 | 0.0 |
-| standby | 8 | 28.4 | 5.3 |
-| wm | 150 | 2.5 | 0.0 |
+| bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
+|---|---|---|---|---|---|---|
+| burst | 40 | 3.2 | 4.4 | 1.38 | 125.5 | 2246 |
+| flow | 1 | 1.2 | 1.2 | 1.00 | 1.2 | not printed by 1 of 1 runs |
+| logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
+| loop | 5 | 0.7 | 0.9 | 1.24 | 3.7 | not printed by 5 of 5 runs |
+| model | 5 | 1.5 | 1.6 | 1.04 | 7.6 | not printed by 5 of 5 runs |
+| pattern | 14 | 12.8 | 14.2 | 1.11 | 177.9 | 2246 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.32 | 6.2 | not printed by 60 of 60 runs |
+| seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
+| skew | 3 | 2.3 | 2.4 | 1.02 | 6.9 | 2245 |
+| snm | 150 | 0.0 | 0.0 | 1.68 | 2.1 | not printed by 150 of 150 runs |
+| standby | 8 | 1.9 | 2.1 | 1.13 | 15.1 | 2245 |
+| wake | 3 | 3.1 | 3.1 | 1.00 | 9.3 | 2245 |
+| wake_settled | 3 | 2.1 | 2.1 | 1.02 | 6.3 | 2245 |
+| wm | 150 | 0.0 | 0.0 | 1.73 | 2.4 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Setting up and running

@@ -345,10 +345,26 @@ no pattern row. Fix: the settled standby has a deck of its own whose operating
 point is taken in standby (`benches/wake_settled.sp`, 16 cycles, 2.1 minutes at
 tt), and the wake deck keeps the start from 0 V and the short standby (29
 cycles, 3.4-4.0 minutes). Nothing else may run beside CI: eight whole-macro
-runs hold 18 GB of the 23. Three simulator settings were tried on the tt burst and
-not kept: `tran 0.5n 440n 0 1n` took 13% less time but moved iavg by 3% and the
-split by 66 mV, `bypass=1` took 10% less and moved iavg by 1.4%, and
-`reltol=2e-3` failed nine writes.
+runs hold 18 GB of the 23. Three simulator settings were tried on the tt burst:
+`bypass=1` took 10% less time and moved iavg by 1.4%, and `reltol=2e-3` failed
+nine writes, so neither is used. A step cap of 1 ns instead of 0.5 ns took
+13-16% less at tt and no less at ss_cold. Against a cap of 0.25 ns, both caps
+scattered alike at tt (iavg 197.6, 204.1 and 200.6 uA for 1, 0.5 and 0.25 ns;
+gndh within 1.2 mV), but at ss_cold the 1 ns cap moved the access by 0.10 ns
+against 0.03 ns for 0.5 ns (burst sample 1, decks run by hand from the CI's run
+folder). So the burst keeps 0.5 ns, and only the pattern (read data and gndh's
+extremes) and the standby bench (nothing switches) take 1 ns. In the pattern the
+1 ns cap left every bit right and moved gndh's extremes by up to 3 mV at ss_cold
+(140.0-169.3 mV against 141.4-166.2 mV; `signoff sim signoff/galram.toml pattern
+--corner tt,ss_cold --samples 0`).
+
+The clean-clone `.ci/run` of fba9079 passed (SIGNOFF PASS, every row met) but
+its `make check` took 2,935 s (49 minutes): 370 run-minutes on 8 cores, held at
+eight runs from start to end, of which the pattern took 178 (14 runs of 12.8
+minutes) and the burst 126 (40 runs of 3.2). Fix: the standby bench runs 540 ns
+instead of 1,040 ns at a 1 ns cap (same current to 1 nA), the pattern takes the
+1 ns cap, and `.ci/run` builds the d_cosim library, stimulus and tables beside
+the tests (`make -j4 check`).
 
 Tried and not kept (sample 5, operating point alone): a start for plain Newton
 from `.nodeset`s on every cell's free node at 150 mV and on the predecoder's
