@@ -6,7 +6,7 @@ reviewed again on its netlists, benches and a clean-clone CI run (R13-R19), and
 R10-R12 and R20 onward are the project's own cases. Each line gives the failing
 case, its severity, what was done about it, and the test, row or run that covers
 it with its result now. Results are schematic unless a line says otherwise, and
-come from RESULTS_RUN.
+come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PASS).
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +24,14 @@ come from RESULTS_RUN.
      - ``ren`` held for the whole read cycle, ``sae = done & ren``, an output latch
        set only while ``sae`` is high
      - ``pattern`` counts any ``q`` change outside a read (``function_*`` rows):
-       RESULT_R1
+       0 bits at every corner, in 8 samples and at 1.35 V (met)
    * - R2
      - address, data and precharge-off are not ordered ahead of the wordline and
        write drivers, so an early enable writes the previous row
      - high
      - ``wl_en`` passes a copy of the address path and a skew stage; write drivers
        wait for precharge seen off at the far end and for ``wle``
-     - ``skew_late_address``: RESULT_R2
+     - ``skew_late_address``: 0 bits at tt (met)
    * - R3
      - ``rwl`` driven straight from the enable runs ahead of the wordline, so the
        SAs fire on too small a split at fs_hot
@@ -39,31 +39,31 @@ come from RESULTS_RUN.
      - ``rwl`` is a dummy row driven by a copy of the wordline driver, the replica
        cells at its far end
      - ``wl_pulse_split`` (split at ``sae`` >= 90 mV, twice the SA's 3-sigma
-       offset at its 15 mV budget, every corner): RESULT_R3
+       offset at its 15 mV budget, every corner): 418.9 mV at fs_hot, the least (met)
    * - R4
      - no wake after reset or a short standby: writes run with GNDH near 0 V
      - high
      - ``ready`` low for a wake count after reset and after ``stby`` falls; the
        generator's start-up mended so that GNDH is in its window by then
-     - ``wake_*`` rows: RESULT_R4
+     - ``wake_*`` rows: 0 bits, gndh 137.0-173.5 mV at tt, ss_cold and ff_hot (met)
    * - R5
      - one OTA bias for both modes, and runs of accesses walk GNDH out of its
        window
      - high
      - OTA tail scaled with the pull-up from one ``ibias``, Miller compensation for
        both modes
-     - ``stability_*``, ``runs_gndh_*``: RESULT_R5
+     - ``stability_*``, ``runs_gndh_*``: 50.2-55.3 deg active and 58.0-79.2 deg standby; gndh 139.9-171.2 mV through the pattern's runs (met)
    * - R6
      - a same-data rewrite draws far more charge out of GNDH than budgeted
      - high
      - ``done`` releases the write drivers and gates the wordline's last stage;
        the burst includes same-data rewrites
-     - ``gndh_low``: RESULT_R6
+     - ``gndh_low``: 138.9 mV at ff_hot, the least (met)
    * - R7
      - the flow's check of ``t_seq`` did not cover 1.5 V
      - medium
      - the flow's slow corner at ss_n40C_1v44 with a 5% derate
-     - ``flow_setup``: RESULT_R7
+     - ``flow_setup``: +0.070 ns at the slow corner, hold +0.059 ns at the fast (met)
    * - R8
      - the CI time budget did not add up
      - medium
@@ -74,24 +74,24 @@ come from RESULTS_RUN.
      - the model's access equation missed stages and used the wrong swing
      - medium
      - timer and input terms added, the replica term with V_M from the timer
-     - ``model_agreement`` at every corner: RESULT_R9
+     - ``model_agreement`` at every corner: 0.5-9.9 %, the most at ss_cold (met)
    * - R10
      - ``a`` and ``d`` launched after ``wl_en`` write the wrong row or data
      - high
      - see R2; the sequencer's outputs may lag ``wl_en`` by at most 0.4 ns, which
        the flow is to bound
-     - ``skew_late_address`` (0.4 ns late): RESULT_R10
+     - ``skew_late_address`` (0.4 ns late): 0 bits at tt (met); the flow's address skew 0.22 ns, 0.18 ns inside the row's 0.4 ns (``flow_skew``); the slow corners ran outside CI (``skew_corners`` in ``signoff/pending``)
    * - R11
      - no row shows a weak cell flipping within the self-timed pulse when cold
      - high
      - the burst measures each written cell's flip against the wordline's fall,
        with mismatch in the cells and the replica
-     - ``wl_pulse_flip`` at ss_cold and sf_cold: RESULT_R11
+     - ``wl_pulse_flip`` at ss_cold and sf_cold: 0.447 ns at ss_cold and 0.135 ns at sf_cold (met)
    * - R12
      - precharge could start before the wordline is off, and the wordline reopen
      - high
      - precharge turns on only once ``pre_n`` and ``wle`` are both low
-     - ``skew_early_precharge`` (``wl_en`` 1 ns late): RESULT_R12
+     - ``skew_early_precharge`` (``wl_en`` 1 ns late): 0 bits at tt (met)
    * - R13
      - leaving standby, the active bias returns 0.35-0.55 us after ``stby`` falls,
        so writes after ``ready`` walk GNDH down and it later overshoots
@@ -101,7 +101,7 @@ come from RESULTS_RUN.
        are back within nanoseconds; a capacitor from the inverted ``stby`` cancels
        the drains' kick on ``ibias``
      - ``wake_*`` rows (a short and a settled standby, accesses from ``ready``):
-       RESULT_R13
+       0 bits after a short and a settled standby; gndh 137.0-173.8 mV (met)
    * - R14
      - entering standby, the shunt still sinks 60 uA and GNDH collapses for
        microseconds
@@ -109,14 +109,14 @@ come from RESULTS_RUN.
      - a capacitor from the inverted ``stby`` kicks the shunt gate by the step the
        30-fold change of pull-up needs, and a second one on gndh takes back what
        reaches it; the standby bench measures a settled standby
-     - ``standby_gndh`` and the ``wake_*`` rows: RESULT_R14
+     - ``standby_gndh`` and the ``wake_*`` rows: settled standby gndh 149.1-155.2 mV at ff_hot (mean -/+ 3 sigma, met); the wake rows met
    * - R15
      - ``wen`` is not ordered against the self-timed wordline
      - medium
      - ``wen`` is a level launched on the rising edge and held for the cycle, like
        ``ren``, covered by the skew stage; the skew case changes row and data on
        every access
-     - ``skew_late_wen`` (0.4 ns late): RESULT_R15
+     - ``skew_late_wen`` (0.4 ns late): 0 bits at tt (met)
    * - R16
      - CI took 72 minutes on 8 cores; single samples took 25-30 minutes in gmin
        stepping
@@ -125,8 +125,13 @@ come from RESULTS_RUN.
        instead of ``.ic``, so an operating-point iteration costs 9 ms instead of
        0.32 s; ngspice's transient operating point is deselected so that a failed
        one stops the run; the sense amplifier's output stage has 14 devices
-       instead of 22
-     - ``.ci/run`` time and the README's time table: RESULT_R16
+       instead of 22; the settled standby has its own short wake deck; the
+       standby bench runs 540 ns and the pattern and standby a 1 ns step cap;
+       the build runs beside the tests
+     - ``.ci/run`` time and the README's time table: ``make check`` took 2,685 s
+       (44.8 minutes) on 8 cores with eight runs at once, every run within 1.3
+       times its bench's median, 2.25 GB a whole-macro run; met against the
+       45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17
      - the README's table re-judged what signoff judges
      - medium
@@ -150,13 +155,13 @@ come from RESULTS_RUN.
      - low
      - none needed while the split at ``sae`` is large; the offset bench decides
        from the latch nodes
-     - ``wl_pulse_split``: RESULT_R20
+     - ``wl_pulse_split``: 418.9 mV at fs_hot, the least (met)
    * - R21
      - at ff_hot the replica-timed wordline pulse is short against a weak cell's
        flip (0.078 ns of margin, mean - 3 sigma, in the first runs)
      - medium
      - none yet: the margin is positive at every corner
-     - ``wl_pulse_flip`` at every corner: RESULT_R21
+     - ``wl_pulse_flip`` at every corner: 0.071 ns at ff_hot, the least (met)
    * - R22
      - from reset, gndh starts at 0 V and the OTA output at its low rail, so gndh
        overshot to 410-470 mV and settled only after 216-326 ns
@@ -164,7 +169,7 @@ come from RESULTS_RUN.
      - a floor clamp on the shunt gate and a pull-up boost while gndh is far below
        ``vref``
      - ``wake_*`` rows, ``gndh_settle`` (140 mV in 66-82 ns, peak 163-169 mV):
-       RESULT_R22
+       the wake rows met (gndh 137.0-173.5 mV from the first access)
    * - R23
      - the ``ibias`` line now carries about 3 pF of mirror gates and decoupling, so
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
@@ -179,7 +184,7 @@ come from RESULTS_RUN.
      - high
      - 21 pF of MOS decoupling on gndh beside the MIM; the burst rerun with every
        estimated wire load x 1.5 shows what is left for the extraction
-     - ``gndh_high``: RESULT_R24; ``make margin`` (wires x 1.5): RESULT_R24M
+     - ``gndh_high``: 173.3 mV at ff_hot (met); ``make margin`` (wires x 1.5): nominal peak 173.9 mV at ff_hot against 169.5 mV with the wires as estimated (``docs/crossings.md``)
    * - R25
      - in a write only one bitline is driven, and the other floats; at sf_cold the
        selected cell pulled it to 0.39 V, so a weak cell (sample 4 of the burst)
@@ -187,7 +192,7 @@ come from RESULTS_RUN.
      - high
      - cross-coupled pfet keepers on every bitline pair hold the undriven side at
        vdda
-     - ``wl_pulse_flip`` and the burst's reads at sf_cold: RESULT_R25
+     - ``wl_pulse_flip`` and the burst's reads at sf_cold: 0.135 ns at sf_cold (mean - 3 sigma), every read right (met)
    * - R26
      - at the hot corners the active loop crosses over at 3.6-4.2 MHz, below the
        5 MHz the output-impedance budget assumes
@@ -195,4 +200,4 @@ come from RESULTS_RUN.
      - none yet: the output impedance stays within 1.2 kOhm up to the crossover
        and gndh in its window through the bursts and runs; listed in
        ``signoff/pending`` (``loop_crossover``)
-     - ``loop`` (ff_hot, fs_hot), ``docs/crossings.md``: RESULT_R26
+     - ``loop`` (ff_hot, fs_hot), ``docs/crossings.md``: 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (``loop`` in the CI run of ba8b238); missed, pending

@@ -50,7 +50,7 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of fba9079, 2026-12-26 (make check 2,935 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of ba8b238, 2026-12-26 (make check 2,685 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status |
 |---|---|---|---|---|---|---|---|---|
@@ -81,8 +81,8 @@ From .ci/run on a clean clone of fba9079, 2026-12-26 (make check 2,935 s on 8 co
 | `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic |
 | `wl_pulse_flip` | at least 0 | 0.1341, 0.2741 | 0.4472, 0.8103 | 0.07067, 0.2369 | 0.1351, 0.8151 | 0.1603, 0.349 | ns | met on the schematic |
 | `wl_pulse_split` | at least 90 | 1157, 1674 | 732.5, 1415 | 1240, 1616 | 1326, 1368 | 418.9, 842.5 | mV | met on the schematic |
-| `runs_gndh_low` | at least 110 | 143.5 | 141.4 | 143.9 | 143.9 | 146.8 | mV | met on the schematic |
-| `runs_gndh_high` | at most 190 | 168.4 | 166.2 | 169.8 | 165.9 | 163.1 | mV | met on the schematic |
+| `runs_gndh_low` | at least 110 | 144.6 | 140 | 142.6 | 139.9 | 146 | mV | met on the schematic |
+| `runs_gndh_high` | at most 190 | 167.7 | 169.3 | 171.2 | 163.5 | 163.9 | mV | met on the schematic |
 | `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic |
 | `wake_gndh_low` | at least 110 | 140 | 142.9 | 137 |  |  | mV | met on the schematic |
 | `wake_gndh_high` | at most 190 | 170.9 | 165.9 | 173.5 |  |  | mV | met on the schematic |
@@ -97,20 +97,20 @@ Time and memory of each bench's runs in that run:
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
 |---|---|---|---|---|---|---|
-| burst | 40 | 3.2 | 4.4 | 1.38 | 125.5 | 2246 |
-| flow | 1 | 1.2 | 1.2 | 1.00 | 1.2 | not printed by 1 of 1 runs |
+| burst | 40 | 3.0 | 4.0 | 1.30 | 123.4 | 2246 |
+| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.7 | 0.9 | 1.24 | 3.7 | not printed by 5 of 5 runs |
-| model | 5 | 1.5 | 1.6 | 1.04 | 7.6 | not printed by 5 of 5 runs |
-| pattern | 14 | 12.8 | 14.2 | 1.11 | 177.9 | 2246 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.32 | 6.2 | not printed by 60 of 60 runs |
+| loop | 5 | 0.8 | 1.0 | 1.21 | 4.2 | not printed by 5 of 5 runs |
+| model | 5 | 1.7 | 1.7 | 1.02 | 8.4 | not printed by 5 of 5 runs |
+| pattern | 14 | 10.9 | 12.3 | 1.13 | 153.2 | 2245 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.17 | 6.2 | not printed by 60 of 60 runs |
 | seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
-| skew | 3 | 2.3 | 2.4 | 1.02 | 6.9 | 2245 |
-| snm | 150 | 0.0 | 0.0 | 1.68 | 2.1 | not printed by 150 of 150 runs |
-| standby | 8 | 1.9 | 2.1 | 1.13 | 15.1 | 2245 |
-| wake | 3 | 3.1 | 3.1 | 1.00 | 9.3 | 2245 |
-| wake_settled | 3 | 2.1 | 2.1 | 1.02 | 6.3 | 2245 |
-| wm | 150 | 0.0 | 0.0 | 1.73 | 2.4 | not printed by 150 of 150 runs |
+| skew | 3 | 2.6 | 2.7 | 1.04 | 7.8 | 2245 |
+| snm | 150 | 0.0 | 0.0 | 1.60 | 2.1 | not printed by 150 of 150 runs |
+| standby | 8 | 1.0 | 1.0 | 1.08 | 7.7 | 2245 |
+| wake | 3 | 2.9 | 3.1 | 1.08 | 8.9 | 2245 |
+| wake_settled | 3 | 2.1 | 2.3 | 1.09 | 6.3 | 2245 |
+| wm | 150 | 0.0 | 0.0 | 1.61 | 2.4 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Setting up and running

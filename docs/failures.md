@@ -365,6 +365,11 @@ minutes) and the burst 126 (40 runs of 3.2). Fix: the standby bench runs 540 ns
 instead of 1,040 ns at a 1 ns cap (same current to 1 nA), the pattern takes the
 1 ns cap, and `.ci/run` builds the d_cosim library, stimulus and tables beside
 the tests (`make -j4 check`).
+The clean-clone `.ci/run` of ba8b238 then passed (SIGNOFF PASS) with `make
+check` at 2,685 s (44.8 minutes): 362 run-minutes, the pattern 153 (10.9 minutes
+a run) and the burst 123, the standby 7.7 (1.0 minute a run), the build and the
+tests 50 s. That meets the 45-minute bound with no room to spare and misses the
+30-minute aim, which stays in `signoff/pending` (`ci_time`).
 
 Tried and not kept (sample 5, operating point alone): a start for plain Newton
 from `.nodeset`s on every cell's free node at 150 mV and on the predecoder's
