@@ -194,10 +194,10 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        vdda
      - ``wl_pulse_flip`` and the burst's reads at sf_cold: 0.135 ns at sf_cold (mean - 3 sigma), every read right (met)
    * - R26
-     - at the hot corners the active loop crosses over at 3.6-4.2 MHz, below the
-       5 MHz the output-impedance budget assumes
+     - at tt and the hot corners the active loop crosses over at 3.6-4.8 MHz,
+       below the 5 MHz the output-impedance budget assumes
      - medium
      - none yet: the output impedance stays within 1.2 kOhm up to the crossover
        and gndh in its window through the bursts and runs; listed in
        ``signoff/pending`` (``loop_crossover``)
-     - ``loop`` (ff_hot, fs_hot), ``docs/crossings.md``: 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (``loop`` in the CI run of ba8b238); missed, pending
+     - ``loop`` (tt, ff_hot, fs_hot), ``docs/crossings.md``: 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (``loop`` in the CI run of ba8b238); missed, pending

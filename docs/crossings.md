@@ -70,7 +70,8 @@ are single nominal runs.
 Every row is met at every crossing, and no block needed a repair, so no
 crossing became a row. The loop's crossover falls below the 5 MHz of the
 budget at the two hot crossings with the most capacitance (3.6 MHz), as it does
-at the locked ff_hot (4.2 MHz) and fs_hot (3.7 MHz) in the CI run of e7cf2dc.
+at the locked tt (4.8 MHz), ff_hot (4.2 MHz) and fs_hot (3.7 MHz) in the CI runs of
+e7cf2dc and ba8b238.
 The output impedance stays under 1.5 kOhm up to the crossover and gndh within
 143-172 mV through the burst, but the budget's crossover is missed and stays in
 `signoff/pending`. gndh sits at 150.8-151.1

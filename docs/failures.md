@@ -162,6 +162,17 @@ with 0.35 ns of margin, and over the eight sf_cold samples the flip margin was
 0.35-0.61 ns, wl_pulse_flip 0.135 ns (mean - 3 sigma) and access 5.77 ns
 (`signoff sim signoff/galram.toml burst --corner sf_cold --samples 8`, schematic).
 
+**The active loop crosses over below 5 MHz at tt and hot.** The budget assumes the
+generator's output impedance is held to 1.5 kOhm up to a crossover of 5 MHz or
+more. The loop bench gives 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (CI run of
+ba8b238), and 3.6 MHz at the two hot crossings (`make crossings`), against
+5.6-6.4 MHz at the cold corners. The likely cause is the loop's lower
+transconductance when warm against the same 20 pF MIM and 21 pF of decoupling;
+it has not been isolated. The output impedance stays at 1.12-1.20 kOhm up to the
+crossover and gndh stays in its window through every burst and run, so no row
+fails, but the budget's figure is missed. No fix has been tried yet; it stands in
+`signoff/pending` as `loop_crossover`.
+
 ## Sequencer and benches
 
 **Loop bench: every cell metastable at the operating point.** The array drew
