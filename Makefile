@@ -14,7 +14,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim flow check signoff pending results cross-wires crossings crossings-small margin model sweeps clean
+.PHONY: all cosim stim tables test sim flow check signoff pending results plots cross-wires crossings crossings-small margin model sweeps clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables
@@ -76,11 +76,18 @@ pending:
 	@echo "== signoff/pending: rows, cells and faults not met or not built yet"
 	@cat signoff/pending
 
-# The README's table of results from the last `make check` (build/signoff/galram):
-# RUN names the run, e.g. make results RUN=".ci/run on a clean clone, 2026-12-25".
-RUN ?= make check, $(shell date -u +%Y-%m-%d)
+# The README's and the datasheet's tables of results from the last `make check`
+# (build/signoff/galram, or RUN_DIR): RUN names the run, e.g.
+# make results RUN=".ci/run on a clean clone, 2026-12-25".
+RUN     ?= make check, $(shell date -u +%Y-%m-%d)
+RUN_DIR ?= build/signoff/galram
 results:
-	$(PYTHON) -m galram.results build/signoff/galram --run "$(RUN)"
+	$(PYTHON) -m galram.results $(RUN_DIR) --run "$(RUN)"
+
+# The datasheet's curves (docs/*.png) from the same run folder and from the last
+# `make sweeps`; every input must be there.
+plots:
+	$(PYTHON) -m galram.plots $(RUN_DIR) --run "$(RUN)" --sweeps $(SWEEP_OUT) --out docs
 
 # Each block's shortest bench once at the crossings of process, supply and
 # temperature, outside CI: two configurations in crossings/, one for each end of

@@ -14,12 +14,18 @@ The block is written between the README's two marker lines:
 
     <!-- results: begin -->  ...  <!-- results: end -->
 
+The same command writes the datasheet's table from the same run, between its own
+markers (<!-- datasheet: begin --> and <!-- datasheet: end -->): each row's worst
+figure and where signoff found it (table.md), and its source. The source is the
+netlist that values.csv names for the row (schematic or extracted), "model" for a
+row of the model bench, and RTL or gates for the logic's command benches.
+
 signoff's table names each row by its `about` text; the configuration
 (`signoff/galram.toml` and the files it includes) gives the row's own name.
 
 Usage:
     python3 -m galram.results SIGNOFF_DIR --run TEXT [--pending FILE] [--readme FILE]
-        [--config FILE]
+        [--config FILE] [--datasheet FILE]
 """
 
 from __future__ import annotations
@@ -36,6 +42,10 @@ from pathlib import Path
 
 BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
+SHEET_BEGIN = "<!-- datasheet: begin -->"
+SHEET_END = "<!-- datasheet: end -->"
+# what values.csv calls "configured" (a command bench) is the logic as it runs there
+COMMAND_SOURCES = {"logic": "RTL", "flow": "gates"}
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PEAK = re.compile(r"^peak_memory_mb = ([0-9]+)\s*$", re.MULTILINE)
@@ -94,9 +104,11 @@ def load_values(path: Path) -> dict[str, dict[str, list[float]]]:
     return out
 
 
-def load_names(path: Path) -> dict[str, str]:
-    """about text -> row name, over the configuration and the files it includes."""
-    out: dict[str, str] = {}
+def load_config(path: Path) -> tuple[dict[str, str], dict[str, str]]:
+    """(about text -> row name, row name -> its figure's bench), over the configuration
+    and the files it includes."""
+    names: dict[str, str] = {}
+    benches: dict[str, str] = {}
     seen: set[Path] = set()
 
     def read(p: Path) -> None:
@@ -112,10 +124,37 @@ def load_names(path: Path) -> dict[str, str]:
             read(Path(inc))
         for spec in config.get("spec", []):
             if "name" in spec:
-                out[spec.get("about", spec["name"])] = spec["name"]
+                names[spec.get("about", spec["name"])] = spec["name"]
+                benches[spec["name"]] = str(spec.get("figure", "")).split(".")[0]
 
     read(path)
+    return names, benches
+
+
+def load_netlists(path: Path) -> dict[str, set[str]]:
+    """row -> the netlist words values.csv gives its figures."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise ResultsError(f"cannot read {path}: {e}") from e
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "netlist"} <= set(reader.fieldnames):
+        raise ResultsError(f"{path}: no header with netlist, row")
+    out: dict[str, set[str]] = defaultdict(set)
+    for rec in reader:
+        out[rec["row"]].add((rec["netlist"] or "").strip())
     return out
+
+
+def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str]) -> str:
+    """Where a row's figure comes from: schematic, extracted, model, RTL or gates."""
+    bench = benches.get(name, "")
+    if bench == "model":
+        return "model"
+    words = sorted(w for w in netlists.get(name, set()) if w)
+    if words == ["configured"]:
+        return COMMAND_SOURCES.get(bench, "configured")
+    return ", ".join(words)
 
 
 def load_pending(path: Path) -> dict[str, str]:
@@ -150,6 +189,31 @@ def results_table(rows, values, pending: dict[str, str],
         lines.append(f"| `{name}` | {r['Limit']} | " + " | ".join(cells)
                      + f" | {r['Unit']} | {status} |")
     return head + "\n".join(lines) + "\n"
+
+
+def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
+                    netlists: dict[str, set[str]], benches: dict[str, str]) -> str:
+    """Every row with its worst figure, where it was found, its limit, source and status."""
+    lines = ["| row | figure | unit | where | limit | source | status |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rows:
+        name = names.get(r["Row"], r["Row"])
+        status = r["Status"] + (" (pending)" if name in pending else "")
+        lines.append(f"| `{name}` | {r['Worst']} | {r['Unit']} | {r['Where']} | {r['Limit']} | "
+                     f"{source(name, netlists, benches)} | {status} |")
+    return "\n".join(lines) + "\n"
+
+
+def between(path: Path, begin: str, end: str, body: str) -> str:
+    """path's text with body in place of its marked block (markers included in body)."""
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise ResultsError(f"cannot read {path}: {e}") from e
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise ResultsError(f"{path} must hold each marker line once ({begin} {end})")
+    i, j = text.index(begin), text.index(end) + len(end)
+    return text[:i] + body + text[j:]
 
 
 def created(path: Path) -> float:
@@ -207,23 +271,29 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     ap.add_argument("--readme", type=Path, default=Path("README.md"))
     ap.add_argument("--config", type=Path, default=Path("signoff/galram.toml"))
+    ap.add_argument("--datasheet", type=Path, default=Path("docs/datasheet.md"))
     a = ap.parse_args(argv)
     try:
         rows = load_table(a.signoff_dir / "spec" / "table.md")
         values = load_values(a.signoff_dir / "spec" / "values.csv")
+        netlists = load_netlists(a.signoff_dir / "spec" / "values.csv")
         pending = load_pending(a.pending)
-        names = load_names(a.config)
+        names, benches = load_config(a.config)
         body = (f"{BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->\n\n"
                 f"From {a.run}. Limit and status are signoff's own (spec/table.md); the "
                 "corner columns hold the figures it wrote for each row (spec/values.csv).\n\n"
                 + results_table(rows, values, pending, names)
                 + "\nTime and memory of each bench's runs in that run:\n\n"
                 + bench_times(a.signoff_dir) + END)
-        text = a.readme.read_text()
-        if text.count(BEGIN) != 1 or text.count(END) != 1:
-            raise ResultsError(f"{a.readme} must hold each marker line once")
-        i, j = text.index(BEGIN), text.index(END) + len(END)
-        a.readme.write_text(text[:i] + body + text[j:])
+        sheet = (f"{SHEET_BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->"
+                 f"\n\nFrom {a.run}. Figure, place, limit and status are signoff's own "
+                 "(spec/table.md), the source is the netlist it names for the row "
+                 "(spec/values.csv).\n\n"
+                 + datasheet_table(rows, pending, names, netlists, benches) + SHEET_END)
+        readme = between(a.readme, BEGIN, END, body)
+        datasheet = between(a.datasheet, SHEET_BEGIN, SHEET_END, sheet)
+        a.readme.write_text(readme)
+        a.datasheet.write_text(datasheet)
     except ResultsError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -1,11 +1,11 @@
-"""Tests of galram.results: the README's table, copied from signoff's own table."""
+"""Tests of galram.results: the README's and the datasheet's tables, copied from signoff's own."""
 
 import os
 
 import pytest
 
 import galram.results
-from galram.results import BEGIN, END, ResultsError, created, main
+from galram.results import BEGIN, END, SHEET_BEGIN, SHEET_END, ResultsError, created, main
 
 BORN = 1_000_000.0   # every run's log created then (the file system's own creation
                      # time is not read here: not every file system keeps one)
@@ -27,6 +27,7 @@ def setup(tmp_path, values, runs=(("b", "tt", 60.0, 2400),), table=TABLE):
     (tmp_path / "pending").write_text("# open\ngalram:spec:later   the model is not built yet\n"
                                       "model   not built\n")
     (tmp_path / "README.md").write_text(f"# x\n\n{BEGIN}\nold\n{END}\n\nrest\n")
+    (tmp_path / "datasheet.md").write_text(f"# d\n\n{SHEET_BEGIN}\nold\n{SHEET_END}\n\nend\n")
     spec = tmp_path / "run" / "spec"
     spec.mkdir(parents=True)
     (spec / "table.md").write_text(table)
@@ -38,7 +39,8 @@ def setup(tmp_path, values, runs=(("b", "tt", 60.0, 2400),), table=TABLE):
         (d / "run.log").write_text(text)
         os.utime(d / "run.log", (BORN + seconds, BORN + seconds))
     return ["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
-            str(tmp_path / "run"), "--run", "CI, today"]
+            "--datasheet", str(tmp_path / "datasheet.md"), str(tmp_path / "run"),
+            "--run", "CI, today"]
 
 
 def row(text, name):
@@ -82,7 +84,8 @@ def test_a_command_bench_is_timed_from_its_command_log(tmp_path):
     (d / "command.log").write_text("access_error_pct = 4.7\n")
     os.utime(d / "command.log", (BORN + 120.0, BORN + 120.0))
     assert main(["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
-                 str(tmp_path / "run"), "--run", "CI, today"]) == 0
+                 "--datasheet", str(tmp_path / "datasheet.md"), str(tmp_path / "run"),
+                 "--run", "CI, today"]) == 0
     assert "| model | 1 | 2.0 | 2.0 | 1.00 | 2.0 | not printed by 1 of 1 runs |" in \
         (tmp_path / "README.md").read_text()
 
@@ -153,3 +156,46 @@ def test_a_readme_without_markers_fails(tmp_path, capsys):
 def test_a_missing_log_has_no_creation_time(tmp_path):
     with pytest.raises(ResultsError, match="no creation time"):
         created(tmp_path / "missing.log")
+
+
+def test_the_datasheet_table_comes_from_the_same_run(tmp_path):
+    assert main(setup(tmp_path, VALUES)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "From CI, today." in text
+    assert row(text, "hi") == ("| `hi` | 189.6 | mV | ff_hot, 3sigma of 8 samples | at most 190 | "
+                               "schematic | met on the schematic |")
+    assert row(text, "lo") == ("| `lo` | 105 | mV | sf_cold | at least 110 | schematic | "
+                               "missed on the schematic |")
+    assert row(text, "later") == "| `later` |  |  |  | at most 1 |  | pending (pending) |"
+    assert text.startswith("# d\n\n") and text.endswith("\n\nend\n") and "\nold\n" not in text
+    assert "From CI, today." in (tmp_path / "README.md").read_text()
+
+
+def test_the_source_is_the_netlist_the_model_or_the_logic(tmp_path):
+    (tmp_path / "config.toml").write_text(
+        '[[spec]]\nname = "hi"\nfigure = "model.access_error_pct"\n'
+        '[[spec]]\nname = "lo"\nfigure = "logic.failures"\n'
+        '[[spec]]\nname = "later"\nfigure = "burst.access_ns"\n')
+    vals = ('hi,"ff_hot, 3sigma of 8 samples",189.6,mV,schematic\n'
+            'lo,sf_cold,105,mV,configured\nlater,tt,1,ns,extracted\n')
+    args = setup(tmp_path, vals) + ["--config", str(tmp_path / "config.toml")]
+    assert main(args) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| model | met on the schematic |" in row(text, "hi")
+    assert "| RTL | missed on the schematic |" in row(text, "lo")
+    assert "| extracted | pending (pending) |" in row(text, "later")
+
+
+def test_a_datasheet_without_markers_fails_and_writes_nothing(tmp_path, capsys):
+    args = setup(tmp_path, VALUES)
+    (tmp_path / "datasheet.md").write_text("# d\n")
+    assert main(args) == 1
+    assert "marker" in capsys.readouterr().err
+    assert "\nold\n" in (tmp_path / "README.md").read_text()
+
+
+def test_a_missing_datasheet_fails(tmp_path, capsys):
+    args = setup(tmp_path, VALUES)
+    (tmp_path / "datasheet.md").unlink()
+    assert main(args) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -126,7 +126,8 @@ by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial state
 `tests/cases/*.ops`), `make tables` (gm/ID and delay tables into `build/tables/`),
 `make test` (the Python tests), `make logic` (the sequencer's self-checking
 bench around the model and its reset test, in Icarus), `make pending`, `make results`
-(the table above, from the last `make check`), `make crossings` (each block's shortest bench at the crossings of
+(the table above and the datasheet's, from the last `make check`), `make plots` (the
+datasheet's curves in `docs/`, from the last `make check` and `make sweeps`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
 in `docs/crossings.md`), `make margin` (the burst with the wire loads x 1.5), `make flow`
 (the sequencer through the stock OpenROAD flow), `make model CORNER=...` (the model
@@ -149,10 +150,10 @@ not signed off.
 | `model/` | the real-number SystemVerilog model (`galram_model.sv`, its equations in `model/README.md`) and the drivers that time one read and evaluate the sweeps |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
 | `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
-| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
+| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's and the datasheet's results, the datasheet's plots |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
 | `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `pending` |
 | `crossings/` | the two crossing configurations, the wire-load margin configuration (`make margin`) and the script that scales the wire loads |
 | `flow/` | the sequencer through the stock OpenROAD flow on sky130hd (`make flow`) |
-| `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |
+| `docs/` | `datasheet.md` (the macro as an integrator meets it, with its curves as PNGs), `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges), `sweeps.md` (write margin and leakage, model beside schematic) |
 | `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |

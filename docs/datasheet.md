@@ -1,0 +1,205 @@
+# galram datasheet
+
+galram is a 16-word by 16-bit single-port SRAM for the always-on domain of a
+microcontroller on SKY130, working from 1.5 to 1.95 V and -40 to 125 C. It holds a few
+words of state that must survive while the rest of the chip sleeps, and it writes every
+bit down to 1.5 V at the slow, cold corner. We get there with dual-ground write assist.
+The cells' sources sit on `gndh`, a rail regulated 150 mV above `vss` by the macro's own
+generator, while the write drivers pull a bitline to true `vss`, so the low node of a
+written cell is driven below its own ground. The host sees a clocked sequencer
+(`rtl/galram_seq.sv`, synthesised on sky130_fd_sc_hd) in front of the analog macro
+(`spice/galram.spice`). A read returns its word on `q` in the same cycle, and `q` holds
+it until the next read.
+
+## Pins
+
+The host drives the sequencer, and the sequencer drives the macro. `stby` goes to both.
+
+| sequencer pin | direction | function |
+|---|---|---|
+| `clk` | in | cycle clock, 40 MHz, 50 % duty |
+| `rst_n` | in | asynchronous reset, active low |
+| `ce` | in | access in this cycle (ignored while `ready` is low or `stby` is high) |
+| `we` | in | 1 for a write, 0 for a read |
+| `addr[3:0]` | in | word address |
+| `din[15:0]` | in | write data |
+| `stby` | in | standby, also wired to the macro's `stby` |
+| `ready` | out | accesses are accepted |
+| `pre_n`, `wl_en`, `wen`, `ren`, `a[3:0]`, `d[15:0]` | out | to the macro pins of the same names (`a0`..`a3`, `d0`..`d15`) |
+
+| macro pin | direction | function |
+|---|---|---|
+| `pre_n` | in | bitline precharge off while high |
+| `wl_en` | in | wordline enable, high in the first half of an access cycle |
+| `wen`, `ren` | in | write and read enables, levels held for the cycle |
+| `a0`..`a3`, `d0`..`d15` | in | address and write data |
+| `q0`..`q15` | out | read data, latched; verified into a `sky130_fd_sc_hd__buf_1` input and 20 fF |
+| `stby` | in | generator in standby: `gndh` pull-up 2 uA instead of 60 uA |
+| `vref` | in | `gndh` reference |
+| `ibias` | in | bias, 0.2 uA drawn out of the pin |
+| `vdd` | supply | periphery (decoder, column logic, sense amplifiers, timer) |
+| `vdda` | supply | array, bitline precharge and `gndh` generator |
+| `vss` | ground | true ground and substrate |
+
+The host launches `ce`, `we`, `addr` and `din` from the same `clk` and may take up to
+0.4 of the period (10 ns) to settle them after the edge, which is how the sequencer is
+constrained in the stock flow. `gndh` is an inner net and has no pin.
+
+## A write and a read
+
+![write then read at tt](timing.png)
+
+The figure shows a write of `a5c3` to word 15 and the read of it in the next cycle, on
+bit 0. On the rising edge with `ce` high, the sequencer registers the request, and
+`t_seq` later it drives `a`, `d` and `wen` (or `ren`) and raises `pre_n` and `wl_en`.
+The decoder lets the address settle before it opens the wordline. On a write the
+drivers hold one bitline of each pair at `vss` (`blb0` here), and the cell flips within
+the wordline pulse. A replica column of four cells on a dummy wordline discharges its
+own bitline and raises `done`, which closes the wordline and releases the drivers.
+The written bitline then floats near `vss` until the falling clock edge, when `wl_en`
+and `pre_n` fall and the precharge restores every bitline for the next cycle. A read
+runs the same way with `ren`. The bitline on the side of the stored 0 falls, `done`
+raises `sae`, and the sense amplifiers latch `q` (the `access_time` row gives the time
+from the clock edge). A write never moves `q`.
+
+Every access takes one cycle. Writes and reads can follow each other in any order, to
+the same word or another one.
+
+## Operating range
+
+| quantity | range |
+|---|---|
+| `vdd`, `vdda` | 1.5 to 1.95 V |
+| temperature | -40 to 125 C |
+| clock | 40 MHz, 50 % duty; other rates are not verified |
+| `vref` | 150 mV from a low-impedance source |
+| `ibias` | 0.2 uA out of the pin |
+
+The sign-off runs at these five corners. A row held at fewer corners names its own in
+the results below.
+
+| corner | process | supply (V) | temperature (C) | sequencer `t_seq` (ns) |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | 0.8 |
+| ss_cold | ss | 1.5 | -40 | 1.8 |
+| ff_hot | ff | 1.95 | 125 | 0.5 |
+| sf_cold | sf | 1.5 | -40 | 1.8 |
+| fs_hot | fs | 1.5 | 125 | 1.8 |
+
+The pattern also passes at 1.35 V, slow, 0 C (`function_low_supply`), which is outside
+the range and is not guaranteed.
+
+## Standby and wake
+
+While `stby` is high the sequencer ignores `ce`, keeps the precharge on and the
+wordlines off, and the generator runs on its 2 uA pull-up with a matching small OTA
+tail. The array keeps its contents, and `gndh` stays in its window
+(`standby_gndh`). The current of the array and the generator together is the
+`standby_current` row, at ff_hot, where leakage is largest.
+
+When `stby` falls the generator's active bias is back within nanoseconds, and the
+sequencer holds `ready` low for four rising edges (`WAKE_CYCLES`) while `gndh` settles.
+The first access can be in the cycle after `ready` rises. The host may keep `ce` high
+through the wake, since the sequencer drops requests until `ready`. After reset `ready`
+follows the same four-cycle count, and `gndh` charges up from 0 V on a start-up boost
+in that time (`wake_*` rows).
+
+![gndh through the exit from a settled standby](gndh_wake.png)
+
+Note that a power-up with `ibias` starting from 0 V has not been simulated. The `ibias`
+line carries about 3 pF, so we estimate that the generator's currents need 10 to 15 us
+after `ibias` reaches 0.2 uA, and the host should hold `rst_n` low for at least 15 us
+after power-up.
+
+## Curves
+
+The read butterfly of the cell at the corner of the smallest read SNM, with the cell's
+sources at 190 mV, the top of the `gndh` window, where a read disturbs the cell most.
+The grey curves are the other mismatch samples.
+
+![read butterfly](butterfly.png)
+
+Write margin (the highest bitline voltage that still flips the cell) of the real-number
+model beside one cell on transistors, against supply and against `gndh`. A higher `gndh`
+gives more margin, because the low node is driven further below the cell's ground.
+
+![write margin against supply and gndh](write_margin.png)
+
+`gndh` through the burst of alternating writes and reads at tt. Each write takes charge
+out of the rail, and each read puts some back.
+
+![gndh through the burst](gndh_burst.png)
+
+Read access from the clock edge to the last `q` bit, at every corner. The circles are
+the mismatch samples, the bars their mean minus and plus three sigma, and the crosses
+the model's own access at the 1.5 V corners.
+
+![access time by corner](access_time.png)
+
+Leakage of the idle array against temperature, model beside transistors.
+
+![leakage against temperature](leakage.png)
+
+## Layout
+
+The array (16 x 16 cells with a dummy row, a replica column and edge cells, on shared
+`gndh` rails) is drawn by `layout/array.py` under ordinary logic rules. `docs/layout.md`
+gives its area.
+
+![array](array.png) ![cell](cell.png)
+
+Until the extracted array is simulated, `access_time` and `standby_current` are
+figures of the schematic, and the table says so.
+
+## Results
+
+Every row of the sign-off, with its worst figure and the corner and statistic it was
+found at. The figures over mismatch are the mean minus three sigma for a floor and the
+mean plus three sigma for a ceiling.
+
+<!-- datasheet: begin -->
+<!-- written by `python3 -m galram.results`; do not edit -->
+
+From .ci/run on a clean clone of ba8b238, its second run, 2026-12-26 (the spec check passed 36 of 36 rows in 2,824 s; the log ends before the faults and the verdict). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist it names for the row (spec/values.csv).
+
+| row | figure | unit | where | limit | source | status |
+|---|---|---|---|---|---|---|
+| `function_typical` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
+| `function_corners` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
+| `function_mismatch` | 0 | bits | tt sample 1 | at most 0 | schematic | met on the schematic |
+| `function_low_supply` | 0 | bits | ss_cold temp=0 vdd=1.35 | at most 0 | schematic | met on the schematic (stretch) |
+| `write_margin` | 206.87 | mV | fs_hot, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
+| `write_margin_no_assist` | 475.37 | mV | tt, 3sigma of 30 samples | no limit | schematic | measured on the schematic (stretch) |
+| `read_snm` | 172.93 | mV | sf_cold, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
+| `access_time` | 6.4045 | ns | ss_cold, 3sigma of 8 samples | at most 8 | schematic | met on the schematic |
+| `gndh_low` | 138.85 | mV | ff_hot, 3sigma of 8 samples | at least 110 | schematic | met on the schematic |
+| `gndh_high` | 173.29 | mV | ff_hot, 3sigma of 8 samples | at most 190 | schematic | met on the schematic |
+| `standby_current` | 6.6379 | uA | ff_hot, 3sigma of 8 samples | at most 8 | schematic | met on the schematic |
+| `macro_current` | 199.43 | uA | tt, 3sigma of 8 samples | at most 300 | schematic | met on the schematic |
+| `stability_active` | 50.15 | deg | sf_cold | at least 45 | schematic | met on the schematic |
+| `stability_standby` | 57.963 | deg | tt | at least 45 | schematic | met on the schematic |
+| `model_agreement` | 9.8755 | % | ss_cold | at most 15 | model | met on the schematic |
+| `logic_bench` | 0 |  | tt | at most 0 | RTL | met |
+| `logic_reset` | 0 |  | tt | at most 0 | RTL | met |
+| `flow_setup` | 0.0703 | ns | tt | at least 0 | gates | met |
+| `flow_hold` | 0.0594 | ns | tt | at least 0 | gates | met |
+| `flow_routing` | 0 |  | tt | at most 0 | gates | met |
+| `skew_late_address` | 0 | bits | tt t_late_ad=4e-10 | at most 0 | schematic | met on the schematic |
+| `skew_late_wen` | 0 | bits | tt t_late_wen=4e-10 | at most 0 | schematic | met on the schematic |
+| `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | schematic | met on the schematic |
+| `sequencer_smoke` | 0 | cycles | tt | at most 0 | schematic | met on the schematic |
+| `sa_offset` | 10.441 | mV | ss_cold, sigma of 30 samples | at most 15 | schematic | met on the schematic |
+| `wl_pulse_flip` | 0.070671 | ns | ff_hot, 3sigma of 8 samples | at least 0 | schematic | met on the schematic |
+| `wl_pulse_split` | 418.88 | mV | fs_hot, 3sigma of 8 samples | at least 90 | schematic | met on the schematic |
+| `runs_gndh_low` | 139.9 | mV | sf_cold | at least 110 | schematic | met on the schematic |
+| `runs_gndh_high` | 171.17 | mV | ff_hot | at most 190 | schematic | met on the schematic |
+| `wake_function` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
+| `wake_gndh_low` | 136.99 | mV | ff_hot | at least 110 | schematic | met on the schematic |
+| `wake_gndh_high` | 173.48 | mV | ff_hot | at most 190 | schematic | met on the schematic |
+| `wake_settled_function` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
+| `wake_settled_gndh_low` | 141.76 | mV | ff_hot | at least 110 | schematic | met on the schematic |
+| `wake_settled_gndh_high` | 173.81 | mV | ff_hot | at most 190 | schematic | met on the schematic |
+| `standby_gndh` | 155.19 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | schematic | met on the schematic |
+| `flow_skew` | 0.1835 | ns | tt | at least 0 | gates | met |
+| `model_access` | 5.537 | ns | ss_cold | at most 8 | model | met on the schematic |
+<!-- datasheet: end -->
