@@ -135,7 +135,7 @@ bench at one corner), `make sweeps` (write margin and leakage, model beside sche
 into `docs/sweeps.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
-help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and
+help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Python 3.11 with NumPy, pytest and matplotlib (for `make plots`), and
 the SKY130 kit under `$PDK_ROOT/sky130A`. `signoff run` ends with one line: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `make check` prints; while it holds a binding row, the macro is
