@@ -100,7 +100,8 @@ tail. The array keeps its contents, and `gndh` stays in its window
 When `stby` falls the generator's active bias is back within nanoseconds, and the
 sequencer holds `ready` low for four rising edges (`WAKE_CYCLES`) while `gndh` settles.
 The first access can be in the cycle after `ready` rises. The host may keep `ce` high
-through the wake, since the sequencer drops requests until `ready`. After reset `ready`
+through the wake, since the sequencer drops requests until `ready`, but a request
+made before then is lost. After reset `ready`
 follows the same four-cycle count, and `gndh` charges up from 0 V on a start-up boost
 in that time (`wake_*` rows).
 
@@ -120,13 +121,16 @@ The grey curves are the other mismatch samples.
 ![read butterfly](butterfly.png)
 
 Write margin (the highest bitline voltage that still flips the cell) of the real-number
-model beside one cell on transistors, against supply and against `gndh`. A higher `gndh`
-gives more margin, because the low node is driven further below the cell's ground.
+model beside one cell on transistors without mismatch, against supply and against
+`gndh`. A higher `gndh` gives more margin, because the low node is driven further below
+the cell's ground. The `write_margin` row holds the mean minus three sigma over
+mismatch, at 110 mV.
 
 ![write margin against supply and gndh](write_margin.png)
 
-`gndh` through the burst of alternating writes and reads at tt. Each write takes charge
-out of the rail, and each read puts some back.
+`gndh` through the burst of alternating writes and reads at tt. Each write draws charge
+out of the rail and each read pushes charge into it, and the shunt brings the rail back
+towards 150 mV between accesses.
 
 ![gndh through the burst](gndh_burst.png)
 
