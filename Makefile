@@ -14,10 +14,10 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables test sim flow check signoff pending results cross-wires crossings crossings-small margin model sweeps clean
+.PHONY: all cosim stim tables layout layout-png test sim flow check signoff pending results cross-wires crossings crossings-small margin model sweeps clean
 
 # Everything the benches need, built from source.
-all: cosim stim tables
+all: cosim stim tables layout
 
 # The sequencer as a d_cosim model. vlnggen names the library after its first
 # argument ending in .v, so the wrapper is copied under that name; it builds in
@@ -44,6 +44,14 @@ $(STIM_DIR)/%.dsrc: tests/cases/%.ops galram/stimulus.py
 # Sizing tables (gm/ID, current density, gain, fT, FO4 at the corners).
 tables:
 	$(PYTHON) -m galram.tables
+
+# The array's layout (gdstk), read by signoff/galram_array.toml.
+LAYOUT_DIR := build/layout
+layout: $(LAYOUT_DIR)/galram_array.gds
+
+$(LAYOUT_DIR)/galram_array.gds: layout/array.py
+	mkdir -p $(LAYOUT_DIR)
+	$(PYTHON) layout/array.py $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -167,4 +175,4 @@ sweeps:
 	exit $$status
 
 clean:
-	rm -rf $(COSIM_DIR) $(STIM_DIR) build/tables build/signoff build/crossings build/flow build/sweeps
+	rm -rf $(COSIM_DIR) $(STIM_DIR) $(LAYOUT_DIR) build/tables build/signoff build/crossings build/flow build/sweeps

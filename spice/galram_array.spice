@@ -11,13 +11,7 @@
 * and pd = ps = 2 (W + 0.29); a diffusion shared by two devices without a
 * contact is taken at 0.25 um.
 *
-* Estimated wire loads (schematic only; removed once the array is extracted):
-*   cell pitch assumed 4.2 um across (wordline) x 2.6 um along (bitline).
-*   wordline: poly + metal1 strap, 16 x 4.2 = 67 um at 0.2 fF/um   -> 13 fF a row
-*   bitline : metal2, 16 x 2.6 = 42 um + 10 um to the periphery,
-*             0.2 fF/um with neighbour coupling                     -> 10 fF a line
-*   rbl     : the same length in the replica column                  -> 10 fF
-*   rwl     : 67 um along the dummy row + 42 um up the replica column -> 22 fF
+* The layout is drawn by layout/array.py; its extraction carries the wire loads.
 
 * ---------------------------------------------------------------------------
 * The bitcell. Sizes from the tables (build/tables/summary.md, tt 1.8 V 27 C):
@@ -69,7 +63,7 @@ xpu2 qb  q  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 .ends galram_dcell
 
 * ---------------------------------------------------------------------------
-* One row of 16 cells on one wordline, with the wordline's estimated wire load.
+* One row of 16 cells on one wordline.
 .subckt galram_row wl bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 vdd gndh vss
 xc0 wl bl0 blb0 vdd gndh vss galram_cell
@@ -88,8 +82,6 @@ xc12 wl bl12 blb12 vdd gndh vss galram_cell
 xc13 wl bl13 blb13 vdd gndh vss galram_cell
 xc14 wl bl14 blb14 vdd gndh vss galram_cell
 xc15 wl bl15 blb15 vdd gndh vss galram_cell
-* wordline wire: 67 um of poly/metal1 at 0.2 fF/um, lumped at the row's middle
-cwl wl vss 13f
 .ends galram_row
 
 * The dummy row: 16 dummy cells on rwl, the same gate load as a real wordline.
@@ -176,40 +168,4 @@ xrc12 rwl rbl vdd gndh vss galram_rcell
 xrc13 rwl rbl vdd gndh vss galram_rcell
 xrc14 rwl rbl vdd gndh vss galram_rcell
 xrc15 rwl rbl vdd gndh vss galram_rcell
-* bitline and rbl wires: 52 um of metal2 at 0.2 fF/um each
-cbl0 bl0 vss 10f
-cblb0 blb0 vss 10f
-cbl1 bl1 vss 10f
-cblb1 blb1 vss 10f
-cbl2 bl2 vss 10f
-cblb2 blb2 vss 10f
-cbl3 bl3 vss 10f
-cblb3 blb3 vss 10f
-cbl4 bl4 vss 10f
-cblb4 blb4 vss 10f
-cbl5 bl5 vss 10f
-cblb5 blb5 vss 10f
-cbl6 bl6 vss 10f
-cblb6 blb6 vss 10f
-cbl7 bl7 vss 10f
-cblb7 blb7 vss 10f
-cbl8 bl8 vss 10f
-cblb8 blb8 vss 10f
-cbl9 bl9 vss 10f
-cblb9 blb9 vss 10f
-cbl10 bl10 vss 10f
-cblb10 blb10 vss 10f
-cbl11 bl11 vss 10f
-cblb11 blb11 vss 10f
-cbl12 bl12 vss 10f
-cblb12 blb12 vss 10f
-cbl13 bl13 vss 10f
-cblb13 blb13 vss 10f
-cbl14 bl14 vss 10f
-cblb14 blb14 vss 10f
-cbl15 bl15 vss 10f
-cblb15 blb15 vss 10f
-crbl rbl vss 10f
-* rwl wire: 67 um along the dummy row + 42 um up the replica column at 0.2 fF/um, 22 fF
-crwl rwl vss 22f
 .ends galram_array
