@@ -53,6 +53,11 @@ $(LAYOUT_DIR)/galram_array.gds: layout/array.py
 	mkdir -p $(LAYOUT_DIR)
 	$(PYTHON) layout/array.py $@
 
+# docs/array.png and docs/cell.png from the GDS, and the area table of docs/layout.md
+# (needs matplotlib, outside CI).
+layout-png: layout
+	$(PYTHON) layout/png.py $(LAYOUT_DIR)/galram_array.gds docs
+
 test:
 	$(PYTHON) -m pytest -q tests
 

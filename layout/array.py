@@ -36,7 +36,6 @@ GNDH_MET3_LOW = 0.835   # gndh met3 rail spans from here to its mirror across th
 
 # Outside the core
 BOTTOM_EDGE = 1.0
-TOP_EDGE = 1.4
 SIDE_EDGE = 3.0
 ROWS = 16
 COLUMNS = 16
@@ -98,7 +97,7 @@ def bitcell(lib, name, kind):
     for x in (-PDIFF_X, PDIFF_X):
         contact(cell, LICON, x, y_q)
         contact(cell, LICON, x, top)
-    for x in (-HALF, -1.94, 1.94, HALF):
+    for x in (-HALF, -2.17, -1.75, 1.75, 2.17, HALF):
         contact(cell, LICON, x, top)
     contact(cell, LICON, 0, y_wl)
     contact(cell, LICON, -GATE_PC_X, y_pc)
@@ -113,16 +112,16 @@ def bitcell(lib, name, kind):
     box(cell, LI, 0.625, Q_CONTACT[0], 1.895, Q_CONTACT[1])         # qb
     box(cell, LI, -0.415, GATE_PC[0], -0.085, GATE_PC[1])           # left gate pad
     box(cell, LI, -0.955, top - 0.085, 0.955, top + 0.085)          # vdd
-    both(cell, LI, -HALF - 0.165, top - 0.085, -1.775, top + 0.085)  # gndh
-    both(cell, LI, -HALF - 0.085, GNDH_VIA_Y - 0.085, -HALF + 0.085, top + 0.085)
+    both(cell, LI, -HALF - 0.165, top - 0.2, -1.585, top + 0.2)      # gndh
+    both(cell, LI, -HALF - 0.3, GNDH_VIA_Y - 0.085, -HALF + 0.3, top)
     if kind == "dummy":
         both(cell, LI, -1.815, 0, -1.645, Q_CONTACT[0])
 
     # mcon
     contact(cell, MCON, 0, y_wl)
     contact(cell, MCON, 0, top)
-    contact(cell, MCON, -HALF, GNDH_VIA_Y)
-    contact(cell, MCON, HALF, GNDH_VIA_Y)
+    for x in (-HALF - 0.19, -HALF + 0.19, HALF - 0.19, HALF + 0.19):
+        contact(cell, MCON, x, GNDH_VIA_Y)
     contact(cell, MCON, -GATE_PC_X, y_pc)
     if kind != "dummy":
         contact(cell, MCON, -BITLINE_X, 0)
@@ -145,13 +144,14 @@ def bitcell(lib, name, kind):
     if kind == "dummy":
         box(cell, MET1, -0.395, 0.93, -0.105, top - RAIL_HALF)
     box(cell, MET1, -HALF, top - RAIL_HALF, HALF, top + RAIL_HALF)
-    both(cell, MET1, -HALF - 0.16, 0.87, -HALF + 0.16, 1.13)
+    both(cell, MET1, -HALF - 0.335, 0.87, -HALF + 0.335, 1.13)
 
-    # vias up to the gndh met3 rail; bitline vias
+    # vias up to the gndh met3 rail, two of each; bitline vias
     for x in (-HALF, HALF):
-        contact(cell, VIA1, x, GNDH_VIA_Y, 0.15)
-        box(cell, MET2, x - 0.185, 0.86, x + 0.185, 1.14)
-        contact(cell, VIA2, x, GNDH_VIA_Y, 0.2)
+        box(cell, MET2, x - 0.385, 0.86, x + 0.385, 1.14)
+        for side in (-1, 1):
+            contact(cell, VIA1, x + side * 0.17, GNDH_VIA_Y, 0.15)
+            contact(cell, VIA2, x + side * 0.2, GNDH_VIA_Y, 0.2)
     if kind != "dummy":
         contact(cell, VIA1, -BITLINE_X, 0, 0.15)
         contact(cell, VIA1, BITLINE_X, 0, 0.15)
@@ -324,7 +324,8 @@ def build(path):
     flat = gdstk.Library(unit=1e-6, precision=1e-9)
     flat.add(array)
     flat.write_gds(path)
-    return (core_width + 2 * SIDE_EDGE, core_height + BOTTOM_EDGE + TOP_EDGE)
+    (x0, y0), (x1, y1) = array.bounding_box()
+    return x1 - x0, y1 - y0
 
 
 if __name__ == "__main__":

@@ -124,7 +124,9 @@ On a fresh machine with the tools below, from the project's root:
 and runs `make check`. Other jobs: `make cosim` (the sequencer as a d_cosim library, built
 by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial states from
 `tests/cases/*.ops`), `make tables` (gm/ID and delay tables into `build/tables/`),
-`make test` (the Python tests), `make logic` (the sequencer's self-checking
+`make test` (the Python tests), `make layout` (the array's GDS from `layout/array.py`
+into `build/layout/`), `make layout-png` (`docs/array.png`, `docs/cell.png` and the area
+table of `docs/layout.md`), `make logic` (the sequencer's self-checking
 bench around the model and its reset test, in Icarus), `make pending`, `make results`
 (the table above, from the last `make check`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
@@ -134,7 +136,8 @@ bench at one corner), `make sweeps` (write margin and leakage, model beside sche
 into `docs/sweeps.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
-help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Python 3.11 with NumPy and pytest, and
+help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Magic, netgen and KLayout, Python 3.11 with
+NumPy, pytest and gdstk (matplotlib for `make layout-png`), and
 the SKY130 kit under `$PDK_ROOT/sky130A`. `signoff run` ends with one line: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `make check` prints; while it holds a binding row, the macro is
@@ -148,11 +151,12 @@ not signed off.
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (`galram_model.sv`, its equations in `model/README.md`) and the drivers that time one read and evaluate the sweeps |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
-| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`; `seq.inc` drives the macro from the sequencer |
+| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`, `array_leak` (the array alone); `seq.inc` drives the macro from the sequencer |
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's results |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
-| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `pending` |
+| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `galram_array.toml` (the drawn array alone: DRC, LVS, its leakage), `pending` |
+| `layout/` | `array.py` (the array's layout in gdstk) and `png.py` (its plots and area table) |
 | `crossings/` | the two crossing configurations, the wire-load margin configuration (`make margin`) and the script that scales the wire loads |
 | `flow/` | the sequencer through the stock OpenROAD flow on sky130hd (`make flow`) |
-| `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges) |
+| `docs/` | `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges), `layout.md` (the array's layout) |
 | `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |

@@ -1,7 +1,7 @@
 # Design failures
 
 Each failure met while building galram, with its cause and fix. Figures name the
-run that made them; all are schematic (no layout is drawn yet).
+run that made them; all are schematic except those of the layout section.
 
 ## Circuits
 
@@ -474,3 +474,29 @@ skew stage at 1.5 um (the planted fault), `rwl` rose after the 8 ns window of th
 decoder deck and the bench stopped with a failed measure instead of giving an
 access time. Fix: 20 ns windows in the decoder deck and 16 ns in the sense deck,
 so a slow circuit gives a long access, which its rows then judge.
+
+## Layout
+
+All four came from the first Magic check of the array's GDS (`drc(full)`, by hand);
+KLayout's deck found none of them.
+
+**The wordline's poly contact lacked its enclosure.** Magic (licon.8a) wants 0.08 um
+of poly beyond a poly contact on two opposite sides. The wordline poly is 0.15 um wide
+and the contact 0.17 um, so along the line the contact's top and bottom strips had
+only the pad's 0.05 um on every side. Fix: the pad reaches 0.08 um above and below the
+contact.
+
+**The shared gndh diffusion was read as p-diffusion.** The diffusion that joins two
+columns' pull-down sources at the column boundary lay outside the n-implant, which
+ended at the cell's edge. Magic took that part for p-diffusion, reported the gndh
+contact as split between two contact types and added latch-up errors (LU.3) beside
+it. Fix: the n-implant covers the joining diffusion with 0.125 um to spare.
+
+**Magic's check of the hierarchical GDS.** With the cells placed as references, Magic
+reported 543 errors of the kind "can't abut or partially overlap between subcells" and
+n-well enclosure errors wherever a pull-up's diffusion crossed into the next row's
+cell, although the shapes were legal once flattened. Fix: the script writes
+galram_array as one flat cell (0 errors in Magic and KLayout).
+
+**The replica column's vss line stopped short of its via.** The met2 line ended
+0.025 um past the via, where met2.5 wants 0.085 um. Fix: it reaches 0.2 um past.
