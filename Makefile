@@ -137,8 +137,8 @@ crossings: cosim stim cross-wires
 	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
-# The burst with every estimated wire load x 1.5, outside CI: the margin left in
-# the GNDH window for the extracted bitlines' read charge (docs/crossings.md).
+# The burst with the periphery's estimated wire loads x 1.5 and the array from its
+# extraction, outside CI: the margin left in the GNDH window (docs/crossings.md).
 MARGIN_CORNERS ?= ff_hot,sf_cold
 margin: cosim stim
 	$(PYTHON) crossings/wires.py 1.5 build/crossings/wires_x1.5

@@ -78,22 +78,22 @@ set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
 * word 15's wordline and cells, sae and the bitlines: flip_margin_ns, split_mv
 save v(xdut.wl15) v(xdut.sae)
-save v(xdut.bl0) v(xdut.blb0) v(xdut.xarray.xr15.xc0.q) v(xdut.xarray.xr15.xc0.qb)
-save v(xdut.bl1) v(xdut.blb1) v(xdut.xarray.xr15.xc1.q) v(xdut.xarray.xr15.xc1.qb)
-save v(xdut.bl2) v(xdut.blb2) v(xdut.xarray.xr15.xc2.q) v(xdut.xarray.xr15.xc2.qb)
-save v(xdut.bl3) v(xdut.blb3) v(xdut.xarray.xr15.xc3.q) v(xdut.xarray.xr15.xc3.qb)
-save v(xdut.bl4) v(xdut.blb4) v(xdut.xarray.xr15.xc4.q) v(xdut.xarray.xr15.xc4.qb)
-save v(xdut.bl5) v(xdut.blb5) v(xdut.xarray.xr15.xc5.q) v(xdut.xarray.xr15.xc5.qb)
-save v(xdut.bl6) v(xdut.blb6) v(xdut.xarray.xr15.xc6.q) v(xdut.xarray.xr15.xc6.qb)
-save v(xdut.bl7) v(xdut.blb7) v(xdut.xarray.xr15.xc7.q) v(xdut.xarray.xr15.xc7.qb)
-save v(xdut.bl8) v(xdut.blb8) v(xdut.xarray.xr15.xc8.q) v(xdut.xarray.xr15.xc8.qb)
-save v(xdut.bl9) v(xdut.blb9) v(xdut.xarray.xr15.xc9.q) v(xdut.xarray.xr15.xc9.qb)
-save v(xdut.bl10) v(xdut.blb10) v(xdut.xarray.xr15.xc10.q) v(xdut.xarray.xr15.xc10.qb)
-save v(xdut.bl11) v(xdut.blb11) v(xdut.xarray.xr15.xc11.q) v(xdut.xarray.xr15.xc11.qb)
-save v(xdut.bl12) v(xdut.blb12) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc12.qb)
-save v(xdut.bl13) v(xdut.blb13) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc13.qb)
-save v(xdut.bl14) v(xdut.blb14) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc14.qb)
-save v(xdut.bl15) v(xdut.blb15) v(xdut.xarray.xr15.xc15.q) v(xdut.xarray.xr15.xc15.qb)
+save v(xdut.bl0) v(xdut.blb0) v(xdut.xarray.xr15_xc0_q) v(xdut.xarray.xr15_xc0_qb)
+save v(xdut.bl1) v(xdut.blb1) v(xdut.xarray.xr15_xc1_q) v(xdut.xarray.xr15_xc1_qb)
+save v(xdut.bl2) v(xdut.blb2) v(xdut.xarray.xr15_xc2_q) v(xdut.xarray.xr15_xc2_qb)
+save v(xdut.bl3) v(xdut.blb3) v(xdut.xarray.xr15_xc3_q) v(xdut.xarray.xr15_xc3_qb)
+save v(xdut.bl4) v(xdut.blb4) v(xdut.xarray.xr15_xc4_q) v(xdut.xarray.xr15_xc4_qb)
+save v(xdut.bl5) v(xdut.blb5) v(xdut.xarray.xr15_xc5_q) v(xdut.xarray.xr15_xc5_qb)
+save v(xdut.bl6) v(xdut.blb6) v(xdut.xarray.xr15_xc6_q) v(xdut.xarray.xr15_xc6_qb)
+save v(xdut.bl7) v(xdut.blb7) v(xdut.xarray.xr15_xc7_q) v(xdut.xarray.xr15_xc7_qb)
+save v(xdut.bl8) v(xdut.blb8) v(xdut.xarray.xr15_xc8_q) v(xdut.xarray.xr15_xc8_qb)
+save v(xdut.bl9) v(xdut.blb9) v(xdut.xarray.xr15_xc9_q) v(xdut.xarray.xr15_xc9_qb)
+save v(xdut.bl10) v(xdut.blb10) v(xdut.xarray.xr15_xc10_q) v(xdut.xarray.xr15_xc10_qb)
+save v(xdut.bl11) v(xdut.blb11) v(xdut.xarray.xr15_xc11_q) v(xdut.xarray.xr15_xc11_qb)
+save v(xdut.bl12) v(xdut.blb12) v(xdut.xarray.xr15_xc12_q) v(xdut.xarray.xr15_xc12_qb)
+save v(xdut.bl13) v(xdut.blb13) v(xdut.xarray.xr15_xc13_q) v(xdut.xarray.xr15_xc13_qb)
+save v(xdut.bl14) v(xdut.blb14) v(xdut.xarray.xr15_xc14_q) v(xdut.xarray.xr15_xc14_qb)
+save v(xdut.bl15) v(xdut.blb15) v(xdut.xarray.xr15_xc15_q) v(xdut.xarray.xr15_xc15_qb)
 * Deselect ngspice's transient operating point, its last resort: it would run
 * on silently from an unsettled state, where a failed operating point must stop.
 optran 1 1 1 0 10u 0
@@ -102,10 +102,10 @@ wrdata burst.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(
 + v(xdut.wl15) v(xdut.sae)
 + v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 + v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7) v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
-+ v(xdut.xarray.xr15.xc0.q) v(xdut.xarray.xr15.xc1.q) v(xdut.xarray.xr15.xc2.q) v(xdut.xarray.xr15.xc3.q) v(xdut.xarray.xr15.xc4.q) v(xdut.xarray.xr15.xc5.q) v(xdut.xarray.xr15.xc6.q) v(xdut.xarray.xr15.xc7.q)
-+ v(xdut.xarray.xr15.xc8.q) v(xdut.xarray.xr15.xc9.q) v(xdut.xarray.xr15.xc10.q) v(xdut.xarray.xr15.xc11.q) v(xdut.xarray.xr15.xc12.q) v(xdut.xarray.xr15.xc13.q) v(xdut.xarray.xr15.xc14.q) v(xdut.xarray.xr15.xc15.q)
-+ v(xdut.xarray.xr15.xc0.qb) v(xdut.xarray.xr15.xc1.qb) v(xdut.xarray.xr15.xc2.qb) v(xdut.xarray.xr15.xc3.qb) v(xdut.xarray.xr15.xc4.qb) v(xdut.xarray.xr15.xc5.qb) v(xdut.xarray.xr15.xc6.qb) v(xdut.xarray.xr15.xc7.qb)
-+ v(xdut.xarray.xr15.xc8.qb) v(xdut.xarray.xr15.xc9.qb) v(xdut.xarray.xr15.xc10.qb) v(xdut.xarray.xr15.xc11.qb) v(xdut.xarray.xr15.xc12.qb) v(xdut.xarray.xr15.xc13.qb) v(xdut.xarray.xr15.xc14.qb) v(xdut.xarray.xr15.xc15.qb)
++ v(xdut.xarray.xr15_xc0_q) v(xdut.xarray.xr15_xc1_q) v(xdut.xarray.xr15_xc2_q) v(xdut.xarray.xr15_xc3_q) v(xdut.xarray.xr15_xc4_q) v(xdut.xarray.xr15_xc5_q) v(xdut.xarray.xr15_xc6_q) v(xdut.xarray.xr15_xc7_q)
++ v(xdut.xarray.xr15_xc8_q) v(xdut.xarray.xr15_xc9_q) v(xdut.xarray.xr15_xc10_q) v(xdut.xarray.xr15_xc11_q) v(xdut.xarray.xr15_xc12_q) v(xdut.xarray.xr15_xc13_q) v(xdut.xarray.xr15_xc14_q) v(xdut.xarray.xr15_xc15_q)
++ v(xdut.xarray.xr15_xc0_qb) v(xdut.xarray.xr15_xc1_qb) v(xdut.xarray.xr15_xc2_qb) v(xdut.xarray.xr15_xc3_qb) v(xdut.xarray.xr15_xc4_qb) v(xdut.xarray.xr15_xc5_qb) v(xdut.xarray.xr15_xc6_qb) v(xdut.xarray.xr15_xc7_qb)
++ v(xdut.xarray.xr15_xc8_qb) v(xdut.xarray.xr15_xc9_qb) v(xdut.xarray.xr15_xc10_qb) v(xdut.xarray.xr15_xc11_qb) v(xdut.xarray.xr15_xc12_qb) v(xdut.xarray.xr15_xc13_qb) v(xdut.xarray.xr15_xc14_qb) v(xdut.xarray.xr15_xc15_qb)
 shell sh $ROOT/benches/peak_memory.sh
 .endc
 .end

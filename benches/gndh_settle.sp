@@ -51,8 +51,6 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .ic v(xarr.xr14.xc8.qb)={vdd} v(xarr.xr14.xc9.qb)={vdd} v(xarr.xr14.xc10.qb)={vdd} v(xarr.xr14.xc11.qb)={vdd} v(xarr.xr14.xc12.qb)={vdd} v(xarr.xr14.xc13.qb)={vdd} v(xarr.xr14.xc14.qb)={vdd} v(xarr.xr14.xc15.qb)={vdd}
 .ic v(xarr.xr15.xc0.qb)={vdd} v(xarr.xr15.xc1.qb)={vdd} v(xarr.xr15.xc2.qb)={vdd} v(xarr.xr15.xc3.qb)={vdd} v(xarr.xr15.xc4.qb)={vdd} v(xarr.xr15.xc5.qb)={vdd} v(xarr.xr15.xc6.qb)={vdd} v(xarr.xr15.xc7.qb)={vdd}
 .ic v(xarr.xr15.xc8.qb)={vdd} v(xarr.xr15.xc9.qb)={vdd} v(xarr.xr15.xc10.qb)={vdd} v(xarr.xr15.xc11.qb)={vdd} v(xarr.xr15.xc12.qb)={vdd} v(xarr.xr15.xc13.qb)={vdd} v(xarr.xr15.xc14.qb)={vdd} v(xarr.xr15.xc15.qb)={vdd}
-.ic v(xarr.xdrow.xd0.qb)={vdd} v(xarr.xdrow.xd1.qb)={vdd} v(xarr.xdrow.xd2.qb)={vdd} v(xarr.xdrow.xd3.qb)={vdd} v(xarr.xdrow.xd4.qb)={vdd} v(xarr.xdrow.xd5.qb)={vdd} v(xarr.xdrow.xd6.qb)={vdd} v(xarr.xdrow.xd7.qb)={vdd}
-.ic v(xarr.xdrow.xd8.qb)={vdd} v(xarr.xdrow.xd9.qb)={vdd} v(xarr.xdrow.xd10.qb)={vdd} v(xarr.xdrow.xd11.qb)={vdd} v(xarr.xdrow.xd12.qb)={vdd} v(xarr.xdrow.xd13.qb)={vdd} v(xarr.xdrow.xd14.qb)={vdd} v(xarr.xdrow.xd15.qb)={vdd}
 
 vsup2 vdd2 0 {vdd}
 ib2 ibias2 0 0.2u

@@ -312,22 +312,6 @@ vq15_12 xarr.xr15.xc12.qb vdda 0
 vq15_13 xarr.xr15.xc13.qb vdda 0
 vq15_14 xarr.xr15.xc14.qb vdda 0
 vq15_15 xarr.xr15.xc15.qb vdda 0
-vqd0 xarr.xdrow.xd0.qb vdda 0
-vqd1 xarr.xdrow.xd1.qb vdda 0
-vqd2 xarr.xdrow.xd2.qb vdda 0
-vqd3 xarr.xdrow.xd3.qb vdda 0
-vqd4 xarr.xdrow.xd4.qb vdda 0
-vqd5 xarr.xdrow.xd5.qb vdda 0
-vqd6 xarr.xdrow.xd6.qb vdda 0
-vqd7 xarr.xdrow.xd7.qb vdda 0
-vqd8 xarr.xdrow.xd8.qb vdda 0
-vqd9 xarr.xdrow.xd9.qb vdda 0
-vqd10 xarr.xdrow.xd10.qb vdda 0
-vqd11 xarr.xdrow.xd11.qb vdda 0
-vqd12 xarr.xdrow.xd12.qb vdda 0
-vqd13 xarr.xdrow.xd13.qb vdda 0
-vqd14 xarr.xdrow.xd14.qb vdda 0
-vqd15 xarr.xdrow.xd15.qb vdda 0
 
 .control
 set num_threads=1

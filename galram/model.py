@@ -356,7 +356,7 @@ def state_ties(instance: str, rows: int = 16, columns: int = 16) -> str:
     for row in range(rows):
         for column in range(columns):
             node = "q" if (row + column) % 2 else "qb"
-            lines.append(f"sinit_r{row}_c{column} {instance}.xr{row}.xc{column}.{node} "
+            lines.append(f"sinit_r{row}_c{column} {instance}.xr{row}_xc{column}_{node} "
                          "init_rail init_release 0 init_switch")
     return "\n".join(lines) + "\n"
 

@@ -504,7 +504,7 @@ TIMING = [
     ("clk", ["v(clk)"]),
     ("wordline and sae", ["v(xdut.wl15)", "v(xdut.sae)"]),
     ("bitlines, column 0", ["v(xdut.bl0)", "v(xdut.blb0)"]),
-    ("cell 15.0", ["v(xdut.xarray.xr15.xc0.q)", "v(xdut.xarray.xr15.xc0.qb)"]),
+    ("cell 15.0", ["v(xdut.xarray.xr15_xc0_q)", "v(xdut.xarray.xr15_xc0_qb)"]),
     ("output", ["v(q0)"]),
 ]
 

@@ -260,7 +260,7 @@ def ic_text(ops: Ops, source: str = "") -> str:
     for word, data in enumerate(ops.init):
         for bit in range(N_BITS):
             node = "q" if (data >> bit) & 1 else "qb"
-            lines.append(f"sinit_r{word}_b{bit} xdut.xarray.xr{word}.xc{bit}.{node} "
+            lines.append(f"sinit_r{word}_b{bit} xdut.xarray.xr{word}_xc{bit}_{node} "
                          "init_rail init_release 0 init_switch")
     lines.append("* each sense amplifier's output keeper: holdb high, so q starts at 0")
     for bit in range(N_BITS):

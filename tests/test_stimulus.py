@@ -164,18 +164,19 @@ def test_init_words_and_held_nodes():
     text = stimulus.ic_text(ops)
     held = _held_nodes(text)
     # bit 15 and bit 0 of word 2 hold 1: q is held; bit 1 holds 0: qb is held;
-    # the node at 0 is never held (it sits at gndh)
-    assert "xdut.xarray.xr2.xc15.q" in held
-    assert "xdut.xarray.xr2.xc0.q" in held
-    assert "xdut.xarray.xr2.xc1.qb" in held
-    assert "xdut.xarray.xr2.xc1.q" not in held and "xdut.xarray.xr2.xc15.qb" not in held
-    assert "xdut.xarray.xr15.xc2.q" in held
-    assert "xdut.xarray.xr15.xc3.qb" in held
+    # the node at 0 is never held (it sits at gndh); the names are the extracted
+    # array's, where xr2/xc15/q becomes xr2_xc15_q
+    assert "xdut.xarray.xr2_xc15_q" in held
+    assert "xdut.xarray.xr2_xc0_q" in held
+    assert "xdut.xarray.xr2_xc1_qb" in held
+    assert "xdut.xarray.xr2_xc1_q" not in held and "xdut.xarray.xr2_xc15_qb" not in held
+    assert "xdut.xarray.xr15_xc2_q" in held
+    assert "xdut.xarray.xr15_xc3_qb" in held
     # one node for every cell, none twice
     cells = [n for n in held if n.startswith("xdut.xarray.")]
     assert len(cells) == 16 * 16 and len(set(cells)) == 16 * 16
-    assert {n.rsplit(".", 1)[0] for n in cells} == {
-        f"xdut.xarray.xr{w}.xc{b}" for w in range(16) for b in range(16)}
+    assert {n.rsplit("_", 1)[0] for n in cells} == {
+        f"xdut.xarray.xr{w}_xc{b}" for w in range(16) for b in range(16)}
     # and every sense amplifier's output keeper, q at 0 (holdb high)
     assert [n for n in held if n.startswith("xdut.xsa.")] == [
         f"xdut.xsa.xs{bit}.holdb" for bit in range(16)]

@@ -25,9 +25,12 @@ are judged at these corners alone; `make check` never reads them.
 The kit moves resistors and capacitors together, and galram has no kit
 resistor, so the res and cap ends move the 20 pF MIM on gndh. The wire loads
 estimated in the schematics are plain capacitors, so `crossings/wires.py`
-writes copies of the six leaves with every one of them scaled (x 0.8 into
+writes copies of the leaves with every one of them scaled (x 0.8 into
 `build/crossings/wires_low/`, x 1.2 into `build/crossings/wires_high/`), and
-each configuration's `[[cell]]` entries point the leaves there. `t_seq` is 1.8
+each configuration's `[[cell]]` entries point the leaves there. The results
+below were run while the array was still a schematic with its own estimated
+loads. The array is now drawn, so it comes from its extraction at either end
+and only the periphery's loads are scaled. `t_seq` is 1.8
 ns at every crossing, the flow's slow bound, so the access times at the 1.95 V
 crossings read long.
 
