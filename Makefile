@@ -94,8 +94,9 @@ pending:
 # make results RUN=".ci/run on a clean clone, 2026-12-25".
 RUN     ?= make check, $(shell date -u +%Y-%m-%d)
 RUN_DIR ?= build/signoff/galram
+ARRAY_DIR ?= $(dir $(RUN_DIR))galram_array
 results:
-	$(PYTHON) -m galram.results $(RUN_DIR) --run "$(RUN)"
+	$(PYTHON) -m galram.results $(RUN_DIR) --array $(ARRAY_DIR) --run "$(RUN)"
 
 # The datasheet's curves (docs/*.png) from the same run folder and from the last
 # `make sweeps`; every input must be there.

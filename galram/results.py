@@ -32,6 +32,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import re
 import statistics
 import subprocess
@@ -44,6 +45,8 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 SHEET_BEGIN = "<!-- datasheet: begin -->"
 SHEET_END = "<!-- datasheet: end -->"
+ARRAY_BEGIN = "<!-- array: begin -->"
+ARRAY_END = "<!-- array: end -->"
 # what values.csv calls "configured" (a command bench) is the logic as it runs there
 COMMAND_SOURCES = {"logic": "RTL", "flow": "gates"}
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -210,6 +213,10 @@ def between(path: Path, begin: str, end: str, body: str) -> str:
         text = path.read_text()
     except OSError as e:
         raise ResultsError(f"cannot read {path}: {e}") from e
+    return between_text(text, path, begin, end, body)
+
+
+def between_text(text: str, path: Path, begin: str, end: str, body: str) -> str:
     if text.count(begin) != 1 or text.count(end) != 1:
         raise ResultsError(f"{path} must hold each marker line once ({begin} {end})")
     i, j = text.index(begin), text.index(end) + len(end)
@@ -264,6 +271,32 @@ def bench_times(signoff_dir: Path) -> str:
             "|---|---|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
 
 
+def array_block(array_dir: Path, run: str) -> str:
+    """The array configuration's verdict, checks, figures and rows, as signoff wrote them."""
+    path = array_dir / "report.json"
+    try:
+        report = json.loads(path.read_text())
+        verdict, checks, figures = report["verdict"], report["checks"], report["figures"]
+        statuses = [(name, check["status"]) for name, check in checks.items()]
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
+        raise ResultsError(f"{path}: no verdict, checks and figures: {e}") from e
+    table = array_dir / "spec" / "table.md"
+    try:
+        rows = table.read_text().strip()
+    except OSError as e:
+        raise ResultsError(f"cannot read {table}: {e}") from e
+    if not rows.startswith("| Row |"):
+        raise ResultsError(f"{table}: no table of rows")
+    lines = [f"{ARRAY_BEGIN}", "<!-- written by `python3 -m galram.results`; do not edit -->", "",
+             f"From {run}: `signoff run signoff/galram_array.toml` ended in {verdict} "
+             "(report.json).", "", "| check | status |", "|---|---|"]
+    lines += [f"| {name} | {status} |" for name, status in statuses]
+    lines += ["", "| figure | value |", "|---|---|"]
+    lines += [f"| {name} | {value:.6g} |" for name, value in sorted(figures.items())]
+    lines += ["", rows, ARRAY_END]
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("signoff_dir", type=Path)
@@ -272,6 +305,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--readme", type=Path, default=Path("README.md"))
     ap.add_argument("--config", type=Path, default=Path("signoff/galram.toml"))
     ap.add_argument("--datasheet", type=Path, default=Path("docs/datasheet.md"))
+    ap.add_argument("--array", type=Path, help="the array configuration's run folder")
     a = ap.parse_args(argv)
     try:
         rows = load_table(a.signoff_dir / "spec" / "table.md")
@@ -291,6 +325,9 @@ def main(argv: list[str] | None = None) -> int:
                  "(spec/values.csv).\n\n"
                  + datasheet_table(rows, pending, names, netlists, benches) + SHEET_END)
         readme = between(a.readme, BEGIN, END, body)
+        if a.array is not None:
+            block = array_block(a.array, a.run)
+            readme = between_text(readme, a.readme, ARRAY_BEGIN, ARRAY_END, block)
         datasheet = between(a.datasheet, SHEET_BEGIN, SHEET_END, sheet)
         a.readme.write_text(readme)
         a.datasheet.write_text(datasheet)

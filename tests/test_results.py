@@ -5,7 +5,8 @@ import os
 import pytest
 
 import galram.results
-from galram.results import BEGIN, END, SHEET_BEGIN, SHEET_END, ResultsError, created, main
+from galram.results import (ARRAY_BEGIN, ARRAY_END, BEGIN, END, SHEET_BEGIN, SHEET_END,
+                            ResultsError, created, main)
 
 BORN = 1_000_000.0   # every run's log created then (the file system's own creation
                      # time is not read here: not every file system keeps one)
@@ -199,3 +200,44 @@ def test_a_missing_datasheet_fails(tmp_path, capsys):
     (tmp_path / "datasheet.md").unlink()
     assert main(args) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+ARRAY_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| leak | at most 4.5 | 4.2674 | uA | ff_hot, 3sigma of 8 samples | 3.7533 | 4.2674 | met |
+"""
+
+
+def array_run(tmp_path, report):
+    folder = tmp_path / "array"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "table.md").write_text(ARRAY_TABLE)
+    (folder / "report.json").write_text(report)
+    readme = tmp_path / "README.md"
+    readme.write_text(readme.read_text() + f"\n{ARRAY_BEGIN}\nold array\n{ARRAY_END}\n")
+    return ["--array", str(folder)]
+
+
+REPORT = ('{"verdict": "PASS", "figures": {"galram_array.area_um2": 2553.617}, '
+          '"checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"}}}')
+
+
+def test_the_array_block_copies_signoffs_verdict_checks_and_rows(tmp_path):
+    args = setup(tmp_path, VALUES)
+    args += array_run(tmp_path, REPORT)
+    assert main(args) == 0
+    text = (tmp_path / "README.md").read_text()
+    assert "ended in PASS" in text and "old array" not in text
+    assert "| drc | pass |" in text and "| lvs | fail |" in text
+    assert "| galram_array.area_um2 | 2553.62 |" in text
+    assert "| leak | at most 4.5 | 4.2674 |" in text
+    assert text.index("| drc |") < text.index("| lvs |")
+
+
+@pytest.mark.parametrize("report", ["{}", "not json", '{"verdict": "PASS", "figures": {}, "checks": []}'])
+def test_a_garbled_array_report_fails_and_writes_nothing(tmp_path, capsys, report):
+    args = setup(tmp_path, VALUES)
+    args += array_run(tmp_path, report)
+    assert main(args) == 1
+    assert "report.json" in capsys.readouterr().err
+    assert "old array" in (tmp_path / "README.md").read_text()

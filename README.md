@@ -40,9 +40,10 @@ Every row that `signoff run signoff/galram.toml` judged: the locked rows of
 row's limit and status are signoff's own words from its `spec/table.md`; the corner
 columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
 samples, mean - 3 sigma and mean + 3 sigma, or the sigma, or each sample's figure where
-every sample is judged). All figures come
-from the schematic (no layout is drawn yet), except `model_agreement` and `model_access`,
-which set the real-number model against a schematic reference. A pending
+every sample is judged). The whole-macro rows run on the extracted array (capacitance
+only) with the periphery's schematics, and each status says whether its netlist was
+extracted. `model_agreement` and `model_access` set the real-number model against the
+same netlists. A pending
 row's reason is its line in `signoff/pending`. `make results` writes the table
 (`python3 -m galram.results`) from the folder that `make check` leaves,
 `build/signoff/galram`.
@@ -112,6 +113,18 @@ Time and memory of each bench's runs in that run:
 | wake_settled | 3 | 2.1 | 2.3 | 1.09 | 6.3 | 2245 |
 | wm | 150 | 0.0 | 0.0 | 1.61 | 2.4 | not printed by 150 of 150 runs |
 <!-- results: end -->
+
+## Array layout
+
+The array is drawn by `layout/array.py` (gdstk) under the kit's ordinary logic rules
+and is signed off on its own by `signoff/galram_array.toml`: DRC in Magic and KLayout,
+LVS against `spice/galram_array.spice`, and the idle array's leakage on its extraction
+at ff_hot. The cell is 5.24 x 1.45 um, and the array with its dummy row, replica column
+and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
+`docs/layout.md` shows the drawing and sets the area beside the kit's OpenRAM macros.
+
+<!-- array: begin -->
+<!-- array: end -->
 
 ## Setting up and running
 

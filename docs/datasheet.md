@@ -33,7 +33,7 @@ The host drives the sequencer, and the sequencer drives the macro. `stby` goes t
 | `wl_en` | in | wordline enable, high in the first half of an access cycle |
 | `wen`, `ren` | in | write and read enables, levels held for the cycle |
 | `a0`..`a3`, `d0`..`d15` | in | address and write data |
-| `q0`..`q15` | out | read data, latched; verified into a `sky130_fd_sc_hd__buf_1` input and 20 fF |
+| `q0`..`q15` | out | read data, latched; each bench loads it with a `sky130_fd_sc_hd__buf_1` input and 20 fF |
 | `stby` | in | generator in standby: `gndh` pull-up 2 uA instead of 60 uA |
 | `vref` | in | `gndh` reference |
 | `ibias` | in | bias, 0.2 uA drawn out of the pin |
