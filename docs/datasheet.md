@@ -147,13 +147,13 @@ Leakage of the idle array against temperature, model beside transistors.
 ## Layout
 
 The array (16 x 16 cells with a dummy row, a replica column and edge cells, on shared
-`gndh` rails) is drawn by `layout/array.py` under ordinary logic rules. `docs/layout.md`
-gives its area.
+`gndh` rails) is drawn by `layout/array.py` under ordinary logic rules. It measures
+94.93 x 26.90 um (2,554 um2, or 9.98 um2 a bit) around a 5.24 x 1.45 um cell, and
+`docs/layout.md` sets it beside the kit's OpenRAM macros. Every whole-macro row is
+simulated on the array's extraction (capacitance only) with the periphery's
+schematics, and the table below names the netlist of each row.
 
 ![array](array.png) ![cell](cell.png)
-
-Until the extracted array is simulated, `access_time` and `standby_current` are
-figures of the schematic, and the table says so.
 
 ## Results
 

@@ -500,3 +500,14 @@ galram_array as one flat cell (0 errors in Magic and KLayout).
 
 **The replica column's vss line stopped short of its via.** The met2 line ended
 0.025 um past the via, where met2.5 wants 0.085 um. Fix: it reaches 0.2 um past.
+
+**The macro's benches probed cells that the extraction no longer had.** With the
+array extracted, the first burst stopped with "no such vector
+xdut.xarray.xr15.xc0.q". The extraction is flat and names a cell's node
+`xr15_xc0_q`, and signoff maps a deck's hierarchical probe onto it only for a block
+placed in the deck itself (the loop bench's `xarr`), not inside the macro's top. The
+cells' initial-state switches had the same names, and a switch on a node that does not
+exist makes a new node without any error, so those cells would have started from
+nothing. Fix: the stimulus, the burst deck and post and the model's array deck name
+the extracted nodes (`xdut.xarray.xr15_xc0_q`), and the loop bench no longer holds the
+dummy row's nodes, which are tied in the cell and have only Magic's names.
