@@ -282,8 +282,12 @@ for design work need the same line in a `.spiceinit` of their folder.
 pattern, ngspice's KLU solver (`.option klu`) had cut the analysis time by a
 quarter; on the ff_hot burst deck over 200 ns, with eight runs sharing the
 machine, the same option took 7 min 27 s against 3 min 28 s with the default
-solver (tstep 2 ns in both; 0.5 ns without KLU: 3 min 8 s). Not used: `[spice]
-options` keeps the default solver and the benches keep `tran 0.5n`.
+solver (tstep 2 ns in both; 0.5 ns without KLU: 3 min 8 s). It was not used then.
+Measured again on the present decks, one run against the other at the same time, KLU
+took 1.9 minutes for the ss_cold burst against 2.9 with SPARSE, with the same figures
+to five digits, and ngspice's own account of a 100 ns stretch at tt showed the same
+140 time points and iterations with the analysis down from 16.1 s to 5.3 s (matrix
+reordering 5.1 s to 0.03 s). `[spice] options` now selects KLU.
 
 **CI took far longer than 30 minutes.** The `.ci/run` on a clean clone of
 b4020ae took 72 minutes on 8 cores (572 run-minutes: burst 258, pattern 240),
