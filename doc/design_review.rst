@@ -197,7 +197,11 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - at tt and the hot corners the active loop crosses over at 3.6-4.8 MHz,
        below the 5 MHz the output-impedance budget assumes
      - medium
-     - none yet: the output impedance stays within 1.2 kOhm up to the crossover
-       and gndh in its window through the bursts and runs; listed in
-       ``signoff/pending`` (``loop_crossover``)
-     - ``loop`` (tt, ff_hot, fs_hot), ``docs/crossings.md``: 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (``loop`` in the CI run of ba8b238); missed, pending
+     - the crossover sits near gm(shunt) / C_gndh, and the shunt's gm falls with
+       temperature in weak inversion; the MOS decoupling on gndh cut from 21 to
+       6.3 pF and the OTA's active tail raised from 8 to 12 uA
+     - ``loop`` at the five corners: 5.35 MHz at fs_hot, the least, with
+       50.8-54.5 deg active, 66.0-84.0 deg standby and at most 1.18 kOhm up to
+       the crossover (``signoff sim signoff/galram.toml loop --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); met. The nominal
+       ff_hot burst peak rose from 169.1 to 177.0 mV (``docs/failures.md``)

@@ -43,22 +43,22 @@ xmt0e tail ibias t4 vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 xmua xu ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=116 m=116
 * nfet switch: a pfet cannot pass 150 mV
 xswu xu stbyb gndh vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* mta: OTA tail, 16 units = 8 uA (8.2 uA with mt0), scaled with the pull-up
-xmta xt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
+* mta: OTA tail, 24 units = 12 uA (12.2 uA with mt0), scaled with the pull-up
+xmta xt ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=24 m=24
 xswt xt stby tail vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The switched drains swing by up to vdd and couple into ibias through the units'
 * overlap (about +-60 mV at ff_hot with 200 units, a factor 4 in every current for
 * a microsecond). This capacitor from stbyb, which swings the other way, cancels it;
-* 58 fF for the 132 units switched here.
-xckb ibias stbyb sky130_fd_pr__cap_mim_m3_1 w=5.25 l=5.25
+* 62 fF for the 140 units switched here.
+xckb ibias stbyb sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
 
 * Start-up boost: 88 units = 44 uA more pull-up while gndh is far below vref, as
-* when it starts from 0 V. m5 copies the fb side of the pair (3/8 of m3) against
+* when it starts from 0 V. m5 copies the fb side of the pair (1/4 of m3) against
 * 4 units (2 uA): bs falls once that side carries more than 2/3 of the active
 * tail, about 25-40 mV below vref. Normal write dips stay above that.
 xmbs xb ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=88 m=88
 xswb xb bst gndh vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 bs n1 vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm5 bs n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbl xbl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 xswbl xbl stby bs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * bs held high in standby, or it starts low and boosts on every wake
@@ -73,7 +73,7 @@ xckbst ibias bst sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * OTA: PMOS pair, the sensed gndh (fb) on the diode side, so that a rise of gndh
 * raises o and turns the shunt further on.
-* m1/m2: W/L = 64 keeps 4 uA in weak inversion; 64 um2 each for the offset; bodies
+* m1/m2: W/L = 64 keeps 6 uA in weak inversion; 64 um2 each for the offset; bodies
 * on the common source to keep |VGS| low enough at 1.5 V, -40 C, slow pfet.
 xm1 n1 fb   tail tail sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xm2 o  vref tail tail sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -106,12 +106,14 @@ xmr det g vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=
 xml xl ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=5 m=5
 xswl xl stby det vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdetd det stby vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* mcl: sources the OTA's full 8 uA sink at 1.5 V, -40 C
-xcl vdd det g vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* mcl: sources the OTA's full 12 uA sink at 1.5 V, -40 C
+xcl vdd det g vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
-* Miller compensation, cc = 3 x 2.0 pF from the OTA output to gndh: GBW = gm1 / cc
-* about half of p2 = gm2 / C_gndh; phase margin 50-56 deg active, 70-88 standby
-* (loop bench, schematic). Bottom plate on gndh.
+* Miller compensation, cc = 3 x 1.0 pF from the OTA output to gndh. Above the
+* OTA's own corner o follows gndh through cc, so the loop crosses over near
+* gm(shunt) / C_gndh, and gm1 / cc sets the phase margin: 12 uA of tail gives
+* 50.8-54.5 deg active and 66-84 standby (loop bench, schematic). Bottom plate
+* on gndh.
 xcc1 o gndh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc2 o gndh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcc3 o gndh sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -129,12 +131,15 @@ xcg9  gndh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg10 gndh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcg11 gndh vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* MOS decoupling beside the MIM: 199 nfets W = 5, L = 2, gate on vdd, channel on
-* gndh, 105 fF each: 21 pF in 1990 um2 of gate, placed under the MIM. A read at
-* ff_hot swings every falling bitline fully into gndh (about 0.6 pC); this holds
-* the ff_hot burst peak at 168 mV against 177 with 5.9 pF. The channel sits at
-* gndh, so its junctions leak into vss from the pull-up's current, not from vdd.
-xdc gndh vdd gndh vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=199 m=199
+* MOS decoupling beside the MIM: 60 nfets W = 5, L = 2, gate on vdd, channel on
+* gndh, 105 fF each: 6.3 pF in 600 um2 of gate, placed under the MIM. A read at
+* ff_hot swings every falling bitline fully into gndh (about 0.6 pC), and this
+* takes part of it. Keep it small: the loop's crossover is gm(shunt) / C_gndh,
+* and the shunt's gm falls with temperature. 21 pF held the ff_hot burst peak at
+* 169 mV but left the crossover at 3.7 MHz at fs_hot; 6.3 pF gives 177 mV and
+* 5.35 MHz. The channel sits at gndh, so its junctions leak into vss from the
+* pull-up's current, not from vdd.
+xdc gndh vdd gndh vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=60 m=60
 
 * estimated wire loads (schematic only)
 cw_gndh gndh vss 30f

@@ -146,6 +146,8 @@ signoff/galram.toml burst --corner ff_hot,sf_cold --samples 0`, schematic); the
 phase margin is 50.2-55.3 deg active and 58.0-79.2 standby over the corners, and
 the active output impedance 0.79-1.15 kOhm (`signoff sim signoff/galram.toml loop`,
 schematic).
+The decoupling was later cut to 6.3 pF to bring the loop's crossover above 5
+MHz (see the loop's note below), and the nominal ff_hot peak is now 177.0 mV.
 
 **A weak cell at sf_cold did not flip: the bitline that is not driven floated.**
 In the CI run of e7cf2dc, sample 4 of the sf_cold burst left cell 2 of word 15
@@ -162,16 +164,76 @@ with 0.35 ns of margin, and over the eight sf_cold samples the flip margin was
 0.35-0.61 ns, wl_pulse_flip 0.135 ns (mean - 3 sigma) and access 5.77 ns
 (`signoff sim signoff/galram.toml burst --corner sf_cold --samples 8`, schematic).
 
-**The active loop crosses over below 5 MHz at tt and hot.** The budget assumes the
-generator's output impedance is held to 1.5 kOhm up to a crossover of 5 MHz or
-more. The loop bench gives 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (CI run of
-ba8b238), and 3.6 MHz at the two hot crossings (`make crossings`), against
-5.6-6.4 MHz at the cold corners. The likely cause is the loop's lower
-transconductance when warm against the same 20 pF MIM and 21 pF of decoupling;
-it has not been isolated. The output impedance stays at 1.12-1.20 kOhm up to the
-crossover and gndh stays in its window through every burst and run, so no row
-fails, but the budget's figure is missed. No fix has been tried yet; it stands in
-`signoff/pending` as `loop_crossover`.
+**The active loop crossed over below 5 MHz at tt and hot.** The budget holds the
+generator's output impedance to 1.5 kOhm up to a crossover of 5 MHz or more. The
+loop bench gave 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (CI run of
+ba8b238), 3.6 MHz at the two hot crossings (`make crossings`) and 5.6-6.4 MHz at
+the cold corners, with 50.2-55.3 deg of phase margin.
+
+The cause is the shunt's transconductance, which falls with temperature. Above
+the OTA's own corner, o follows gndh through the Miller capacitor, so the loop
+broken at the shunt gate crosses over where the shunt's gm meets the capacitance
+on gndh: fc was 1.04-1.06 times gm(shunt) / (2 pi C_gndh) at all five corners.
+The shunt carries the pull-up's 60 uA (62 uA with the array's leakage) in weak
+inversion, where gm/ID goes as q / (n k T). Its gm was 1.53 mS at the cold
+corners, 1.25 mS at tt and 1.02 mS at the hot ones, against 40-46 pF on gndh
+(20 pF of MIM at its corner, 21 pF of MOS decoupling and the array). The OTA's
+gm1 falls the same way (86, 68 and 55 uS), which is why the phase margin hardly
+moved. A wider shunt does not help, because it is already near weak inversion.
+At 62 uA, four times the width gives 7 % more gm at fs_hot and 10 % at tt (a
+sweep of the device alone). With the current fixed by the budget, the
+capacitance on gndh had to come down. Figures from `signoff sim
+signoff/galram.toml loop --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`
+(schematic); the devices' gm and C_gndh (from the output impedance at 100 MHz)
+came from a copy of the same deck with those printed.
+
+Two attempts were made. The first cut the MOS decoupling from 199 devices to 70
+(21 to 7.4 pF), which brought C_gndh to 32.4 pF at fs_hot. The crossover rose
+less than the capacitance fell (to 0.96 times gm(shunt) / (2 pi C_gndh) at
+fs_hot), because gm1 / cc then sits further below the crossover and adds less
+to the loop gain there. The margin rose by 7-8 deg instead, and fs_hot stayed
+below 5 MHz. The second attempt spends that margin. It raises the OTA's active
+tail from 16 to 24 units (8 to 12 uA) and cuts the decoupling to 60 devices
+(6.3 pF). Three parts follow the tail: the boost detector m5 at 1/4 of m3 (so
+that it still trips at 2/3 of the tail), the clamp follower mcl at 12 um, and
+the drain-kick capacitor on ibias at 62 fF for the 140 switched units. The
+second attempt meets the budget at every corner and is kept.
+
+| corner | fc active (MHz) | pm active (deg) | pm standby (deg) | zout active (kOhm) | supply active (uA) |
+|---|---|---|---|---|---|
+| before: tt | 4.81 | 52.7 | 58.0 | 0.95 | 71.7 |
+| before: ss_cold | 5.56 | 52.6 | 64.6 | 0.79 | 75.0 |
+| before: ff_hot | 4.24 | 52.0 | 76.2 | 1.15 | 73.6 |
+| before: sf_cold | 6.41 | 50.2 | 62.1 | 0.80 | 74.7 |
+| before: fs_hot | 3.68 | 55.3 | 79.2 | 1.12 | 73.6 |
+| 1st: tt | 6.37 | 60.3 | 65.3 | 0.96 | 71.7 |
+| 1st: ss_cold | 7.22 | 59.7 | 70.8 | 0.79 | 75.0 |
+| 1st: ff_hot | 5.71 | 60.3 | 82.2 | 1.15 | 73.6 |
+| 1st: sf_cold | 8.57 | 58.2 | 69.5 | 0.80 | 74.7 |
+| 1st: fs_hot | 4.80 | 62.4 | 83.7 | 1.13 | 73.6 |
+| 2nd: tt | 7.17 | 52.0 | 66.0 | 0.98 | 75.5 |
+| 2nd: ss_cold | 8.05 | 51.8 | 71.4 | 0.81 | 78.6 |
+| 2nd: ff_hot | 6.44 | 52.3 | 82.7 | 1.18 | 77.2 |
+| 2nd: sf_cold | 9.61 | 50.8 | 70.2 | 0.82 | 78.0 |
+| 2nd: fs_hot | 5.35 | 54.5 | 84.0 | 1.15 | 77.2 |
+
+The supply current is the loop bench's, generator and array together. In
+standby it did not change (2.42-2.52 uA at the cold corners and tt, 6.26-6.83 uA
+with the array's leakage at the hot ones). At the crossings the kept circuit
+gives 5.29 MHz at ff_lv_hot and 5.18 MHz at sf_hv_hot, and its least margin is
+48.4 deg active at ss_hv_cold, where the supply current reaches 80.1 uA (`signoff
+sim crossings/galram_crossings_high.toml loop --corner ff_lv_hot,sf_hv_hot`, and
+the low file at ss_hv_cold,fs_lv_cold). The price is in the read bump. The
+nominal ff_hot burst now peaks at 177.0 mV (169.1 mV with 21 pF) and dips to
+140.2 mV, and the sf_cold burst stays within 143.8-168.0 mV (`signoff sim
+signoff/galram.toml burst --corner ff_hot --samples 0`, then sf_cold). The wake
+bench at ff_hot reads every bit right with gndh within 135.4-181.8 mV (`signoff
+sim signoff/galram.toml wake --corner ff_hot`), and the nominal standby at ff_hot
+draws 6.28 uA with gndh at 152 mV (`signoff sim signoff/galram.toml standby
+--corner ff_hot --samples 0`). From 0 V, gndh reaches 140 mV after 44-70 ns and
+peaks at 151.5-168.0 mV, and the generator alone draws 2.34-2.52 uA in standby
+(`signoff sim signoff/galram.toml gndh_settle --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2`). All of these are schematic.
 
 ## Sequencer and benches
 
