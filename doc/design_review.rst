@@ -175,8 +175,15 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
        before the generator's currents are right
      - medium
-     - none yet: the host must have ``ibias`` up before it releases reset
-     - not simulated; listed in ``signoff/pending`` (``ibias_powerup``)
+     - none in the circuit: the host must keep reset asserted for 10 us after
+       ``vdd`` and ``ibias`` are up, because the 4-cycle wake count covers only
+       the last 100 ns
+     - ``gndh_powerup`` (``vdd`` and the ``ibias`` source rising from 0 V over
+       1 us, the idle array as load): gndh enters its window 4.5-8.3 us and
+       145-155 mV 5.5-8.5 us after the ramp, the most at sf_cold, and peaks at
+       273-415 mV on the way (``signoff sim signoff/galram.toml gndh_powerup
+       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); no row, the
+       host's wait is stated
    * - R24
      - at ff_hot every read swings the bitlines fully into gndh (about 0.6 pC,
        four times the read budget), and the extracted bitlines will add to it;
