@@ -175,8 +175,15 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
        before the generator's currents are right
      - medium
-     - none yet: the host must have ``ibias`` up before it releases reset
-     - not simulated; listed in ``signoff/pending`` (``ibias_powerup``)
+     - none in the circuit: the host must keep reset asserted for 10 us after
+       ``vdd`` and ``ibias`` are up, because the 4-cycle wake count covers only
+       the last 100 ns
+     - ``gndh_powerup`` (``vdd`` and the ``ibias`` source rising from 0 V over
+       1 us, the idle array as load): gndh enters its window 4.5-8.3 us and
+       145-155 mV 5.5-8.5 us after the ramp, the most at sf_cold, and peaks at
+       273-415 mV on the way (``signoff sim signoff/galram.toml gndh_powerup
+       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); no row, the
+       host's wait is stated
    * - R24
      - at ff_hot every read swings the bitlines fully into gndh (about 0.6 pC,
        four times the read budget), and the extracted bitlines will add to it;
@@ -197,7 +204,11 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - at tt and the hot corners the active loop crosses over at 3.6-4.8 MHz,
        below the 5 MHz the output-impedance budget assumes
      - medium
-     - none yet: the output impedance stays within 1.2 kOhm up to the crossover
-       and gndh in its window through the bursts and runs; listed in
-       ``signoff/pending`` (``loop_crossover``)
-     - ``loop`` (tt, ff_hot, fs_hot), ``docs/crossings.md``: 4.8 MHz at tt, 4.2 MHz at ff_hot and 3.7 MHz at fs_hot (``loop`` in the CI run of ba8b238); missed, pending
+     - the crossover sits near gm(shunt) / C_gndh, and the shunt's gm falls with
+       temperature in weak inversion; the MOS decoupling on gndh cut from 21 to
+       6.3 pF and the OTA's active tail raised from 8 to 12 uA
+     - ``loop`` at the five corners: 5.35 MHz at fs_hot, the least, with
+       50.8-54.5 deg active, 66.0-84.0 deg standby and at most 1.18 kOhm up to
+       the crossover (``signoff sim signoff/galram.toml loop --corner
+       tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); met. The nominal
+       ff_hot burst peak rose from 169.1 to 177.0 mV (``docs/failures.md``)
