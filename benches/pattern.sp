@@ -81,10 +81,11 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * Deselect ngspice's transient operating point, its last resort: it would run
 * on silently from an unsettled state, where a failed operating point must stop.
 optran 1 1 1 0 10u 0
-* Step cap 1 ns: the pattern judges the data read and gndh's extremes. Against
-* 0.5 ns the cap left every bit right and moved gndh's extremes by up to 3 mV
-* (ss_cold), and it takes 13-16% less time at tt, where 10 of the 14 runs are.
-tran 0.5n 1740n 0 1n
+* Step cap 0.5 ns, as in the burst. With a 1 ns cap, KLU and the extracted
+* array, one 0.46 ns step over a wordline's rise at sf_cold landed an idle sense
+* amplifier's output keeper in its other state (no device drives it there); at
+* 0.5 ns, or with SPARSE, the same run holds, and with KLU it costs no more time.
+tran 0.5n 1740n
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

@@ -577,3 +577,13 @@ exist makes a new node without any error, so those cells would have started from
 nothing. Fix: the stimulus, the burst deck and post and the model's array deck name
 the extracted nodes (`xdut.xarray.xr15_xc0_q`), and the loop bench no longer holds the
 dummy row's nodes, which are tied in the cell and have only Magic's names.
+
+**An idle sense amplifier's keeper flipped in one time step.** The first pattern on
+the extracted array failed at sf_cold: in the ninth write of a run of sixteen, `q5`
+fell with `sae`, `ren`, `ns` and `nr` all at 0 V. Between two accepted time points
+0.46 ns apart, where wordline 8 began to rise, the output keeper's `hold` went from
+1.50 V to 0.11 V, which no device current in the amplifier can do. The same deck
+held with SPARSE in place of KLU (18 minutes against 6), with the array's schematic,
+and with KLU at a 0.5 ns step cap in place of 1 ns, which took no longer. Fix: the
+pattern runs at a 0.5 ns cap, as the burst does (`signoff sim` of a copy of the
+pattern deck with the amplifier's inner nodes saved, at sf_cold).
