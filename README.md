@@ -22,7 +22,7 @@ cycles.
    |                                                               |
  [galram_seq] SystemVerilog; d_cosim (Verilator) in ngspice    [galram_gndh] 5T OTA -> NMOS shunt,
    | pre_n wl_en wen ren a[3:0] d[15:0] ready                      |  60/2 uA pull-up, 20 pF MIM
-                                                                   |  + 21 pF MOS decoupling
+                                                                   |  + 6.3 pF MOS decoupling
    v                                                               | gndh: every cell's source rail
  [galram_rowdec] wl0-15, rwl (dummy row), wle --> [galram_array] 16x16 6T + dummy row + replica column
    ^ done                                       | bl/blb0-15                 | rbl

@@ -107,10 +107,13 @@ in that time (`wake_*` rows).
 
 ![gndh through the exit from a settled standby](gndh_wake.png)
 
-Note that a power-up with `ibias` starting from 0 V has not been simulated. The `ibias`
-line carries about 3 pF, so we estimate that the generator's currents need 10 to 15 us
-after `ibias` reaches 0.2 uA, and the host should hold `rst_n` low for at least 15 us
-after power-up.
+At power-up the generator needs several microseconds before `gndh` is right, far
+longer than the wake count. With `vdd` and the `ibias` source rising from 0 V over
+1 us, `gndh` enters its window 4.5 to 8.3 us after the ramp and settles within 5 mV
+of 150 mV after 5.5 to 8.5 us, the longest at sf_cold (`gndh_powerup`, schematic,
+`signoff sim` at the five corners). It overshoots to 273-415 mV on the way, while no
+data is held. The host must therefore keep `rst_n` low for at least 10 us after `vdd`
+and `ibias` are up.
 
 ## Curves
 
