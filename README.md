@@ -144,7 +144,7 @@ bench around the model and its reset test, in Icarus), `make pending`, `make res
 (the table above and the datasheet's, from the last `make check`), `make plots` (the
 datasheet's curves in `docs/`, from the last `make check` and `make sweeps`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
-in `docs/crossings.md`), `make margin` (the burst with the wire loads x 1.5), `make flow`
+in `docs/crossings.md`), `make margin` (the burst with the periphery's wire loads x 1.5), `make flow`
 (the sequencer through the stock OpenROAD flow), `make model CORNER=...` (the model
 bench at one corner), `make sweeps` (write margin and leakage, model beside schematic,
 into `docs/sweeps.md`), `make clean`.
@@ -165,7 +165,7 @@ not signed off.
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (`galram_model.sv`, its equations in `model/README.md`) and the drivers that time one read and evaluate the sweeps |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
-| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`, `array_leak` (the array alone); `seq.inc` drives the macro from the sequencer |
+| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`, `gndh_powerup`, `array_leak` (the array alone); `seq.inc` drives the macro from the sequencer |
 | `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's and the datasheet's results, the datasheet's plots |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
 | `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `galram_array.toml` (the drawn array alone: DRC, LVS, its leakage), `pending` |
