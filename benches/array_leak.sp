@@ -1,11 +1,5 @@
 galram array leakage: idle array, wordlines low, bitlines precharged, gndh at 150 mV
-* The array alone, as the standby bench leaves it: wordlines and rwl at 0 V, every
-* bitline and rbl at vdd, cell sources on a 150 mV gndh source. All wordlines are
-* high for the first 2 ns while the bitlines write a checkerboard (q = 0 in even
-* columns, q = 1 in odd ones); the currents are then averaged over 30-60 ns.
-* Figures: ivdd_ua (drawn from vdd and the bitlines), igndh_ua (what the array
-* returns into gndh) and leak_ua, the supply current that the array costs: the vdd
-* draw, plus the gndh draw only where gndh would have to feed the array.
+* the array alone as the standby bench leaves it, cell sources on 150 mV
 
 vvdd vdd 0 {vdd}
 vgndh gndh 0 0.15
@@ -13,6 +7,8 @@ vhigh bitline_high 0 {vdd}
 vlow bitline_low 0 pwl(0 0 2.5n 0 2.7n {vdd})
 vwl wordline 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 
+* Every wordline is high for the first 2 ns, so the bitlines write q = 0 in even
+* columns and q = 1 in odd ones.
 xarray wordline wordline wordline wordline wordline wordline wordline wordline
 + wordline wordline wordline wordline wordline wordline wordline wordline 0
 + bitline_low bitline_high bitline_low bitline_high bitline_low bitline_high bitline_low bitline_high
@@ -33,6 +29,7 @@ meas tran i_vdd avg i(vvdd) from=30n to=60n
 meas tran i_high avg i(vhigh) from=30n to=60n
 meas tran i_low avg i(vlow) from=30n to=60n
 meas tran i_gndh avg i(vgndh) from=30n to=60n
+* leak_ua adds the gndh draw only where gndh would have to feed the array
 let ivdd_ua = -(i_vdd + i_high + i_low) * 1e6
 let igndh_ua = i_gndh * 1e6
 let gndh_feed_ua = -igndh_ua * (igndh_ua lt 0)

@@ -1,23 +1,15 @@
 galram burst: alternating writes and reads at 40 MHz, GNDH and current
-* Whole macro on transistors, sequencer in d_cosim (benches/seq.inc: t_seq,
-* 0.2 ns edges, 1 kOhm drive). tests/cases/burst.ops: reset, 4 wake cycles, then
-* 12 cycles alternating writes (toggling and same-data) and reads of word 15.
-* One supply source feeds vdd and, through a 0 V meter, vdda: i(vvdd) is the
-* macro's whole current (the sequencer is d_cosim and draws none), averaged
-* over whole cycles, so the supply network's decoupling returns what it lends.
-* Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF.
-* Figures (galram.burst): access_ns (clk rising 50 % to the last q bit 50 %, worst
-* read), gndh_min_mv, gndh_max_mv (from the first access to the end), iavg_ua
-* (mean supply current over whole cycles from the first access).
-* Needs: make cosim stim.
+* whole macro, sequencer in d_cosim, writes and reads of word 15 from burst.ops
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/burst.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/burst.ic
 
-* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
-* source resistance and 1 nF of decoupling; vmeta joins vdda to vdd
+* supply network, 1 Ohm and 1 nF for the chip's grid
+* vmeta joins vdda to vdd, so i(vvdd) is the whole macro's current. It is
+* averaged over whole cycles, so the decoupling returns what it lends.
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -30,7 +22,7 @@ xdut pre_n wl_en wen ren a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + stby vref ibias vdd vdda 0 galram
 
-* q loads
+* q loads, a kit buffer input and 20 fF each
 xqb0 q0 0 0 vdd vdd qo0 sky130_fd_sc_hd__buf_1
 cq0 q0 0 20f
 xqb1 q1 0 0 vdd vdd qo1 sky130_fd_sc_hd__buf_1
@@ -76,7 +68,7 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
-* word 15's wordline and cells, sae and the bitlines: flip_margin_ns, split_mv
+* word 15, sae and bitlines for flip_margin_ns and split_mv
 save v(xdut.wl15) v(xdut.sae)
 save v(xdut.bl0) v(xdut.blb0) v(xdut.xarray.xr15_xc0_q) v(xdut.xarray.xr15_xc0_qb)
 save v(xdut.bl1) v(xdut.blb1) v(xdut.xarray.xr15_xc1_q) v(xdut.xarray.xr15_xc1_qb)
@@ -94,10 +86,12 @@ save v(xdut.bl12) v(xdut.blb12) v(xdut.xarray.xr15_xc12_q) v(xdut.xarray.xr15_xc
 save v(xdut.bl13) v(xdut.blb13) v(xdut.xarray.xr15_xc13_q) v(xdut.xarray.xr15_xc13_qb)
 save v(xdut.bl14) v(xdut.blb14) v(xdut.xarray.xr15_xc14_q) v(xdut.xarray.xr15_xc14_qb)
 save v(xdut.bl15) v(xdut.blb15) v(xdut.xarray.xr15_xc15_q) v(xdut.xarray.xr15_xc15_qb)
-* Deselect ngspice's transient operating point, its last resort: it would run
-* on silently from an unsettled state, where a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 440n
+* galram.burst: access_ns (clk to the last q bit at 50 %, worst read),
+* gndh_min_mv and gndh_max_mv from the first access, iavg_ua over whole cycles
 wrdata burst.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)
 + v(xdut.wl15) v(xdut.sae)
 + v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7) v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)

@@ -1,15 +1,11 @@
 galram gndh_powerup: GNDH at power-up, vdd and the ibias source rising from 0 V
-* The generator active (stby at vss) loaded by the whole idle array (wordlines and
-* rwl at vss, bitlines and rbl at vdd), as in gndh_settle. vdd and the ibias
-* source rise together from 0 over the first microsecond. The source sinks
-* 0.2 uA like the output of an nfet mirror, so it loses its current as ibias
-* nears 0 V instead of driving the pin negative while vdd is still low.
-* Figures, in us from the end of the ramp: gndh_window_us, the last entry of gndh
-* into 110-190 mV; gndh_settle_us, the last entry into 145-155 mV. Also gndh's
-* peak (gndh_peak_mv), and gndh_end_mv and ibias_end_v at 20 us.
+* the active generator loaded by the idle array, as in gndh_settle
 
 vsup vdda 0 pwl(0 0 1u {vdd})
 vref vref 0 0.15
+* vdd and the ibias source rise together over 1 us. The source sinks 0.2 uA
+* like an nfet mirror's output, so it loses its current as ibias nears 0 V
+* instead of driving the pin negative while vdd is still low.
 vramp ramp 0 pwl(0 0 1u 1)
 bib ibias 0 i = 0.2u*v(ramp)*tanh(v(ibias)/0.05)
 xgen gndh vref ibias 0 vdda 0 galram_gndh
@@ -18,10 +14,9 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda gndh 0 galram_array
 
-* Cell states: every cell and dummy-row cell stores 0, its '1' node qb tied to
-* vdda by a 0 V source, as in the loop bench. A real cell falls into one state
-* during the ramp; the simulated latches are symmetric and would stay at their
-* metastable midpoint, about 7 uA a cell into gndh.
+* Every cell and dummy-row cell stores 0, qb tied to vdda by a 0 V source. A
+* real cell falls into one state during the ramp, but the symmetric simulated
+* latches would stay at their metastable midpoint, about 7 uA a cell into gndh.
 vq0_0 xarr.xr0.xc0.qb vdda 0
 vq0_1 xarr.xr0.xc1.qb vdda 0
 vq0_2 xarr.xr0.xc2.qb vdda 0
@@ -310,6 +305,7 @@ else
   meas tran gpk max v(gndh) from=0 to=20u
   meas tran gend find v(gndh) at=20u
   meas tran ibend find v(ibias) at=20u
+  * from the end of the ramp, last entry into 110-190 mV and into 145-155 mV
   let gndh_window_us = (tw - 1u)*1e6
   let gndh_settle_us = (ts - 1u)*1e6
   let gndh_peak_mv = gpk*1e3

@@ -1,14 +1,7 @@
 galram gndh_settle: GNDH from 0 V with the active pull-up; standby current of the generator alone
-* Circuit 1: the generator active (stby at vss) loaded by the whole array (all
-* wordlines and rwl at vss, bitlines and rbl at vdd), gndh held at 0 V for the
-* operating point, as after power-up. Prints the time for gndh to reach 140 mV
-* (settle_ns), its peak (gndh_peak_mv), its value at 140 ns, where the wake bench's
-* first access comes (gndh_140_mv), and at the end (gndh_end_mv).
-* Circuit 2: the generator alone in standby (stby at vdd) on its own supply, gndh
-* at its operating point; prints its supply current averaged over the last
-* microsecond of 1.5 us (istby_gen_ua), the ibias branch included (it is drawn from vdd).
-* ibias: 0.2 uA drawn out of each copy's ibias pin to vss (the block's stated bias).
+* active generator from 0 V into the array, standby generator alone
 
+* generator active, loaded by the idle array, gndh at 0 V for the operating point
 vsup vdda 0 {vdd}
 vref vref 0 0.15
 iba ibias 0 0.2u
@@ -18,7 +11,7 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda gndh 0 galram_array
 .ic v(gndh)=0
-* cell states: every cell stores 0 (its '1' node qb held at vdd for the initial point)
+* every cell stores 0, qb at vdd for the operating point
 .ic v(xarr.xr0.xc0.qb)={vdd} v(xarr.xr0.xc1.qb)={vdd} v(xarr.xr0.xc2.qb)={vdd} v(xarr.xr0.xc3.qb)={vdd} v(xarr.xr0.xc4.qb)={vdd} v(xarr.xr0.xc5.qb)={vdd} v(xarr.xr0.xc6.qb)={vdd} v(xarr.xr0.xc7.qb)={vdd}
 .ic v(xarr.xr0.xc8.qb)={vdd} v(xarr.xr0.xc9.qb)={vdd} v(xarr.xr0.xc10.qb)={vdd} v(xarr.xr0.xc11.qb)={vdd} v(xarr.xr0.xc12.qb)={vdd} v(xarr.xr0.xc13.qb)={vdd} v(xarr.xr0.xc14.qb)={vdd} v(xarr.xr0.xc15.qb)={vdd}
 .ic v(xarr.xr1.xc0.qb)={vdd} v(xarr.xr1.xc1.qb)={vdd} v(xarr.xr1.xc2.qb)={vdd} v(xarr.xr1.xc3.qb)={vdd} v(xarr.xr1.xc4.qb)={vdd} v(xarr.xr1.xc5.qb)={vdd} v(xarr.xr1.xc6.qb)={vdd} v(xarr.xr1.xc7.qb)={vdd}
@@ -52,6 +45,7 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .ic v(xarr.xr15.xc0.qb)={vdd} v(xarr.xr15.xc1.qb)={vdd} v(xarr.xr15.xc2.qb)={vdd} v(xarr.xr15.xc3.qb)={vdd} v(xarr.xr15.xc4.qb)={vdd} v(xarr.xr15.xc5.qb)={vdd} v(xarr.xr15.xc6.qb)={vdd} v(xarr.xr15.xc7.qb)={vdd}
 .ic v(xarr.xr15.xc8.qb)={vdd} v(xarr.xr15.xc9.qb)={vdd} v(xarr.xr15.xc10.qb)={vdd} v(xarr.xr15.xc11.qb)={vdd} v(xarr.xr15.xc12.qb)={vdd} v(xarr.xr15.xc13.qb)={vdd} v(xarr.xr15.xc14.qb)={vdd} v(xarr.xr15.xc15.qb)={vdd}
 
+* generator alone in standby on its own supply, ibias branch included
 vsup2 vdd2 0 {vdd}
 ib2 ibias2 0 0.2u
 xgen2 gndh2 vref ibias2 vdd2 vdd2 0 galram_gndh
@@ -60,6 +54,7 @@ xgen2 gndh2 vref ibias2 vdd2 vdd2 0 galram_gndh
 set num_threads=1
 save v(gndh) v(gndh2) i(vsup2)
 tran 0.2n 1.5u
+* gndh_140_mv is taken at 140 ns, where the wake bench's first access comes.
 meas tran t140 when v(gndh)=0.14 rise=1
 meas tran gpk max v(gndh) from=0 to=1.5u
 meas tran gend find v(gndh) at=1.5u

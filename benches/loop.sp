@@ -1,42 +1,19 @@
 galram loop: GNDH generator loop gain at the shunt gate, both modes, array as load
-* The generator loaded by the whole array: every wordline and rwl at vss, every
-* bitline and rbl at vdd (precharged); the array's vdd is the generator's supply
-* and its gndh the generator's output.
-*
-* The generator under test is galram_gndh_core, the block's whole circuit with the
-* OTA output o, the shunt gate g and the OTA's sensing input fb as ports
-* (galram_gndh joins o to g and fb to gndh, and is nothing else). The loop is
-* broken at the shunt gate for Middlebrook's double injection, vinj (+ at g) in
-* series and iinj into g:
-*   T_v = -v(o)/v(g)                 (vinj on, iinj off)
-*   T_i = i(vinj) / (1 - i(vinj))    (iinj on, vinj off; i(vinj) flows g -> o)
-*   T   = (T_v T_i - 1) / (T_v + T_i + 2)
-* T is positive at DC (negative feedback); the phase margin pm_MODE_deg is
-* 180 + phase(T) where |T| last falls through 1 (fc_MODE), the phase taken in
-* (-360, 0]. Broken at g, the loop leaves one inner loop closed: gndh -> OTA -> o
-* -> cc -> gndh, positive (the OTA is non-inverting from gndh to o) and above 1
-* between about 10 kHz and gm1 / (2 pi C_gndh); so T has a right-half-plane pole
-* pair near 100 kHz, its phase there turns by 180 degrees, and the margin at fc
-* holds only for a loop found stable otherwise. The same measurement is made with
-* the loop broken at the OTA's input (vinjf, + at fb, and iinjf; T_v = -v(gndh) /
-* v(fb)), which cuts that inner loop too and leaves T without right-half-plane
-* poles: pm_fb_MODE_deg and fc_fb_MODE are the check.
-* With the injections at 0 V the loop is closed as in the block: a 1 A AC current
-* into gndh then gives the closed-loop output impedance; zout_MODE_kohm is the
-* largest |Z| from 1 kHz (1 Hz in standby) up to fc. The operating point gives
-* gndh_dc_MODE_mv and isup_MODE_ua (generator and array supply current).
-* ibias: 0.2 uA drawn out of each ibias pin to vss (the block's stated bias).
-* Modes: active (stby = 0), standby (stby = vdd).
+* generator loop gain with the idle array as load, broken at g and at fb
 
-* the block's file, for galram_gndh_core (signoff loads a listed cell's file only
-* for a deck that instantiates that cell)
+* Include the block's file for galram_gndh_core, because signoff loads a listed
+* cell's file only for a deck that instantiates that cell.
 .include $ROOT/spice/galram_gndh.spice
 .csparam vddc={vdd}
 vsup vdda 0 {vdd}
 vref vref 0 0.15
 vstby stby 0 0
 
-* the generator, loop broken at the shunt gate, loaded by the array
+* Middlebrook double injection at g (vinj, + at g, and iinj) and at fb (vinjf,
+* iinjf), T = (T_v T_i - 1) / (T_v + T_i + 2). Broken at g, the positive inner
+* loop gndh -> o -> cc stays closed and gives T a right-half-plane pole pair
+* near 100 kHz, so the break at fb, which cuts it, is the check on the margin.
+* iz drives 1 A AC into gndh for the closed-loop output impedance.
 ib ibias 0 0.2u
 vinj gb ob dc 0 ac 0
 iinj 0 gb dc 0 ac 0
@@ -49,13 +26,10 @@ xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vdda vdda gndh 0 galram_array
 
-* Cell states: every cell and dummy-row cell stores 0, its '1' node qb tied to
-* vdd by a 0 V source (it sits within nanovolts of vdd anyway: its pull-up is on
-* and nothing else conducts). Without these the DC solution leaves the latches at
-* their metastable midpoint, about 7 uA a cell into gndh; nodesets are released
-* too early to hold them against the regulator's high-gain loop. In AC the tie
-* changes nothing that matters: qb's only path to gndh is the gate of the '0'
-* side pull-down, and qb is held by the on pull-up to vdd, an AC ground.
+* Every cell and dummy-row cell stores 0, qb tied to vdd by a 0 V source.
+* Without the ties the latches sit at their metastable midpoint (about 7 uA a
+* cell into gndh), and nodesets are released too early to hold them against
+* the loop. In AC the tie changes nothing, as qb is held by its on pull-up.
 vq0_0 xarr.xr0.xc0.qb vdda 0
 vq0_1 xarr.xr0.xc1.qb vdda 0
 vq0_2 xarr.xr0.xc2.qb vdda 0
@@ -316,7 +290,7 @@ vq15_15 xarr.xr15.xc15.qb vdda 0
 .control
 set num_threads=1
 
-* ================ active mode (stby = 0)
+* active mode
 alter vstby dc = 0
 op
 let gdc = v(gndh)
@@ -329,7 +303,7 @@ if (gdc < 0.12) | (gdc > 0.18)
 end
 set gdcv = "$&gdc_mv"
 set isupv = "$&isup_ua"
-* runs 1-2: break at the shunt gate; 3-4: at the OTA input; 5: output impedance
+* break at g, break at fb, then output impedance
 alter vinj acmag = 1
 ac dec 40 10 1e9
 let tv = -v(ob)/v(gb)
@@ -388,7 +362,7 @@ if $ok = 1
   print pm_active_deg fc_active_mhz pm_fb_active_deg fc_fb_active_mhz zout_active_kohm
 end
 
-* ================ standby mode (stby = vdd)
+* standby mode
 alter vstby dc = $&vddc
 op
 let gdc = v(gndh)
@@ -401,7 +375,7 @@ if (gdc < 0.12) | (gdc > 0.18)
 end
 set gdcv = "$&gdc_mv"
 set isupv = "$&isup_ua"
-* runs 1-2: break at the shunt gate; 3-4: at the OTA input; 5: output impedance
+* break at g, break at fb, then output impedance
 alter vinj acmag = 1
 ac dec 40 1 1e9
 let tv = -v(ob)/v(gb)

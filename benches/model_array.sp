@@ -1,20 +1,7 @@
 galram model: decoder and replica wordline delays, rbl capacitance
-* Run by galram/model.py, which puts the corner's models, the leaf cells and the
-* params vdd, gndh, v_m (from model_cell) and i_test ahead of this body.
-*
-* The row decoder drives the real array (its wordlines, the dummy row on rwl and
-* the replica gates); the column periphery and the timer load rbl. Word 15 is
-* addressed; done is held low so the wordlines stay up.
-*   1 ns    pre_n rises: precharge off
-*   2 ns    i_test drawn from rbl until 4 ns: C_rbl = i_test dt / (v_start - V_M)
-*   5 ns    wl_en rises: t_in (wl_en to enp, the matched input and predecoder
-*           copy), t_en (enp to wled, the skew stage), t_rwl (wled to rwl)
-* Pins are driven through 1 kOhm with 0.2 ns edges, as from the sequencer; t_in
-* starts at the source, as t_seq ends there.
-* The cells hold a checkerboard: model_array_states.inc, which the script writes,
-* ties the high node of each cell to init_rail (at vdd) through a switch that is
-* closed at the operating point and opens at 15 ps.
+* body for galram/model.py, which supplies vdd, gndh, v_m and i_test
 
+* precharge off, i_test drawn from rbl, then wl_en rises
 .param t_pre=1n
 .param t_draw=2n
 .param t_stop=4n
@@ -23,9 +10,10 @@ galram model: decoder and replica wordline delays, rbl capacitance
 vvdd vdd 0 {vdd}
 vvdda vdda 0 {vdd}
 vgndh gndh 0 {gndh}
+* checkerboard states, tied by switches that open at 15 ps
 .include model_array_states.inc
 
-* pins
+* pins through 1 kOhm with 0.2 ns edges, word 15 addressed
 va a_src 0 {vdd}
 ra0 a_src a0 1k
 ra1 a_src a1 1k
@@ -35,6 +23,7 @@ vwlen wl_en_src 0 pwl(0 0 {t_enable} 0 {t_enable+0.2n} {vdd})
 rwlen wl_en_src wl_en 1k
 vpre pre_src 0 pwl(0 0 {t_pre} 0 {t_pre+0.2n} {vdd})
 rpre pre_src pre_n 1k
+* done held low, so the wordlines stay up
 vdone done 0 0
 vwen wen 0 0
 vren ren 0 0
@@ -75,6 +64,8 @@ tran 10p 20n 0 100p
 meas tran v_start find v(rbl) at=$&tdraw
 meas tran t_cross when v(rbl)=$&vmc fall=1
 let c_rbl_ff = itest * (t_cross - tdraw) / (v_start - vmc) * 1e15
+* t_in wl_en to enp, t_en the skew stage, t_rwl wled to rwl
+* t_in starts at the source, as t_seq ends there.
 meas tran t_src when v(wl_en_src)=$&vhalf rise=1
 meas tran t_enp when v(xrd.enp)=$&vhalf rise=1
 meas tran t_wled when v(xrd.wled)=$&vhalf rise=1

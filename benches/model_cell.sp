@@ -1,34 +1,25 @@
 galram model: replica cell read current, timer switching point, write margin
-* Run by galram/model.py, which puts the corner's models, the leaf cells and the
-* params vdd and gndh ahead of this body (gndh: the regulated cell ground).
-*
-* I_cell: one replica cell, wordline at vdd, cell ground at gndh, its bitline
-* swept from vdd down to 0 (model_cell_iv.txt; the script averages 1/I over
-* V_M..vdd, the swing of the replica term).
-* V_M: the timer's first inverter, rbl swept up; the point where dm = rbl.
-* Write margin: three cells, each as in the wm bench (bl ramped from vdd to
-* -0.3 V in 2 us, blb and wl at the cell's supply): (vdd, 110 mV), (vdd, 190 mV)
-* and (vdd_other, 110 mV) (model_cell_wm.txt).
+* body for galram/model.py, which supplies vdd and gndh
 
 .param gndh_low=0.11
 .param gndh_high=0.19
 .param tramp=2u
 .param vbl_end=-0.3
 
-* replica cell
+* replica cell, bitline swept from vdd to 0 for I_cell
 xrc wlr rblr vddr gndhr 0 galram_rcell
 vwlr wlr 0 {vdd}
 vvddr vddr 0 {vdd}
 vgndhr gndhr 0 {gndh}
 vrblr rblr 0 {vdd}
 
-* timer: ren high, its outputs unloaded (DC only)
+* timer for V_M, ren high and outputs unloaded
 xrt rbt rent donet saet vddt 0 galram_rtimer
 vvddt vddt 0 {vdd}
 vrent rent 0 {vdd}
 vrbt rbt 0 0
 
-* write margin cells
+* write margin cells, as in the wm bench
 xw1 wl1 bl1 vdd1 vdd1 gn1 0 galram_cell
 vvdd1 vdd1 0 {vdd}
 vwl1 wl1 0 {vdd}
@@ -57,12 +48,14 @@ vbl3 bl3 0 pwl(0 {vdd_other} 5n {vdd_other} {5n+tramp} {vbl_end})
 set wr_singlescale
 set wr_vecnames
 
+* The script averages 1/I over V_M..vdd, the swing of the replica term.
 dc vrblr 0 $&vddc 0.01
 let v_bl = v(rblr)
 let i_cell = -i(vrblr)
 wrdata model_cell_iv.txt v_bl i_cell
 
 dc vrbt 0 $&vddc 0.001
+* V_M where dm = rbl
 meas dc v_m_v when v(xrt.dm)=v(rbt)
 
 tran $&tmax $&tstop 0 $&tmax

@@ -1,17 +1,13 @@
 galram model: reference access time, one write and one read on the whole macro
-* Run by galram/model.py, which puts the corner's models, the leaf cells and the
-* params vdd and t_seq ahead of this body. The burst bench's setup on
-* tests/cases/model.ops: sequencer in d_cosim (benches/seq.inc), the same
-* supply network, vref and ibias, each q into a kit buffer input and 20 fF.
-* The script takes access_ns as the burst bench does (galram.burst): clk
-* rising to the last q bit through vdd/2.
-* Needs: make cosim stim.
+* body for galram/model.py (vdd, t_seq), the burst bench's setup on model.ops
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/model.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/model.ic
 
+* supply network, 1 Ohm and 1 nF for the chip's grid on each supply
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -24,6 +20,7 @@ xdut pre_n wl_en wen ren a0 a1 a2 a3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + stby vref ibias vdd vdda 0 galram
 
+* q loads
 xqb0 q0 0 0 vdd vdd qo0 sky130_fd_sc_hd__buf_1
 cq0 q0 0 20f
 xqb1 q1 0 0 vdd vdd qo1 sky130_fd_sc_hd__buf_1
@@ -69,9 +66,11 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* Deselect ngspice's transient operating point: a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 190n
+* The script takes access_ns as galram.burst does, clk to the last q bit.
 wrdata model_reference.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

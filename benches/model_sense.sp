@@ -1,19 +1,10 @@
 galram model: timer, sense amplifier and output delays
-* Run by galram/model.py, which puts the corner's models, the leaf cells and the
-* params vdd, v_m, rbl_slope (k I_cell / C_rbl, V/s) and split ((vdd - V_M) / k,
-* the bitline split the replica is sized to give) ahead of this body.
-*
-* rbl falls at the replica's rate from 1 ns; the timer fires sae into the 16
-* sense amplifiers, and done into the row decoder's and the column's done inputs.
-* Column 0 reads a 1 (q from 0 to 1), column 1 a 0 (q from 1 to 0); each q
-* drives a kit buffer input and 20 fF, as in the whole-macro decks.
-*   t_rt        rbl through V_M to sae
-*   t_sa        sae to the output keeper's flip (holdb through vdd/2)
-*   t_out       holdb to q
+* body for galram/model.py, which supplies vdd, v_m, rbl_slope and split
 
 .param t_ramp=1n
 
 vvdd vdd 0 {vdd}
+* rbl falls at the replica's rate k I_cell / C_rbl from 1 ns
 vrbl rbl 0 pwl(0 {vdd} {t_ramp} {vdd} {t_ramp + vdd/rbl_slope} 0)
 vren ren_src 0 {vdd}
 rren ren_src ren 1k
@@ -31,7 +22,7 @@ xcolio idle idle done wle
 + cbb0 cbb1 cbb2 cbb3 cbb4 cbb5 cbb6 cbb7 cbb8 cbb9 cbb10 cbb11 cbb12 cbb13 cbb14 cbb15
 + crbl vdd vdd 0 galram_colio
 
-* bitlines: a 1 on every column but column 1
+* bitlines, a 1 on every column but column 1, split (vdd - V_M) / k
 vhigh bhigh 0 {vdd}
 vlow blow 0 {vdd - split}
 xsa sae
@@ -39,6 +30,7 @@ xsa sae
 + blow bhigh blow blow blow blow blow blow blow blow blow blow blow blow blow blow
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 galram_sa
 
+* q loads, as in the whole-macro decks
 xqb0 q0 0 0 vdd vdd qo0 sky130_fd_sc_hd__buf_1
 cq0 q0 0 20f
 xqb1 q1 0 0 vdd vdd qo1 sky130_fd_sc_hd__buf_1
@@ -63,6 +55,7 @@ meas tran t_hold_set when v(xsa.xs0.holdb)=$&vhalf fall=1
 meas tran t_q_rise when v(q0)=$&vhalf rise=1
 meas tran t_hold_reset when v(xsa.xs1.holdb)=$&vhalf rise=1
 meas tran t_q_fall when v(q1)=$&vhalf fall=1
+* t_rt rbl through V_M to sae, t_sa sae to holdb at vdd/2, t_out holdb to q
 let t_rt_ns = (t_sae - t_vm) * 1e9
 let t_sa_rise_ns = (t_hold_set - t_sae) * 1e9
 let t_out_rise_ns = (t_q_rise - t_hold_set) * 1e9

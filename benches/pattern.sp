@@ -1,23 +1,13 @@
 galram pattern: the whole macro writes and reads tests/cases/pattern.ops at 40 MHz
-* Whole macro on transistors (six blocks through spice/galram.spice), the
-* sequencer in d_cosim (benches/seq.inc, outputs at the corner's t_seq with
-* 0.2 ns edges through 1 kOhm). 69 cycles: reset, 4 wake cycles, 16 x (write,
-* read back), 16 writes of the complement in a row, 16 reads. The cells start
-* from held states (build/stim/pattern.ic, the ops file's init lines); gndh from
-* the operating point, where the generator regulates it.
-* Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF of wire.
-* vref is a 150 mV source; ibias draws 0.2 uA out of the macro's ibias pin.
-* Figures (galram.pattern): errors (wrong bits and any q change outside reads),
-* bits_checked, q_changes_in_writes, q_margin_mv (smallest |q - vdd/2| at a strobe).
-* Needs: make cosim stim.
+* whole macro, sequencer in d_cosim, 69 cycles of pattern.ops at 40 MHz
 
+* needs make cosim stim, cells start from the ops file's held states
 .model dsrc d_source(input_file="$ROOT/build/stim/pattern.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/pattern.ic
 
-* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
-* source resistance and 1 nF of decoupling on each supply
+* supply network, 1 Ohm and 1 nF for the chip's grid on each supply
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -78,14 +68,15 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
-* Deselect ngspice's transient operating point, its last resort: it would run
-* on silently from an unsettled state, where a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
-* Step cap 0.5 ns, as in the burst. With a 1 ns cap, KLU and the extracted
-* array, one 0.46 ns step over a wordline's rise at sf_cold landed an idle sense
-* amplifier's output keeper in its other state (no device drives it there); at
-* 0.5 ns, or with SPARSE, the same run holds, and with KLU it costs no more time.
+* Cap the step at 0.5 ns. With a 1 ns cap, KLU and the extracted array, one
+* 0.46 ns step over a wordline's rise at sf_cold flipped an idle SA's output
+* keeper, which no device drives there. At 0.5 ns the run holds at no extra cost.
 tran 0.5n 1740n
+* galram.pattern: errors, bits_checked, q_changes_in_writes and q_margin_mv
+* (smallest |q - vdd/2| at a strobe)
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

@@ -1,27 +1,16 @@
 galram sa_offset: input-referred offset of the sense amplifiers, by bisection
-* The block alone, all 16 columns searched at once in one run, so each run keeps
-* its mismatch draw through the search (alter and tran, no reset). The split is
-* v(bl) - v(blb) as the sources set it; a column reads 1 above its offset.
-* Figures:
-*   offset_mv        column 0's offset
-*   offset_rms_mv    rms of the 16 columns' offsets in this run
-*   offset_worst_mv  the largest offset magnitude of the 16
-*   settle_mv        largest difference, on any step and column, between the
-*                    split at sae's rise and the split its sources set
-*   unresolved       decisions whose latch nodes were still within vdd/2 of
-*                    each other at the strobe (taken by sign all the same)
+* the block alone, all 16 columns searched at once by alter and tran, no reset
 
 .param rread=3.7k
 .param tfall=0.2n
 .param tsae=1.0n
 .param tresolve=1.5n
 
-* One bitline: the read path and the line's load. rread stands for the selected
-* cell's pass gate and pull-down in their linear region (2.5 and 1.2 kOhm at tt);
-* both lines see it, so the search has no asymmetry of its own. The load is the
-* column's, as in the array and column schematics: its 16 pass gates (off,
-* lumped into one device of their total width and junctions), the precharge
-* pfet and write driver (off), and the array's 10 fF estimate for the wire.
+* One bitline, the read path and the line's load. rread stands for the selected
+* cell's pass gate and pull-down in their linear region (2.5 and 1.2 kOhm at tt)
+* on both lines, so the search adds no asymmetry of its own. The load is the
+* column's, its 16 off pass gates lumped into one device, the precharge pfet
+* and write driver (off) and 10 fF of wire.
 .subckt bitline source line vdd vss
 rread source line {rread}
 xpass line vss vdd vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=22.7 ps=22.7
@@ -168,6 +157,8 @@ save v(bl14) v(blb14) v(xsa.xs14.sn) v(xsa.xs14.snb)
 save v(bl15) v(blb15) v(xsa.xs15.sn) v(xsa.xs15.snb)
 
 * bisection over +-100 mV in 8 steps (0.8 mV)
+* Each run keeps its mismatch draw through the search. A column reads 1 when
+* v(bl) - v(blb), as the sources set it, is above its offset.
 let range = 0.1
 let steps = 8
 let low = vector(16) * 0 - range
@@ -226,6 +217,9 @@ if vecmin(low) le 0 - range
   echo "error: a column still reads 1 at a split of -$&range V: its offset is beyond the search"
   quit 1
 end
+* offset_mv is column 0's, offset_rms_mv and offset_worst_mv cover all 16.
+* settle_mv is the largest split error at sae's rise, and unresolved counts
+* decisions still within vdd/2 at the strobe (taken by sign all the same).
 let offset_mv = 1000 * offsets[0]
 let offset_rms_mv = 1000 * sqrt(mean(offsets * offsets))
 let offset_worst_mv = 1000 * vecmax(abs(offsets))

@@ -1,44 +1,18 @@
-* seq.inc: the galram sequencer in ngspice for the whole-macro decks.
-*
-* The deck defines the stimulus model and the params vdd and t_seq:
-*   .model dsrc d_source(input_file="$ROOT/build/stim/NAME.dsrc")
-* and includes this block, which makes the analog nodes
-*   pre_n wl_en wen ren a0-a3 d0-d15   the macro's inputs, from the sequencer
-*   ready                              the sequencer's ready, for checking
-*   clk rst_n stby                     clk: access time is taken from its 50 % point;
-*                                      stby drives the macro's standby pin
-* Build first: make cosim stim.
-*
-* Path: d_source (digital) -> d_cosim (Verilator model of rtl/galram_seq.sv,
-* t_seq - 0.1 ns) -> d_buffer (0.1 ns, plus any launch skew) -> dac_bridge
-* (0 .. vdd, 0.2 ns edges) -> 1 kOhm -> pin. The analog clk is the
-* dac_bridge of the same d_source clk bit, so both edges carry the same half
-* t_rise and no adc_bridge lies on the path: the clk-to-output delay at the
-* dac_bridge outputs is the d_cosim and buffer delays, t_seq, exactly (with no
-* launch skew).
-* The pin adds the
-* 1 kOhm times its load (10 ps per 10 fF). The 1 kOhm is the bench's source
-* impedance, standing for a logic cell's output; it is outside the IP.
-*
-* XSPICE defaults to 1 ns of delay: every delay on the path is set here.
-* d_cosim port lists are highest bit first: the first node is bit 24.
-*   in  [24:0] = {clk, rst_n, ce, we, stby, addr[3:0], din[15:0]}
-*   out [24:0] = {pre_n, wl_en, wen, ren, ready, a[3:0], d[15:0]}
-* The d_source file's columns are in the order of the input vector.
+* seq.inc: the galram sequencer in d_cosim for the whole-macro decks
 
-* stimulus: the sequencer's inputs, one digital node per d_source column
+* stimulus from the deck's dsrc model, one node per d_source column
+* The deck also sets vdd and t_seq.
 aseq_src [ sq_clk sq_rst_n sq_ce sq_we sq_stby sq_addr3 sq_addr2 sq_addr1 sq_addr0
 + sq_din15 sq_din14 sq_din13 sq_din12 sq_din11 sq_din10 sq_din9 sq_din8 sq_din7 sq_din6
 + sq_din5 sq_din4 sq_din3 sq_din2 sq_din1 sq_din0 ] dsrc
 
-* the sequencer (clk-to-output t_seq: the corner's budget, proven by the flow):
-* the d_cosim model answers 0.1 ns early and every output passes a 0.1 ns
-* buffer, so that a row can launch a group of outputs late:
-*   a and d   + t_late_ad  (address and data late against wl_en)
-*   wen       + t_late_wen (write enable late against wl_en)
-*   wl_en     + t_late_en  (pre_n early against it)
-* All are 0 unless a row sets them with 'at'.
+* sequencer
+* A row can launch a group late with 'at', t_late_ad for a and d, t_late_wen for
+* wen and t_late_en for wl_en (pre_n then leads it). All are 0 otherwise.
 .param t_late_ad=0 t_late_wen=0 t_late_en=0
+* d_cosim answers 0.1 ns early and each output passes a 0.1 ns buffer, so clk to
+* the bridge outputs is exactly t_seq. XSPICE defaults to 1 ns of delay, so every
+* delay on the path is set here. Port lists run from bit 24 down.
 aseq [ sq_clk sq_rst_n sq_ce sq_we sq_stby sq_addr3 sq_addr2 sq_addr1 sq_addr0 sq_din15 sq_din14 sq_din13 sq_din12 sq_din11 sq_din10 sq_din9 sq_din8 sq_din7 sq_din6 sq_din5 sq_din4 sq_din3 sq_din2 sq_din1 sq_din0 ]
 + [ sq_pre_n sq_wl_en sq_wen sq_ren sq_ready sq_a3 sq_a2 sq_a1 sq_a0 sq_d15 sq_d14 sq_d13 sq_d12 sq_d11 sq_d10 sq_d9 sq_d8 sq_d7 sq_d6 sq_d5 sq_d4 sq_d3 sq_d2 sq_d1 sq_d0 ] galram_seq_cosim
 .model galram_seq_cosim d_cosim(simulation="$ROOT/build/cosim/galram_seq_cosim.so"
@@ -76,11 +50,13 @@ asqb_d2 sq_d2 sqb_d2 seq_buf_ad
 asqb_d1 sq_d1 sqb_d1 seq_buf_ad
 asqb_d0 sq_d0 sqb_d0 seq_buf_ad
 
-* logic levels 0 and vdd with 0.2 ns edges; the dac_bridge has no delay of its own
+* 0 to vdd with 0.2 ns edges and no delay of its own
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1e-15 t_rise=0.2n t_fall=0.2n)
 
-* the sequencer's outputs, then 1 kOhm of drive into the macro's pins
+* outputs through 1 kOhm into the pins
+* The 1 kOhm stands for a logic cell's output, outside the IP, and adds 10 ps
+* per 10 fF of pin load.
 aseq_dac [ sqb_pre_n sqb_wl_en sqb_wen sqb_ren sqb_ready sqb_a3 sqb_a2 sqb_a1 sqb_a0 sqb_d15
 + sqb_d14 sqb_d13 sqb_d12 sqb_d11 sqb_d10 sqb_d9 sqb_d8 sqb_d7 sqb_d6 sqb_d5 sqb_d4 sqb_d3 sqb_d2
 + sqb_d1 sqb_d0 ]
@@ -113,14 +89,16 @@ rseq_d2 sqv_d2 d2 1k
 rseq_d1 sqv_d1 d1 1k
 rseq_d0 sqv_d0 d0 1k
 
-* clk (no series resistance: it loads nothing and is the timing reference),
-* rst_n and stby at the cycle's input time (the falling edge before it)
+* clk, rst_n and stby
+* clk comes from the same d_source bit with no series resistance, so it is the
+* timing reference and no adc_bridge lies on the path. rst_n and stby change at
+* the falling edge before their cycle.
 aseq_ctl [sq_clk sq_rst_n sq_stby] [clk sqv_rst_n sqv_stby] seq_dac
 rseq_rst_n sqv_rst_n rst_n 1k
 rseq_stby sqv_stby stby 1k
 
 * ngspice goes on with a warning when d_cosim cannot load its library (every
-* output then stays low): stop the run instead. Control blocks run in order,
+* output then stays low), so stop the run instead. Control blocks run in order,
 * so this one runs before the deck's.
 .control
 set silent_fileio

@@ -1,20 +1,14 @@
 galram sequencer smoke: d_cosim sequencer through its bridges into small loads
-* Drives tests/cases/seq_smoke.ops (reset, wake, writes, reads, idle, a short
-* standby, accesses that must be ignored) through benches/seq.inc into 10 fF on
-* every pin, with the array present but idle (wordlines at vss, bitlines at vdd,
-* gndh from a 0.15 V source). Figures, from galram.seqcheck:
-*   wrong_cycles     cycles with a wrong or unsettled pre_n wl_en wen ren ready a d
-*   t_clk_wl_en_ns   clk rising to wl_en rising at the pin (50 %): t_seq + 1 kOhm x 10 fF
-*   t_out_min_ns, t_out_max_ns   the same for every output edge
-* Needs: make cosim stim.
+* sequencer into 10 fF on every pin, array idle, from seq_smoke.ops
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/seq_smoke.dsrc")
 .include $ROOT/benches/seq.inc
 
 vvdd vdd 0 {vdd}
 vgndh gndh 0 0.15
 
-* the array, idle: it must be instantiated by name; no pin of the sequencer reaches it
+* The idle array must be instantiated by name, though no pin reaches it.
 xarr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd gndh 0 galram_array
@@ -47,7 +41,7 @@ cl_d14 d14 0 10f
 cl_d15 d15 0 10f
 
 .control
-* d_source too goes on without its file: stop the run instead
+* d_source too goes on without its file, so stop the run instead
 set silent_fileio
 fopen stim_fh $ROOT/build/stim/seq_smoke.dsrc
 if $stim_fh < 0
@@ -59,9 +53,11 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(pre_n) v(wl_en) v(wen) v(ren) v(ready) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
-* 0.5 ns steps at most: the XSPICE events and the 0.2 ns bridge edges set their own
-* breakpoints (a 20 ps step took 6 min at tt with the idle array)
+* Cap the step at 0.5 ns and let the XSPICE events and bridge edges set their
+* own breakpoints. A 20 ps step took 6 min at tt with the idle array.
 tran 0.5n 515n
+* galram.seqcheck: wrong_cycles, t_clk_wl_en_ns (clk to wl_en at the pin,
+* t_seq + 1 kOhm x 10 fF), t_out_min_ns and t_out_max_ns over every output edge
 wrdata seq_smoke.txt v(clk) v(pre_n) v(wl_en) v(wen) v(ren) v(ready) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 .endc
 .end

@@ -1,15 +1,7 @@
 galram skew: the macro under launch skew between the sequencer's outputs
-* Whole macro on transistors, sequencer in d_cosim (benches/seq.inc). The rows
-* that use this bench set t_late_ad (address and data launched late against
-* wl_en), t_late_wen (wen late against wl_en) or t_late_en (wl_en late against
-* pre_n, so precharge is released first and asked for again first).
-* tests/cases/skew.ops alternates writes and reads, each on a new row, then
-* reads every row it touched.
-* Each q drives a kit buffer input (sky130_fd_sc_hd__buf_1) and 20 fF.
-* Figures (galram.pattern): errors (wrong bits, q changes outside reads),
-* bits_checked, q_changes_in_writes, q_margin_mv.
-* Needs: make cosim stim.
+* whole macro, sequencer in d_cosim, each row setting one t_late_* on skew.ops
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/skew.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
@@ -20,8 +12,7 @@ galram skew: the macro under launch skew between the sequencer's outputs
 .csparam late_wen={t_late_wen}
 .csparam late_en={t_late_en}
 
-* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
-* source resistance and 1 nF of decoupling on each supply
+* supply network, 1 Ohm and 1 nF for the chip's grid on each supply
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -82,14 +73,15 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
-* Deselect ngspice's transient operating point, its last resort: it would run
-* on silently from an unsettled state, where a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 415n
 let t_late_ad_ns = late_ad*1e9
 let t_late_wen_ns = late_wen*1e9
 let t_late_en_ns = late_en*1e9
 print t_late_ad_ns t_late_wen_ns t_late_en_ns
+* galram.pattern: errors, bits_checked, q_changes_in_writes and q_margin_mv
 wrdata skew.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

@@ -1,24 +1,13 @@
 galram standby: array and GNDH generator current, macro idle in standby
-* Whole macro on transistors, sequencer in d_cosim (tests/cases/standby.ops: reset,
-* then 20 cycles with stby high: precharge on, wordlines off). vdda (array, bitline
-* precharge, generator) has its own source; the periphery's vdd another.
-* The macro's stby pin is held at vdd from t = 0 by its own source, so that the
-* operating point is the settled standby state: the generator's standby loop needs
-* 4-5 us to settle after entering standby. The cells start from the states that
-* build/stim/standby.ic holds them in until the transient starts.
-* Figures: istby_ua (current drawn from vdda, array plus generator) and
-* gndh_stby_mv, both averaged over the last 200 ns of 540 ns (eight clock cycles).
-* The step cap is 1 ns: nothing switches in standby but the sequencer's clock, and
-* a 1 us run at 0.5 ns gave the same current to 1 nA (ff_hot).
-* Needs: make cosim stim.
+* whole macro idle in standby, vdda and vdd on separate sources
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/standby.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/standby.ic
 
-* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
-* source resistance and 1 nF of decoupling on each supply
+* supply network, 1 Ohm and 1 nF for the chip's grid on each supply
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -26,6 +15,8 @@ vvdda vsupa 0 {vdd}
 rvdda vsupa vdda 1
 cvdda vdda 0 1n
 vvref vref 0 0.15
+* stby is held high from t = 0, so the operating point is the settled standby.
+* The standby loop needs 4-5 us to settle after entering standby.
 vstbyh stbyh 0 {vdd}
 iibias ibias 0 0.2u
 
@@ -77,10 +68,13 @@ end
 fclose $stim_fh
 unset silent_fileio
 save i(vvdda) v(xdut.gndh)
-* Deselect ngspice's transient operating point, its last resort: it would run
-* on silently from an unsettled state, where a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
+* A 1 ns step cap is enough, as only the clock switches. A 1 us run at 0.5 ns
+* gave the same current to 1 nA (ff_hot).
 tran 0.5n 540n 0 1n
+* istby_ua from vdda (array and generator) and gndh_stby_mv over the last 200 ns
 meas tran ia avg i(vvdda) from=340n to=540n
 meas tran gndh_v avg v(xdut.gndh) from=340n to=540n
 let istby_ua = -ia*1e6

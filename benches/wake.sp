@@ -1,25 +1,17 @@
 galram wake: gndh from 0 V after reset and standby exits, accesses from ready
-* Whole macro on transistors, the sequencer in d_cosim (benches/seq.inc), running
-* tests/cases/wake.ops: 29 cycles at 40 MHz. The cells start from the states
-* that build/stim/wake.ic holds them in until the transient starts; gndh starts
-* at 0 V.
-* Each q drives a kit buffer input and 20 fF; vref is a 150 mV source and ibias
-* draws 0.2 uA out of the macro's ibias pin.
-* Figures (galram.pattern): errors, bits_checked, q_changes_in_writes, q_margin_mv,
-* gndh_min_mv and gndh_max_mv from the first access to the end, standby included.
-* Needs: make cosim stim.
+* whole macro, sequencer in d_cosim, 29 cycles of wake.ops at 40 MHz
 
+* needs make cosim stim
 .model dsrc d_source(input_file="$ROOT/build/stim/wake.dsrc")
 .include $ROOT/benches/seq.inc
 .include $ROOT/spice/galram.spice
 .include $ROOT/build/stim/wake.ic
 
-* The stimulus file gives gndh a 150 mV nodeset for the other decks; this deck
+* The stimulus file gives gndh a 150 mV nodeset for the other decks. This deck
 * holds it at 0 V for the operating point instead, as after power-up.
 .ic v(xdut.gndh)=0
 
-* supply network: the chip's grid as the macro's pins see it, 1 Ohm of
-* source resistance and 1 nF of decoupling on each supply
+* supply network, 1 Ohm and 1 nF for the chip's grid on each supply
 vvdd vsup 0 {vdd}
 rvdd vsup vdd 1
 cvdd vdd 0 1n
@@ -80,10 +72,12 @@ unset silent_fileio
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
-* Deselect ngspice's transient operating point, its last resort: it would run
-* on silently from an unsettled state, where a failed operating point must stop.
+* Turn off ngspice's transient operating point, so that a failed operating
+* point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 740n
+* galram.pattern: errors, bits_checked, q_changes_in_writes, q_margin_mv, and
+* gndh_min_mv and gndh_max_mv from the first access, standby included
 wrdata wake.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)
 shell sh $ROOT/benches/peak_memory.sh
 .endc

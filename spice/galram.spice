@@ -1,17 +1,4 @@
-* galram: 16-word x 16-bit SRAM macro with dual-ground write assist (top).
-* The six leaf blocks; gndh is an inner net (xdut.gndh in the benches).
-*
-* Supplies: vdd feeds the periphery (decoder, column logic and write-driver
-* gates, sense amplifiers, timer); vdda feeds the array, the bitline and rbl
-* precharge, and the GNDH generator, so that the standby bench measures the
-* array and the generator alone on vdda. vss is true ground and the substrate.
-*
-* Inner nets and their estimated wire loads (schematic only):
-*   done: rtimer -> 17 wordline drivers and the colio, 40 um (in galram_rtimer)
-*   sae : rtimer -> 16 SAs, 70 um (in galram_rtimer)
-*   wle : rowdec -> colio, 100 um along the array's corner -> 20 fF (in galram_rowdec)
-*   gndh: the array's source rail meets the generator's output; its 20 pF MIM
-*         capacitor is inside galram_gndh.
+* galram: 16 x 16 SRAM macro with dual-ground write assist
 
 .subckt galram pre_n wl_en wen ren a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -20,6 +7,8 @@
 xrowdec a0 a1 a2 a3 wl_en done
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl wle vdd vss galram_rowdec
+* vdda feeds the array, both precharges and the generator, so that the standby
+* current of the array and the generator is measured on vdda alone.
 xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
@@ -34,5 +23,6 @@ xsa sae
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss galram_sa
 xrtimer rbl ren done sae vdd vss galram_rtimer
+* gndh is an inner net, probed as xdut.gndh in the benches
 xgndh gndh vref ibias stby vdda vss galram_gndh
 .ends galram

@@ -1,36 +1,12 @@
-* galram_colio: per column PMOS precharge and equalize, bitline keepers, NMOS
-* write drivers to true vss; the rbl precharge; the precharge and write-enable
-* control.
-*
-* Control (shared by the 16 columns):
-*   pch_on = NOR2(pre_n, wle): precharge turns on only once pre_n is low AND the
-*     row decoder's gated enable wle has fallen, so precharge can never fight an
-*     open wordline even when pre_n falls before wl_en at the pins. It turns off
-*     as soon as pre_n rises.
-*   pchb = pch_on through three inverters (the precharge gate line; high = off).
-*   wgo  = wen & wle & pchb & !done: the write drivers turn on only once precharge
-*     is seen off on the line itself (R2) and the delayed enable has risen (the
-*     address and data are settled), and are released by done (R6): the written
-*     bitline then floats and the cells stop drawing current out of gndh.
-* Per column c: bl driver gate = NOR2(wgob, d), blb driver gate = NOR2(wgob, !d).
-*
-* Supplies: the bitline precharge devices sit on vdda, the array's supply, so
-* that bitline leakage into the cells counts as array current; the control logic
-* and write-driver gates are on vdd.
-*
-* Sizes: unit nfet 0.42/0.15, pfet 0.84/0.15. Junctions: ad = W x 0.29,
-* pd = 2 (W + 0.29).
-* Estimated wire loads (schematic only), column pitch 4.2 um:
-*   pchb line: 16 x 4.2 + 5 = 72 um of metal1 at 0.2 fF/um  -> 15 fF
-*   wgob line: 72 um                                        -> 15 fF
-*   done, pre_n, wen, wle inputs: 20 um each                -> 4 fF (at the source)
+* galram_colio: precharge, keepers and write drivers for the 16 columns
 
+* Unit devices are 0.42/0.15 (nfet) and 0.84/0.15 (pfet).
 .subckt cio_inv a y vdd vss wn=0.42 wp=0.84
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends cio_inv
 
-* NOR2: series pfets at twice the unit, nfets at the unit.
+* NOR2 with series pfets at twice the unit
 .subckt cio_nor2 a b y vdd vss wn=0.42 wp=1.68
 xpa m a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -38,7 +14,7 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends cio_nor2
 
-* NAND4 for the write enable: nfets in series at four times the unit.
+* NAND4 with series nfets at four times the unit
 .subckt cio_nand4 a b c d y vdd vss wn=1.68 wp=0.84
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -50,32 +26,25 @@ xnc m2 c m3 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnd m3 d vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends cio_nand4
 
-* One column.
-*   precharge pfets 0.84/0.15 on bl and blb: 183 uA/um saturated at tt (tables),
-*     about 0.15 mA each, so a 30 fF bitline recovers from 0 V in well under
-*     2 ns of the 12.5 ns low phase.
-*   equalize pfet 0.42/0.15 between bl and blb.
-*   write drivers 1.5/0.15 nfets to true vss: pull a 40 fF bitline to 0 V in
-*     about 0.2 ns and hold it there against the cell's pull-up through the pass
-*     gate (near VDS = 0.1 V the tables give 96 uA/um: about 0.7 kOhm for the
-*     driver against 2.5 kOhm for the 0.42 um pass gate, so the bitline stays
-*     within about 30 mV of vss, 80-160 mV below the cell ground).
-*   d input: one unit inverter (db); each driver gate is a unit NOR2.
-*   bitline keepers: cross-coupled 0.42/0.15 pfets to vdda. In a write the
-*     bitline that is not driven floats, and the selected cell discharges it
-*     through its low node (it fell to 0.39 V at sf_cold, so a weak cell did not
-*     flip). The keeper on that side turns on as the driven bitline falls and
-*     holds it at vdda. In a read it only holds the high side; both are off
-*     while the pair is precharged.
+* one column
+* The 0.84/0.15 precharge pfets give about 0.15 mA each (183 uA/um at tt), so
+* a 30 fF bitline recovers from 0 V in well under 2 ns of the 12.5 ns low phase.
+* They sit on vdda, so bitline leakage into the cells counts as array current.
 .subckt cio_col pchb wgob d bl blb vdd vdda vss
 xpre1 bl  pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xpre2 blb pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xeq   bl  pchb blb  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Keepers hold the undriven bitline at vdda in a write. Without them the
+* selected cell discharges it through its low node (to 0.39 V at sf_cold, too
+* low for a weak cell to flip). Both are off while the pair is precharged.
 xkp1  bl  blb  vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkp2  blb bl   vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdi d db vdd vss cio_inv
 xg1 wgob d  gbl  vdd vss cio_nor2
 xg2 wgob db gblb vdd vss cio_nor2
+* The 1.5 um drivers pull a 40 fF bitline to 0 V in about 0.2 ns and hold it
+* within 30 mV of vss against the pull-up and pass gate (0.7 against 2.5 kOhm
+* near VDS = 0.1 V), 80-160 mV below the cell ground.
 xwd1 bl  gbl  vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwd2 blb gblb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends cio_col
@@ -85,22 +54,28 @@ xwd2 blb gblb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + rbl vdd vdda vss
-* precharge control: NOR2 then three inverters tapering up to the pchb line
-* (16 x (2 x 0.84 + 0.42) + 0.84 um of pfet gate, about 50 fF, plus 15 fF wire).
+* precharge control
+* pch_on = NOR2(pre_n, wle), so precharge never fights an open wordline even
+* when pre_n falls before wl_en at the pins, and turns off as soon as pre_n
+* rises. The inverters taper up to pchb, about 50 fF of gate and 15 fF of wire.
 xpn pre_n wle pch_on vdd vss cio_nor2
 xp1 pch_on p1 vdd vss cio_inv wn=0.42 wp=0.84
 xp2 p1 p2 vdd vss cio_inv wn=1.0 wp=2.0
 xp3 p2 pchb vdd vss cio_inv wn=2.5 wp=5.0
 cpchb pchb vss 15f
-* rbl precharge: the same pfet as a bitline's.
+* rbl precharge, the same pfet as a bitline's
 xprbl rbl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* write enable: NAND4(wen, wle, pchb, !done), buffered by two inverters onto the
-* wgob line (32 NOR2 inputs of 1.68 + 0.42 um gate, about 100 fF, plus 15 fF).
+* write enable
+* The drivers turn on only once pchb is seen off on the line itself and wle has
+* risen (address and data settled). done releases them, so the written bitline
+* floats and the cells stop drawing current out of gndh. The wgob line carries
+* 32 NOR2 inputs, about 100 fF, plus 15 fF of wire.
 xdn done doneb vdd vss cio_inv
 xwn wen wle pchb doneb w1 vdd vss cio_nand4
 xw2 w1 w2 vdd vss cio_inv wn=0.84 wp=1.68
 xw3 w2 wgob vdd vss cio_inv wn=3.0 wp=6.0
 cwgob wgob vss 15f
+* columns
 xc0 pchb wgob d0 bl0 blb0 vdd vdda vss cio_col
 xc1 pchb wgob d1 bl1 blb1 vdd vdda vss cio_col
 xc2 pchb wgob d2 bl2 blb2 vdd vdda vss cio_col

@@ -1,40 +1,15 @@
-* galram_rowdec: NAND2-predecoded 4-to-16 row decoder with wordline drivers,
-* the matched enable delay, and the dummy-row (rwl) driver.
-*
-*   a0 a1 -> predecoder A: 4 x (NAND2 + INV) -> pa0..pa3
-*   a2 a3 + wled -> predecoder B: 4 x (NAND3 + INV) -> pb0..pb3 (gated by the enable)
-*   row r = 4 pb + pa (r = a0 + 2 a1 + 4 a2 + 8 a3): NAND2(pa, pb) -> NOR2(., done) -> wl<r>
-*   wl_en -> a copy of the address input buffer and of predecoder A (same gates,
-*   same loads) -> a skew stage -> wled -> predecoder B (R2): the address has
-*   settled through predecoder A before any pb line rises. The skew stage covers
-*   a and d arriving later than wl_en/wen at the pins (the sequencer's output
-*   skew, stated in the datasheet as at most 0.3 ns; the flow is to bound it).
-*   done gates the last stage: every wordline falls one gate after done (R6).
-*   rwl: a copy of the same chain (NAND3+INV predecoder line loaded like a pb
-*   line, NAND2, NOR2 with done) drives the dummy row (R3).
-*   wle: the gated predecoder line of the rwl chain, brought out so that the
-*   column periphery turns precharge on only after it has fallen (the wordlines
-*   are then on their way down) and enables the write drivers only after it has
-*   risen (address and data settled).
-*
-* Sizes: unit nfet 0.42/0.15, pfet 0.84/0.15 (pfet/nfet current density about
-* 0.4 at VGS = VDD in the tables, so 2:1 gives near-equal edges); series stacks
-* are widened by their depth. Junctions: a contacted end is 0.29 um long
-* (ad = W x 0.29, pd = 2 (W + 0.29)); the same estimate is used for the inner
-* node of a stack (a slight overestimate).
-*
-* Estimated wire loads (schematic only):
-*   predecoder lines pa/pb: 16 rows x 2.6 um = 42 um of metal1/metal2 at 0.2 fF/um -> 8 fF
-*   address buffers to predecoders: 20 um -> 4 fF
-*   wled to the four NAND3 gates and out to the colio: 60 um -> 12 fF
-*   wordline drivers: the wordline itself is loaded inside galram_array.
+* galram_rowdec: 4-to-16 row decoder with the matched enable and the rwl driver
 
+* Unit nfet 0.42/0.15 and pfet 0.84/0.15. The pfet's current density is about
+* 0.4 of the nfet's at VGS = VDD, so 2:1 gives near-equal edges, and series
+* stacks are widened by their depth. Inner stack nodes take the junctions of a
+* contacted end (a slight overestimate).
 .subckt rd_inv a y vdd vss wn=0.42 wp=0.84 lgn=0.15 lgp=0.15
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={lgp} ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l={lgn} ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_inv
 
-* NAND2: pfets in parallel at the unit width, nfets in series at twice the unit.
+* NAND2 with series nfets at twice the unit
 .subckt rd_nand2 a b y vdd vss wn=0.84 wp=0.84
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -42,7 +17,7 @@ xna y a m vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd
 xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand2
 
-* NAND3: nfets in series at three times the unit (c, the enable, nearest the output).
+* NAND3 with series nfets at three times the unit, the enable c at the output
 .subckt rd_nand3 a b c y vdd vss wn=1.26 wp=0.84
 xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -52,11 +27,11 @@ xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xna m2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends rd_nand3
 
-* Wordline driver: NOR2(sel_b, done). The wordline carries 32 pass gates
-* (0.42/0.15, about 1 fF each with overlap) and 13 fF of wire: about 45 fF. The
-* series pfets are 3 um each (equivalent 1.5 um, about 3.5 kOhm at tt) for a
-* rise of about 0.15 ns; done's pfet sits at the rail so done has the short path
-* on its nfet (2 um) and takes the wordline down within one gate.
+* Wordline driver NOR2(selb, done). A wordline carries 32 pass gates (about
+* 1 fF each) and 13 fF of wire, about 45 fF. The 3 um series pfets (about
+* 3.5 kOhm at tt) give a rise of about 0.15 ns. done's pfet sits at the rail, so
+* done takes the short path through its 2 um nfet and every wordline falls
+* within one gate of done.
 .subckt rd_wldrv selb done wl vdd vss
 xpd m    done vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xps wl   selb m   vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -64,7 +39,7 @@ xnd wl   done vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xns wl   selb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends rd_wldrv
 
-* One row: the row NAND2 (pa, pb) and its driver.
+* row NAND2 and driver
 .subckt rd_row pa pb done wl vdd vss
 xnd pa pb selb vdd vss rd_nand2 wn=0.84 wp=0.84
 xdrv selb done wl vdd vss rd_wldrv
@@ -73,9 +48,9 @@ xdrv selb done wl vdd vss rd_wldrv
 .subckt galram_rowdec a0 a1 a2 a3 wl_en done
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + rwl wle vdd vss
-* address input buffers: one small inverter of input load each (the sequencer's
-* drive), then a 2x inverter for the true rail; each complement/true drives two
-* NAND inputs of its predecoder.
+* address input buffers
+* A small first inverter keeps the load on the sequencer's drive light, and a 2x
+* inverter makes the true rail. Each rail drives two NAND inputs and 4 fF.
 xib0 a0 a0b vdd vss rd_inv wn=0.42 wp=0.84
 xit0 a0b a0t vdd vss rd_inv wn=0.84 wp=1.68
 xib1 a1 a1b vdd vss rd_inv wn=0.42 wp=0.84
@@ -93,7 +68,7 @@ ca2t a2t vss 4f
 ca3b a3b vss 4f
 ca3t a3t vss 4f
 
-* predecoder A (a0, a1): NAND2 + INV; each pa drives 4 row NAND2 inputs + 8 fF wire.
+* predecoder A (a0, a1), each pa on 4 row NAND2 inputs and 8 fF of wire
 xpan0 a0b a1b pan0 vdd vss rd_nand2
 xpan1 a0t a1b pan1 vdd vss rd_nand2
 xpan2 a0b a1t pan2 vdd vss rd_nand2
@@ -107,10 +82,11 @@ cpa1 pa1 vss 8f
 cpa2 pa2 vss 8f
 cpa3 pa3 vss 8f
 
-* matched enable: wl_en through copies of the input buffer pair and of the
-* predecoder A gate (its second input tied on), with the same loads as an
-* address path (the copy loads equal two NAND inputs and 4 fF; the pa copy
-* carries 4 NAND2 inputs of dummy load and 8 fF) ...
+* matched enable
+* wl_en passes copies of the input buffer pair and of a predecoder A gate with
+* an address path's loads (dummy NAND inputs, 4 and 8 fF), so the address has
+* settled through predecoder A before any pb line rises. The sequencer may
+* still launch a and d up to 0.3 ns after wl_en ...
 xeb wl_en enb vdd vss rd_inv wn=0.42 wp=0.84
 xet enb ent vdd vss rd_inv wn=0.84 wp=1.68
 xel0 ent vdd dl0 vdd vss rd_nand2
@@ -145,7 +121,7 @@ cpb1 pb1 vss 8f
 cpb2 pb2 vss 8f
 cpb3 pb3 vss 8f
 
-* rows
+* rows, r = a0 + 2 a1 + 4 a2 + 8 a3
 xr0  pa0 pb0 done wl0  vdd vss rd_row
 xr1  pa1 pb0 done wl1  vdd vss rd_row
 xr2  pa2 pb0 done wl2  vdd vss rd_row
@@ -163,11 +139,12 @@ xr13 pa1 pb3 done wl13 vdd vss rd_row
 xr14 pa2 pb3 done wl14 vdd vss rd_row
 xr15 pa3 pb3 done wl15 vdd vss rd_row
 
-* the dummy row's chain: NAND3 (always selected) + INV -> pbd, loaded like a pb
-* line (three dummy NAND2 inputs, the rwl row NAND2, 8 fF), then the same row
-* NAND2 (pa input tied on) and driver. A second inverter on the same NAND3
-* gives wle to the column periphery (its input and 20 fF of wire), so that load
-* does not slow pbd.
+* dummy-row chain
+* An always-selected NAND3 and inverter drive pbd, loaded like a pb line (three
+* dummy NAND2 inputs, the rwl row NAND2, 8 fF), then a row NAND2 and driver give
+* rwl. A second inverter on the NAND3 gives wle to the column periphery, so its
+* 20 fF does not slow pbd. The periphery turns precharge on only after wle has
+* fallen and the write drivers only after it has risen.
 xrbn vdd vdd wled rbn vdd vss rd_nand3
 xrbi rbn pbd vdd vss rd_inv wn=0.84 wp=1.68
 xrl0 pbd vss dl6 vdd vss rd_nand2

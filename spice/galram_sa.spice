@@ -1,47 +1,36 @@
-* galram_sa: 16 latch-type voltage sense amplifiers with PMOS bitline
-* isolation, untrimmed, each with an output latch written only while sae is high (R1).
-*
-* Per column: while sae is low the isolation pfets connect bl/blb to the latch
-* nodes sn/snb, which follow the bitlines' split; sae rising closes them and turns
-* on the tail, and the cross-coupled pair resolves the split to the rails. Two
-* inverters buffer sn/snb (no kickback into the latch) into ns/nr, and each drives
-* one nfet pull-down stack whose foot is gated by sae. The stacks write a small
-* keeper (hold, holdb). In a write sae stays low, so the latch nodes follow a
-* bitline pulled to 0 V without reaching the keeper: q changes only on a read.
-*
-* Offset (budget sigma <= 15 mV, untrimmed): the latch nfets are 1.68/0.3 and
-* the latch pfets 0.84/0.3, about 4x the area of a unit device, so their Vt
-* mismatch is about half a unit pair's; the tail 1.5/0.15 sets the resolution
-* current. Isolation pfets 0.84/0.15: the latch nodes (about 8 fF with the
-* buffer inverters) track the bitlines within 50 ps.
-*
-* Junctions: ad = W x 0.29, pd = 2 (W + 0.29).
-* Estimated wire loads (schematic only): sn/snb 5 um inside the SA -> 1 fF each
-* (neglected beside the device capacitance); sae is loaded in galram_rtimer.
+* galram_sa: 16 latch-type sense amplifiers with PMOS isolation
 
 .subckt sa_col sae bl blb q vdd vss
 * isolation
+* 0.84/0.15 lets the latch nodes (about 8 fF with the buffers) track the
+* bitlines within 50 ps while sae is low.
 xi1 bl  sae sn  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xi2 blb sae snb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * cross-coupled latch and tail
+* The latch devices (1.68/0.3 and 0.84/0.3) have about 4x a unit device's area,
+* which halves their Vt mismatch for the untrimmed 15 mV sigma budget. The
+* 1.5/0.15 tail sets the resolution current.
 xp1 sn  snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xp2 snb sn  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xn1 sn  snb tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xn2 snb sn  tail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.3 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xt  tail sae vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* buffers: equal loads on sn and snb, trip near VDD/2 so that neither rises
-* while both latch nodes sag together before the split
+* buffers
+* Equal loads on sn and snb and a trip near VDD/2, so neither output rises while
+* both latch nodes sag together before the split. They also keep the output
+* stacks from kicking back into the latch.
 xbp1 ns snb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbn1 ns snb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbp2 nr sn  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xbn2 nr sn  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* set (snb fell: a stored 1) pulls holdb low, reset (sn fell) pulls hold low.
-* sae at the foot, so a write (ns or nr high, sae low) only shares the stack's
-* inner node with the keeper. The set stack (1.68) overcomes the keeper's
-* strong pfet xkp1, the reset stack (0.84) its weak one.
+* set (snb fell, a stored 1) pulls holdb low, reset (sn fell) pulls hold low
+* sae sits at the foot, so in a write (ns or nr high, sae low) a stack only
+* shares its inner node with the keeper and q changes only on a read. The 1.68
+* set stack overcomes the keeper's strong pfet xkp1, the 0.84 reset stack its
+* weak one.
 xsn holdb ns sx  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xsf sx    sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xrn hold  nr rx  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -55,8 +44,7 @@ xkn1 holdb hold  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xkp2 hold  holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkn2 hold  holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* output: a kit buffer input and 20 fF of wire, edges of 0.1-0.3 ns (10-90 %)
-* over the corners
+* output for a kit buffer input and 20 fF, 0.1-0.3 ns edges over the corners
 xqp q holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqn q holdb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sa_col
