@@ -1,9 +1,9 @@
 galram design review
 ====================
 
-The plan was reviewed before any circuit existed (R1-R9), the landed macro was
-reviewed again on its netlists, benches and a clean-clone CI run (R13-R19), and
-R10-R12 and R20 onward are the project's own cases. Each line gives the failing
+R1-R9 were found in the plan before any circuit existed, R13-R19 in a second pass
+over the landed macro's netlists, benches and a clean-clone CI run, and R10-R12 and
+R20 onward are the project's own cases. Each line gives the failing
 case, its severity, what was done about it, and the test, row or run that covers
 it with its result now. Results are schematic unless a line says otherwise, and
 come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PASS).

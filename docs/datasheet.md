@@ -71,7 +71,7 @@ the same word or another one.
 |---|---|
 | `vdd`, `vdda` | 1.5 to 1.95 V |
 | temperature | -40 to 125 C |
-| clock | 40 MHz, 50 % duty; other rates are not verified |
+| clock | 40 MHz, 50 % duty; other rates are not simulated |
 | `vref` | 150 mV from a low-impedance source |
 | `ibias` | 0.2 uA out of the pin |
 
