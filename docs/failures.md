@@ -392,14 +392,14 @@ an unsettled state without an error (on sample 5 it left `stby` at VDD/2 with
 its d_source output still unknown, and without the analog and event alternation
 it also flipped a sense amplifier's output latch and left gndh at 0.58 V).
 
-| sf_cold burst operating point | iterations | loading | run |
+| operating point | iterations | loading | run |
 |---|---|---|---|
-| `.ic`, plain Newton (8 samples, two runs at a time) | | | 2.9 minutes |
-| `.ic`, dynamic gmin stepping | | | 5.1-6.0 minutes |
-| `.ic`, true gmin stepping (sample 5) | 2,036 | 660 s | 13.7 minutes |
-| switches (sample 5) | 465 | 5 s | 3.0 minutes |
-| switches and the flat sense amplifier output stage (below), each run | 200-470 | 3.5-5.5 s | |
-| the same, where true gmin stepping is still reached (sample 3) | 2,200 | 20 s | |
+| `.ic`, plain Newton (sf_cold burst, 8 samples, two runs at a time) | | | 2.9 minutes |
+| `.ic`, dynamic gmin stepping (the same) | | | 5.1-6.0 minutes |
+| `.ic`, true gmin stepping (the same, sample 5) | 2,036 | 660 s | 13.7 minutes |
+| switches (sf_cold burst sample 5) | 465 | 5 s | 3.0 minutes |
+| switches and the flat sense amplifier output stage (below), any run | 200-470 | 3.5-5.5 s | |
+| the same, where true gmin stepping is still reached (sf_cold burst sample 3) | 2,200 | 20 s | |
 
 These were tried on sample 5's operating point alone and not kept:
 
