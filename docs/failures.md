@@ -430,8 +430,9 @@ ns over the sf_cold samples (burst, schematic), and iavg is 192.4 uA against
 row returned the previous row's word (32 wrong bits, nothing overwritten),
 because the skew stage in the decoder's enable path covers 0.4 ns (run clean at
 tt), not 1 ns. The sequencer's outputs are now specified to lag `wl_en`/`wen` by
-at most 0.4 ns, and the flow is to bound that (not built yet). A larger bound
-would cost access time in the skew stage.
+at most 0.4 ns, which the flow bounds (`flow_skew`: the address at most 0.22 ns
+behind `wl_en`, `make flow`). A larger bound would cost access time in the skew
+stage.
 
 **Three d_cosim copies of the sequencer crashed ngspice.** Three instances of
 the Verilator model, used to launch groups of outputs apart, ended ngspice with
