@@ -212,3 +212,38 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        the crossover (``signoff sim signoff/galram.toml loop --corner
        tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); met. The nominal
        ff_hot burst peak rose from 169.1 to 177.0 mV (``docs/failures.md``)
+   * - R27
+     - the drawn wordlines carry 26.6 fF of wiring and rwl 30.5 fF, against the
+       13 and 22 fF estimated in the schematic (the poly and its met1 strap over
+       every cell), so the wordlines rise later and the self-timed pulse is
+       shorter against a weak cell's flip; the bitlines carry 5.8 fF against 10
+     - medium
+     - none in the circuit: every whole-macro row now runs on the extracted array
+     - {R27}
+   * - R28
+     - the capacitance-only extraction leaves out the resistance of each
+       pull-down's path to the gndh rail, about 100 Ohm by hand (three 185 Ohm
+       diffusion contacts, li and the via stack), some 20 mV of local rise for
+       the nanosecond of a read; along a row the met3 rail drops about 0.13 mV
+     - medium
+     - each pull-down source has two contacts of its own and a third shared at the
+       column boundary, and the via stack to the rail is doubled
+     - hand estimate only (``docs/layout.md``); no bench sees it, and an
+       extraction with resistance (``parasitics = "rc"``) has not been run
+   * - R29
+     - the extracted array is flat (``xr15_xc3_q``), and a deck's probe or
+       initial-state switch on the schematic's name ``xdut.xarray.xr15.xc3.q``
+       inside the macro's top makes a new, empty node without any error, so the
+       cells would start from nothing
+     - high
+     - the stimulus, the burst deck and post and the model's array deck name the
+       extracted nodes; the burst stops on a column it cannot find
+     - {R29}
+   * - R30
+     - with KLU, the extracted array and a 1 ns step cap, one 0.46 ns step at
+       sf_cold landed an idle sense amplifier's output keeper in its other state
+       and ``q5`` changed in a write (pattern, first run on the extraction)
+     - high
+     - the pattern runs at a 0.5 ns step cap, as the burst does; the same run held
+       with SPARSE and with the schematic array
+     - {R30}
