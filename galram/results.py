@@ -149,7 +149,17 @@ def load_netlists(path: Path) -> dict[str, set[str]]:
     return out
 
 
-def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str]) -> str:
+def extracted_benches(signoff_dir: Path) -> set[str]:
+    """Benches whose runs simulated the array's extraction (signoff's cells.spice says so)."""
+    out = set()
+    for cells in sorted((signoff_dir / "spec").glob("*/*/cells.spice")):
+        if "extracted by Magic" in cells.read_text(errors="replace"):
+            out.add(cells.parent.parent.name)
+    return out
+
+
+def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
+           extracted: set[str] | None = None) -> str:
     """Where a row's figure comes from: schematic, extracted, model, RTL or gates."""
     bench = benches.get(name, "")
     if bench == "model":
@@ -157,6 +167,9 @@ def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str]) ->
     words = sorted(w for w in netlists.get(name, set()) if w)
     if words == ["configured"]:
         return COMMAND_SOURCES.get(bench, "configured")
+    if bench in (extracted or set()) and words == ["schematic"]:
+        # signoff calls a netlist schematic while any block in it is one
+        return "extracted array, schematic periphery"
     return ", ".join(words)
 
 
@@ -178,9 +191,9 @@ def load_pending(path: Path) -> dict[str, str]:
 
 
 def results_table(rows, values, pending: dict[str, str],
-                  names: dict[str, str] | None = None) -> str:
-    head = ("| row | limit | " + " | ".join(CORNERS) + " | unit | status |\n"
-            "|---|---|" + "---|" * len(CORNERS) + "---|---|\n")
+                  names: dict[str, str] | None = None, sources: dict[str, str] | None = None) -> str:
+    head = ("| row | limit | " + " | ".join(CORNERS) + " | unit | status | netlist |\n"
+            "|---|---|" + "---|" * len(CORNERS) + "---|---|---|\n")
     lines = []
     for r in rows:
         name = (names or {}).get(r["Row"], r["Row"])
@@ -190,12 +203,13 @@ def results_table(rows, values, pending: dict[str, str],
         if name in pending:
             status += f" (pending: {pending[name]})"
         lines.append(f"| `{name}` | {r['Limit']} | " + " | ".join(cells)
-                     + f" | {r['Unit']} | {status} |")
+                     + f" | {r['Unit']} | {status} | {(sources or {}).get(name, '')} |")
     return head + "\n".join(lines) + "\n"
 
 
 def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
-                    netlists: dict[str, set[str]], benches: dict[str, str]) -> str:
+                    netlists: dict[str, set[str]], benches: dict[str, str],
+                    extracted: set[str] | None = None) -> str:
     """Every row with its worst figure, where it was found, its limit, source and status."""
     lines = ["| row | figure | unit | where | limit | source | status |",
              "|---|---|---|---|---|---|---|"]
@@ -203,7 +217,7 @@ def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
         name = names.get(r["Row"], r["Row"])
         status = r["Status"] + (" (pending)" if name in pending else "")
         lines.append(f"| `{name}` | {r['Worst']} | {r['Unit']} | {r['Where']} | {r['Limit']} | "
-                     f"{source(name, netlists, benches)} | {status} |")
+                     f"{source(name, netlists, benches, extracted)} | {status} |")
     return "\n".join(lines) + "\n"
 
 
@@ -313,17 +327,20 @@ def main(argv: list[str] | None = None) -> int:
         netlists = load_netlists(a.signoff_dir / "spec" / "values.csv")
         pending = load_pending(a.pending)
         names, benches = load_config(a.config)
+        extracted = extracted_benches(a.signoff_dir)
+        sources = {names.get(r["Row"], r["Row"]): source(names.get(r["Row"], r["Row"]), netlists,
+                                                          benches, extracted) for r in rows}
         body = (f"{BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->\n\n"
                 f"From {a.run}. Limit and status are signoff's own (spec/table.md); the "
                 "corner columns hold the figures it wrote for each row (spec/values.csv).\n\n"
-                + results_table(rows, values, pending, names)
+                + results_table(rows, values, pending, names, sources)
                 + "\nTime and memory of each bench's runs in that run:\n\n"
                 + bench_times(a.signoff_dir) + END)
         sheet = (f"{SHEET_BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->"
                  f"\n\nFrom {a.run}. Figure, place, limit and status are signoff's own "
                  "(spec/table.md), the source is the netlist it names for the row "
                  "(spec/values.csv).\n\n"
-                 + datasheet_table(rows, pending, names, netlists, benches) + SHEET_END)
+                 + datasheet_table(rows, pending, names, netlists, benches, extracted) + SHEET_END)
         readme = between(a.readme, BEGIN, END, body)
         if a.array is not None:
             block = array_block(a.array, a.run)

@@ -57,11 +57,11 @@ def test_rows_limits_and_verdicts_are_signoffs_own(tmp_path):
     assert main(setup(tmp_path, VALUES)) == 0
     text = (tmp_path / "README.md").read_text()
     assert row(text, "hi") == ("| `hi` | at most 190 | 170.2 |  | 189.6 |  |  | mV | "
-                               "met on the schematic |")
+                               "met on the schematic | schematic |")
     # tt, then sf_cold, whatever order signoff wrote them in
     assert row(text, "lo") == ("| `lo` | at least 110 | 140 |  |  | 105 |  | mV | "
-                               "missed on the schematic |")
-    assert row(text, "later").endswith("| pending (pending: the model is not built yet) |")
+                               "missed on the schematic | schematic |")
+    assert row(text, "later").endswith("| pending (pending: the model is not built yet) |  |")
     assert "From CI, today." in text
     assert text.endswith("\n\nrest\n") and "\nold\n" not in text
 
@@ -241,3 +241,21 @@ def test_a_garbled_array_report_fails_and_writes_nothing(tmp_path, capsys, repor
     assert main(args) == 1
     assert "report.json" in capsys.readouterr().err
     assert "old array" in (tmp_path / "README.md").read_text()
+
+
+def test_a_bench_run_on_the_extracted_array_says_so(tmp_path):
+    (tmp_path / "config.toml").write_text(
+        '[[spec]]\nname = "hi"\nfigure = "burst.access_ns"\n'
+        '[[spec]]\nname = "lo"\nfigure = "wm.wm_mv"\n')
+    args = setup(tmp_path, VALUES, runs=(("burst", "tt_sample_1", 60.0, 2400),
+                                         ("wm", "tt_sample_1", 5.0, 300)))
+    args += ["--config", str(tmp_path / "config.toml")]
+    spec = tmp_path / "run" / "spec"
+    (spec / "burst" / "tt_sample_1" / "cells.spice").write_text("* galram_array, extracted by Magic\n")
+    (spec / "wm" / "tt_sample_1" / "cells.spice").write_text("* galram_cell\n")
+    assert main(args) == 0
+    readme = (tmp_path / "README.md").read_text()
+    sheet = (tmp_path / "datasheet.md").read_text()
+    assert row(readme, "hi").endswith("| met on the schematic | extracted array, schematic periphery |")
+    assert row(readme, "lo").endswith("| missed on the schematic | schematic |")
+    assert "| extracted array, schematic periphery | met on the schematic |" in row(sheet, "hi")

@@ -40,10 +40,11 @@ Every row that `signoff run signoff/galram.toml` judged: the locked rows of
 row's limit and status are signoff's own words from its `spec/table.md`; the corner
 columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
 samples, mean - 3 sigma and mean + 3 sigma, or the sigma, or each sample's figure where
-every sample is judged). The whole-macro rows run on the extracted array (capacitance
-only) with the periphery's schematics, and each status says whether its netlist was
-extracted. `model_agreement` and `model_access` set the real-number model against the
-same netlists. A pending
+every sample is judged). The whole-macro rows and the loop run on the extracted array
+(capacitance only) with the periphery's schematics. signoff words their status "on
+the schematic" while any block in the netlist is a schematic, so the last column
+names the netlist, taken from each run's `cells.spice`. `model_agreement` and
+`model_access` set the real-number model against the same netlists. A pending
 row's reason is its line in `signoff/pending`. `make results` writes the table
 (`python3 -m galram.results`) from the folder that `make check` leaves,
 `build/signoff/galram`.
