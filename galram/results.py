@@ -165,11 +165,11 @@ def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
     if bench == "model":
         return "model"
     words = sorted(w for w in netlists.get(name, set()) if w)
-    if words == ["configured"]:
-        return COMMAND_SOURCES.get(bench, "configured")
-    if bench in (extracted or set()) and words == ["schematic"]:
+    if bench in (extracted or set()) and words in (["schematic"], ["configured"]):
         # signoff calls a netlist schematic while any block in it is one
         return "extracted array, schematic periphery"
+    if words == ["configured"]:
+        return COMMAND_SOURCES.get(bench, "configured")
     return ", ".join(words)
 
 
