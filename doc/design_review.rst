@@ -3,10 +3,11 @@ galram design review
 
 R1-R9 were found in the plan before any circuit existed, R13-R19 in a second pass
 over the landed macro's netlists, benches and a clean-clone CI run, and R10-R12 and
-R20 onward are the project's own cases. Each line gives the failing
-case, its severity, what was done about it, and the test, row or run that covers
-it with its result now. Results are schematic unless a line says otherwise, and
-come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PASS).
+R20 onward are the project's own cases. Each line gives the failing case, its
+severity, what was done about it, and the test, row or run that covers it with its
+result now. Results come from .ci/run on a clean clone of c1b754d, 2026-12-26
+(SIGNOFF PASS), where the whole-macro rows and the loop ran on the extracted array
+with the periphery's schematics, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - high
      - ``wl_en`` passes a copy of the address path and a skew stage; write drivers
        wait for precharge seen off at the far end and for ``wle``
-     - ``skew_late_address``: 0 bits at tt (met)
+     - ``skew_late_address``: 0 bits at tt, ss_cold and sf_cold (met)
    * - R3
      - ``rwl`` driven straight from the enable runs ahead of the wordline, so the
        SAs fire on too small a split at fs_hot
@@ -39,26 +40,27 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - ``rwl`` is a dummy row driven by a copy of the wordline driver, the replica
        cells at its far end
      - ``wl_pulse_split`` (split at ``sae`` >= 90 mV, twice the SA's 3-sigma
-       offset at its 15 mV budget, every corner): 418.9 mV at fs_hot, the least (met)
+       offset at its 15 mV budget, every corner): 305.2 mV at fs_hot, the least (met)
    * - R4
      - no wake after reset or a short standby: writes run with GNDH near 0 V
      - high
      - ``ready`` low for a wake count after reset and after ``stby`` falls; the
        generator's start-up mended so that GNDH is in its window by then
-     - ``wake_*`` rows: 0 bits, gndh 137.0-173.5 mV at tt, ss_cold and ff_hot (met)
+     - ``wake_*`` rows: 0 bits, gndh 137.2-175.8 mV at tt, ss_cold and ff_hot (met)
    * - R5
      - one OTA bias for both modes, and runs of accesses walk GNDH out of its
        window
      - high
      - OTA tail scaled with the pull-up from one ``ibias``, Miller compensation for
        both modes
-     - ``stability_*``, ``runs_gndh_*``: 50.2-55.3 deg active and 58.0-79.2 deg standby; gndh 139.9-171.2 mV through the pattern's runs (met)
+     - ``stability_*``, ``runs_gndh_*``: 50.4-54.1 deg active and 65.6-83.8 deg
+       standby; gndh 138.3-171.0 mV through the pattern's runs (met)
    * - R6
      - a same-data rewrite draws far more charge out of GNDH than budgeted
      - high
      - ``done`` releases the write drivers and gates the wordline's last stage;
        the burst includes same-data rewrites
-     - ``gndh_low``: 138.9 mV at ff_hot, the least (met)
+     - ``gndh_low``: 131.2 mV at sf_cold, the least (met)
    * - R7
      - the flow's check of ``t_seq`` did not cover 1.5 V
      - medium
@@ -74,24 +76,28 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - the model's access equation missed stages and used the wrong swing
      - medium
      - timer and input terms added, the replica term with V_M from the timer
-     - ``model_agreement`` at every corner: 0.5-9.9 %, the most at ss_cold (met)
+     - ``model_agreement`` at every corner: 1.5-9.1 %, the most at ss_cold (met)
    * - R10
      - ``a`` and ``d`` launched after ``wl_en`` write the wrong row or data
      - high
      - see R2; the sequencer's outputs may lag ``wl_en`` by at most 0.4 ns, which
        the flow is to bound
-     - ``skew_late_address`` (0.4 ns late): 0 bits at tt (met); the flow's address skew 0.22 ns, 0.18 ns inside the row's 0.4 ns (``flow_skew``); the slow corners ran outside CI (``skew_corners`` in ``signoff/pending``)
+     - ``skew_late_address`` (0.4 ns late): 0 bits at tt, ss_cold and sf_cold
+       (met); the flow's address skew 0.22 ns, 0.18 ns inside the row's 0.4 ns
+       (``flow_skew``)
    * - R11
      - no row shows a weak cell flipping within the self-timed pulse when cold
      - high
      - the burst measures each written cell's flip against the wordline's fall,
        with mismatch in the cells and the replica
-     - ``wl_pulse_flip`` at ss_cold and sf_cold: 0.447 ns at ss_cold and 0.135 ns at sf_cold (met)
+     - ``wl_pulse_flip`` at ss_cold and sf_cold: 0.494 ns at ss_cold and 0.365 ns
+       at sf_cold (met)
    * - R12
      - precharge could start before the wordline is off, and the wordline reopen
      - high
      - precharge turns on only once ``pre_n`` and ``wle`` are both low
-     - ``skew_early_precharge`` (``wl_en`` 1 ns late): 0 bits at tt (met)
+     - ``skew_early_precharge`` (``wl_en`` 1 ns late): 0 bits at tt, ss_cold and
+       sf_cold (met)
    * - R13
      - leaving standby, the active bias returns 0.35-0.55 us after ``stby`` falls,
        so writes after ``ready`` walk GNDH down and it later overshoots
@@ -101,7 +107,7 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        are back within nanoseconds; a capacitor from the inverted ``stby`` cancels
        the drains' kick on ``ibias``
      - ``wake_*`` rows (a short and a settled standby, accesses from ``ready``):
-       0 bits after a short and a settled standby; gndh 137.0-173.8 mV (met)
+       0 bits after a short and a settled standby; gndh 137.2-175.8 mV (met)
    * - R14
      - entering standby, the shunt still sinks 60 uA and GNDH collapses for
        microseconds
@@ -109,14 +115,15 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - a capacitor from the inverted ``stby`` kicks the shunt gate by the step the
        30-fold change of pull-up needs, and a second one on gndh takes back what
        reaches it; the standby bench measures a settled standby
-     - ``standby_gndh`` and the ``wake_*`` rows: settled standby gndh 149.1-155.2 mV at ff_hot (mean -/+ 3 sigma, met); the wake rows met
+     - ``standby_gndh`` and the ``wake_*`` rows: settled standby gndh 149.1-155.2
+       mV at ff_hot (mean -/+ 3 sigma, met); the wake rows met
    * - R15
      - ``wen`` is not ordered against the self-timed wordline
      - medium
      - ``wen`` is a level launched on the rising edge and held for the cycle, like
        ``ren``, covered by the skew stage; the skew case changes row and data on
        every access
-     - ``skew_late_wen`` (0.4 ns late): 0 bits at tt (met)
+     - ``skew_late_wen`` (0.4 ns late): 0 bits at tt, ss_cold and sf_cold (met)
    * - R16
      - CI took 72 minutes on 8 cores; single samples took 25-30 minutes in gmin
        stepping
@@ -128,9 +135,9 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        instead of 22; the settled standby has its own short wake deck; the
        standby bench runs 540 ns and the pattern and standby a 1 ns step cap;
        the build runs beside the tests
-     - ``.ci/run`` time and the README's time table: ``make check`` took 2,685 s
-       (44.8 minutes) on 8 cores with eight runs at once, every run within 1.3
-       times its bench's median, 2.25 GB a whole-macro run; met against the
+     - ``.ci/run`` time and the README's time table: ``make check`` took 2,188 s
+       (36.5 minutes) on 8 cores with eight runs at once, every run within 1.4
+       times its bench's median, 2.26 GB a whole-macro run; met against the
        45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17
      - the README's table re-judged what signoff judges
@@ -155,21 +162,21 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - low
      - none needed while the split at ``sae`` is large; the offset bench decides
        from the latch nodes
-     - ``wl_pulse_split``: 418.9 mV at fs_hot, the least (met)
+     - ``wl_pulse_split``: 305.2 mV at fs_hot, the least (met)
    * - R21
      - at ff_hot the replica-timed wordline pulse is short against a weak cell's
        flip (0.078 ns of margin, mean - 3 sigma, in the first runs)
      - medium
      - none yet: the margin is positive at every corner
-     - ``wl_pulse_flip`` at every corner: 0.071 ns at ff_hot, the least (met)
+     - ``wl_pulse_flip`` at every corner: 0.090 ns at ff_hot, the least (met)
    * - R22
      - from reset, gndh starts at 0 V and the OTA output at its low rail, so gndh
        overshot to 410-470 mV and settled only after 216-326 ns
      - high
      - a floor clamp on the shunt gate and a pull-up boost while gndh is far below
        ``vref``
-     - ``wake_*`` rows, ``gndh_settle`` (140 mV in 66-82 ns, peak 163-169 mV):
-       the wake rows met (gndh 137.0-173.5 mV from the first access)
+     - ``wake_*`` rows, ``gndh_settle`` (schematic: 140 mV in 44-70 ns, peak 151.5-168 mV):
+       the wake rows met (gndh 137.2-175.8 mV from the first access)
    * - R23
      - the ``ibias`` line now carries about 3 pF of mirror gates and decoupling, so
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
@@ -189,9 +196,10 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        four times the read budget), and the extracted bitlines will add to it;
        gndh_high stood at 183.1 mV against 190
      - high
-     - 21 pF of MOS decoupling on gndh beside the MIM; the burst rerun with every
-       estimated wire load x 1.5 shows what is left for the extraction
-     - ``gndh_high``: 173.3 mV at ff_hot (met); ``make margin`` (wires x 1.5): nominal peak 173.9 mV at ff_hot against 169.5 mV with the wires as estimated (``docs/crossings.md``)
+     - MOS decoupling on gndh beside the MIM, 21 pF at first and now 6.3 pF for
+       the loop's crossover (R26); the extracted bitlines carry 5.8 fF each
+     - ``gndh_high``: 174.8 mV at ff_hot (mean + 3 sigma, met), with 6.3 pF of
+       MOS decoupling (R26) and the extracted bitlines (5.8 fF each)
    * - R25
      - in a write only one bitline is driven, and the other floats; at sf_cold the
        selected cell pulled it to 0.39 V, so a weak cell (sample 4 of the burst)
@@ -199,7 +207,8 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - high
      - cross-coupled pfet keepers on every bitline pair hold the undriven side at
        vdda
-     - ``wl_pulse_flip`` and the burst's reads at sf_cold: 0.135 ns at sf_cold (mean - 3 sigma), every read right (met)
+     - ``wl_pulse_flip`` and the burst's reads at sf_cold: 0.365 ns at sf_cold
+       (mean - 3 sigma), every read right (met)
    * - R26
      - at tt and the hot corners the active loop crosses over at 3.6-4.8 MHz,
        below the 5 MHz the output-impedance budget assumes
@@ -207,11 +216,9 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - the crossover sits near gm(shunt) / C_gndh, and the shunt's gm falls with
        temperature in weak inversion; the MOS decoupling on gndh cut from 21 to
        6.3 pF and the OTA's active tail raised from 8 to 12 uA
-     - ``loop`` at the five corners: 5.35 MHz at fs_hot, the least, with
-       50.8-54.5 deg active, 66.0-84.0 deg standby and at most 1.18 kOhm up to
-       the crossover (``signoff sim signoff/galram.toml loop --corner
-       tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); met. The nominal
-       ff_hot burst peak rose from 169.1 to 177.0 mV (``docs/failures.md``)
+     - ``loop`` at the five corners on the extracted array: 5.27 MHz at fs_hot,
+       the least, 50.4-54.1 deg active, 65.6-83.8 deg standby and at most
+       1.18 kOhm up to the crossover (met)
    * - R27
      - the drawn wordlines carry 26.6 fF of wiring and rwl 30.5 fF, against the
        13 and 22 fF estimated in the schematic (the poly and its met1 strap over
@@ -219,7 +226,9 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
        shorter against a weak cell's flip; the bitlines carry 5.8 fF against 10
      - medium
      - none in the circuit: every whole-macro row now runs on the extracted array
-     - {R27}
+     - ``access_time``: 6.64 ns at ss_cold (mean + 3 sigma, met; 6.40 ns on the
+       schematic); ``wl_pulse_flip``: 0.090 ns at ff_hot, the least (met;
+       0.071 ns on the schematic)
    * - R28
      - the capacitance-only extraction leaves out the resistance of each
        pull-down's path to the gndh rail, about 100 Ohm by hand (three 185 Ohm
@@ -238,7 +247,8 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - high
      - the stimulus, the burst deck and post and the model's array deck name the
        extracted nodes; the burst stops on a column it cannot find
-     - {R29}
+     - every whole-macro row on the extraction (met); the burst's column check
+       (``tests/test_burst.py``)
    * - R30
      - with KLU, the extracted array and a 1 ns step cap, one 0.46 ns step at
        sf_cold landed an idle sense amplifier's output keeper in its other state
@@ -246,4 +256,4 @@ come from .ci/run on a clean clone of ba8b238, 2026-12-26 (schematic; SIGNOFF PA
      - high
      - the pattern runs at a 0.5 ns step cap, as the burst does; the same run held
        with SPARSE and with the schematic array
-     - {R30}
+     - ``function_*`` rows at every corner on the extraction: 0 bits (met)

@@ -170,10 +170,22 @@ def netlist_kinds(folder: Path) -> str:
     return ", ".join(f"{c} {k}" for c, k in other.items()) + ", the rest schematic"
 
 
+def array_extracted(folder: Path) -> bool:
+    """Whether a bench's runs (folder/RUN/cells.spice) simulated the array's extraction."""
+    return any("extracted by Magic" in p.read_text(errors="replace")
+               for p in sorted(folder.glob("*/cells.spice")))
+
+
 def bench_source(folder: Path, rows: list[str], corner: str) -> str:
-    """A bench's source from spec/values.csv, else (signoff sim with no row) its netlists."""
+    """A bench's source from spec/values.csv, else (signoff sim with no row) its netlists.
+    signoff calls a netlist schematic while any block in it is one, so a bench whose
+    runs hold the extracted array says so."""
     found = source_of(read_records(folder.parent / "values.csv"), rows, corner)
-    return found if found is not None else netlist_kinds(folder.parent.parent / "netlists")
+    if found is None:
+        found = netlist_kinds(folder.parent.parent / "netlists")
+    if found in ("schematic", "configured") and array_extracted(folder):
+        return "extracted array, schematic periphery"
+    return found
 
 
 def bench_rows(config: Path) -> dict[str, list[str]]:
@@ -351,16 +363,19 @@ def plot_write_margin(sweeps: Path, corners: list[str], out: Path) -> Path:
 def plot_leakage(sweeps: Path, corners: list[str], out: Path) -> Path:
     fig, ax = figure()
     stamp = None
+    kinds: set[str] = set()
     for i, corner in enumerate(corners):
         folder = sweeps / "spec" / "sweeps" / corner
         path = need(folder / "sweep_leak.txt")
         stamp = max(stamp or 0.0, path.stat().st_mtime)
         cols = read_columns(path, ["temp_c", "leak_schematic_ua", "leak_model_ua"])
         name = "{0} ({2:g} V)".format(*sweep_corner(folder))
+        kind = "extracted" if array_extracted(folder.parent) else "schematic"
+        kinds.add(kind)
         ax.semilogy(cols["temp_c"], cols["leak_model_ua"] * 1e3, color=f"C{i}",
                     label=f"{name}, model")
         ax.semilogy(cols["temp_c"], cols["leak_schematic_ua"] * 1e3, "o", ms=2.5,
-                    color=f"C{i}", label=f"{name}, schematic")
+                    color=f"C{i}", label=f"{name}, {kind}")
     ax.set_xlabel("temperature (C)")
     ax.set_ylabel("array leakage (nA)")
     ax.set_title("Idle array leakage against temperature (wordlines low, GNDH 150 mV)")
@@ -368,7 +383,8 @@ def plot_leakage(sweeps: Path, corners: list[str], out: Path) -> Path:
     ax.legend(loc="upper left")
     day = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
     return save(fig, out / "leakage.png",
-                f"make sweeps, {day}: model (lines) beside schematic (points), the idle array "
+                f"make sweeps, {day}: model (lines) beside {' and '.join(sorted(kinds))} "
+                "(points), the idle array "
                 f"without mismatch, sweeps bench at {', '.join(corners)}, "
                 f"{sweeps.name}/spec/sweeps/CORNER/sweep_leak.txt.")
 

@@ -152,11 +152,12 @@ def report(run_dirs: list[Path], command: str) -> str:
         "points, so the leakage columns show how well the fitted curve follows them.")
     out += _paragraph(
         f"Run on {when} with `{command}`: the `sweeps` bench (`python3 -m galram.sweeps`) "
-        "once at each corner below, without mismatch, two corners at a time. A schematic "
-        "figure is ngspice on the transistors; a model figure is Icarus on the "
-        "real-number model with that corner's parameters.")
+        "once at each corner below, without mismatch, two corners at a time. The write "
+        "margins are ngspice on the cell's schematic and the leakage ngspice on the "
+        "extracted array; a model figure is Icarus on the real-number model with that "
+        "corner's parameters.")
     summary = ["| corner | write margin, largest model - schematic (mV) | leakage, model / "
-               "schematic | write-margin points without a figure |", "|---|---|---|---|"]
+               "extracted | write-margin points without a figure |", "|---|---|---|---|"]
     sections = []
     for run_dir in run_dirs:
         head = _table(run_dir / "sweep_corner.txt")[0]
@@ -183,7 +184,7 @@ def report(run_dirs: list[Path], command: str) -> str:
             section += [f"- {m}" for m in missed] + [""]
         section += [f"Array leakage (uA), idle, wordlines at 0 V, bitlines at {vdd} V, GNDH at "
                     f"{GNDH_V * 1e3:g} mV:", "",
-                    "| temperature (C) | schematic | model | model / schematic |",
+                    "| temperature (C) | extracted | model | model / extracted |",
                     "|---|---|---|---|"]
         ratios = []
         for temp_c, sch, mod in leak_rows:

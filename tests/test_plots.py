@@ -203,3 +203,14 @@ def test_main_tries_every_plot_and_fails_on_a_missing_input(tmp_path, capsys):
     assert "sweep_wm.txt: no such file" in err and "sweep_leak.txt: no such file" in err
     assert "no runs of the snm bench" in err
     assert (tmp_path / "docs" / "gndh_burst.png").is_file()
+
+
+def test_a_bench_run_on_the_extracted_array_says_so(tmp_path):
+    spec = folders(tmp_path / "galram.sim.burst", "burst", ["tt"])
+    (spec.parent / "values.csv").write_text(
+        "row,where,value,unit,netlist\naccess_time,tt,2.9,ns,schematic\n")
+    (spec / "tt" / "cells.spice").write_text("* galram_rowdec\n")
+    assert plots.bench_source(spec, ["access_time"], "tt") == "schematic"
+    (spec / "tt" / "cells.spice").write_text("* galram_array, extracted by Magic\n")
+    assert plots.bench_source(spec, ["access_time"], "tt") == \
+        "extracted array, schematic periphery"

@@ -52,67 +52,67 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of ba8b238, 2026-12-26 (make check 2,685 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of c1b754d, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,188 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status |
-|---|---|---|---|---|---|---|---|---|
-| `function_typical` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
-| `function_corners` | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | met on the schematic |
-| `function_mismatch` | at most 0 | 0, 0, 0, 0, 0, 0, 0, 0 |  |  |  |  | bits | met on the schematic |
-| `function_low_supply` | at most 0 |  | 0 |  |  |  | bits | met on the schematic (stretch) |
-| `write_margin` | at least 100 | 517.4, 862 | 307.7, 632.9 | 630, 980.3 | 516.6, 838.6 | 206.9, 552 | mV | met on the schematic |
-| `write_margin_no_assist` | no limit | 475.4, 819.6 | 271.6, 596.7 | 582.1, 931 | 476.5, 796.8 | 164, 511.2 | mV | measured on the schematic (stretch) |
-| `read_snm` | at least 100 | 299.1, 428 | 239.3, 364.4 | 268.7, 401.6 | 172.9, 290.5 | 272.7, 403.6 | mV | met on the schematic |
-| `access_time` | at most 8 | 2.691, 2.879 | 5.71, 6.405 | 1.978, 2.127 | 5.485, 5.767 | 4.62, 4.96 | ns | met on the schematic |
-| `gndh_low` | at least 110 | 141.4, 148.1 | 142.9, 149.5 | 138.9, 147.9 | 141.4, 148.9 | 143.5, 150.5 | mV | met on the schematic |
-| `gndh_high` | at most 190 | 163, 172 | 156.9, 165.8 | 166.8, 173.3 | 157.6, 167.4 | 159.1, 166.9 | mV | met on the schematic |
-| `standby_current` | at most 8 |  |  | 6.305, 6.638 |  |  | uA | met on the schematic |
-| `macro_current` | at most 300 | 184.9, 199.4 |  |  |  |  | uA | met on the schematic |
-| `stability_active` | at least 45 | 52.68 | 52.65 | 51.97 | 50.15 | 55.31 | deg | met on the schematic |
-| `stability_standby` | at least 45 | 57.96 | 64.62 | 76.2 | 62.09 | 79.25 | deg | met on the schematic |
-| `model_agreement` | at most 15 | 4.703 | 9.876 | 0.488 | 5.537 | 3.283 | % | met on the schematic |
-| `logic_bench` | at most 0 | 0 |  |  |  |  |  | met |
-| `logic_reset` | at most 0 | 0 |  |  |  |  |  | met |
-| `flow_setup` | at least 0 | 0.0703 |  |  |  |  | ns | met |
-| `flow_hold` | at least 0 | 0.0594 |  |  |  |  | ns | met |
-| `flow_routing` | at most 0 | 0 |  |  |  |  |  | met |
-| `skew_late_address` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
-| `skew_late_wen` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
-| `skew_early_precharge` | at most 0 | 0 |  |  |  |  | bits | met on the schematic |
-| `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met on the schematic |
-| `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic |
-| `wl_pulse_flip` | at least 0 | 0.1341, 0.2741 | 0.4472, 0.8103 | 0.07067, 0.2369 | 0.1351, 0.8151 | 0.1603, 0.349 | ns | met on the schematic |
-| `wl_pulse_split` | at least 90 | 1157, 1674 | 732.5, 1415 | 1240, 1616 | 1326, 1368 | 418.9, 842.5 | mV | met on the schematic |
-| `runs_gndh_low` | at least 110 | 144.6 | 140 | 142.6 | 139.9 | 146 | mV | met on the schematic |
-| `runs_gndh_high` | at most 190 | 167.7 | 169.3 | 171.2 | 163.5 | 163.9 | mV | met on the schematic |
-| `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic |
-| `wake_gndh_low` | at least 110 | 140 | 142.9 | 137 |  |  | mV | met on the schematic |
-| `wake_gndh_high` | at most 190 | 170.9 | 165.9 | 173.5 |  |  | mV | met on the schematic |
-| `wake_settled_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic |
-| `wake_settled_gndh_low` | at least 110 | 147 | 145.5 | 141.8 |  |  | mV | met on the schematic |
-| `wake_settled_gndh_high` | at most 190 | 169.8 | 165.2 | 173.8 |  |  | mV | met on the schematic |
-| `standby_gndh` | at least 110, at most 190 |  |  | 149.1, 155.2 |  |  | mV | met on the schematic |
-| `flow_skew` | at least 0 | 0.1835 |  |  |  |  | ns | met |
-| `model_access` | at most 8 |  | 5.537 |  | 5.262 | 4.529 | ns | met on the schematic |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| `function_typical` | at most 0 | 0 |  |  |  |  | bits | met on the schematic | extracted array, schematic periphery |
+| `function_corners` | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | met on the schematic | extracted array, schematic periphery |
+| `function_mismatch` | at most 0 | 0, 0, 0, 0, 0, 0, 0, 0 |  |  |  |  | bits | met on the schematic | extracted array, schematic periphery |
+| `function_low_supply` | at most 0 |  | 0 |  |  |  | bits | met on the schematic (stretch) | extracted array, schematic periphery |
+| `write_margin` | at least 100 | 517.4, 862.1 | 307.9, 632.7 | 629.8, 980.3 | 516.6, 838.6 | 206.9, 552 | mV | met on the schematic | schematic |
+| `write_margin_no_assist` | no limit | 475.2, 819.8 | 271.6, 596.7 | 582.2, 930.9 | 474.6, 800.5 | 164.1, 511.1 | mV | measured on the schematic (stretch) | schematic |
+| `read_snm` | at least 100 | 299.1, 428 | 239.3, 364.4 | 268.7, 401.6 | 172.9, 290.5 | 272.7, 403.6 | mV | met on the schematic | schematic |
+| `access_time` | at most 8 | 2.682, 2.996 | 5.76, 6.639 | 2.034, 2.137 | 5.507, 5.88 | 4.605, 5.001 | ns | met on the schematic | extracted array, schematic periphery |
+| `gndh_low` | at least 110 | 141.3, 147 | 135.7, 146.4 | 139.4, 146.9 | 131.2, 144.5 | 143.4, 149.9 | mV | met on the schematic | extracted array, schematic periphery |
+| `gndh_high` | at most 190 | 163.1, 171.9 | 158.4, 164.8 | 167.6, 174.8 | 160.2, 167.3 | 157.3, 166.5 | mV | met on the schematic | extracted array, schematic periphery |
+| `standby_current` | at most 8 |  |  | 6.146, 6.675 |  |  | uA | met on the schematic | extracted array, schematic periphery |
+| `macro_current` | at most 300 | 184.8, 196.3 |  |  |  |  | uA | met on the schematic | extracted array, schematic periphery |
+| `stability_active` | at least 45 | 51.56 | 51.4 | 51.89 | 50.37 | 54.09 | deg | met | extracted array, schematic periphery |
+| `stability_standby` | at least 45 | 65.61 | 71.05 | 82.43 | 69.83 | 83.78 | deg | met | extracted array, schematic periphery |
+| `model_agreement` | at most 15 | 3.425 | 9.133 | 1.528 | 7.118 | 3.322 | % | met on the schematic | model |
+| `logic_bench` | at most 0 | 0 |  |  |  |  |  | met | RTL |
+| `logic_reset` | at most 0 | 0 |  |  |  |  |  | met | RTL |
+| `flow_setup` | at least 0 | 0.0703 |  |  |  |  | ns | met | gates |
+| `flow_hold` | at least 0 | 0.0594 |  |  |  |  | ns | met | gates |
+| `flow_routing` | at most 0 | 0 |  |  |  |  |  | met | gates |
+| `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, schematic periphery |
+| `wake_gndh_low` | at least 110 | 139.8 | 139.1 | 137.2 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `wake_gndh_high` | at most 190 | 170.8 | 165.8 | 175.8 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `wake_settled_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, schematic periphery |
+| `wake_settled_gndh_low` | at least 110 | 144.2 | 140.8 | 144.4 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `wake_settled_gndh_high` | at most 190 | 170.9 | 166.7 | 175.6 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `skew_late_address` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
+| `skew_late_wen` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
+| `skew_early_precharge` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
+| `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met | extracted array, schematic periphery |
+| `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic | schematic |
+| `wl_pulse_flip` | at least 0 | 0.1586, 0.2958 | 0.4935, 0.8525 | 0.08976, 0.2261 | 0.3654, 0.6195 | 0.2092, 0.3647 | ns | met on the schematic | extracted array, schematic periphery |
+| `wl_pulse_split` | at least 90 | 1088, 1656 | 579.2, 1341 | 1261, 1566 | 1218, 1376 | 305.2, 781.7 | mV | met on the schematic | extracted array, schematic periphery |
+| `runs_gndh_low` | at least 110 | 144.5 | 139.9 | 143.3 | 138.3 | 145.8 | mV | met on the schematic | extracted array, schematic periphery |
+| `runs_gndh_high` | at most 190 | 167.7 | 167.2 | 171 | 167.3 | 164.1 | mV | met on the schematic | extracted array, schematic periphery |
+| `standby_gndh` | at least 110, at most 190 |  |  | 149.1, 155.2 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `flow_skew` | at least 0 | 0.1835 |  |  |  |  | ns | met | gates |
+| `model_access` | at most 8 |  | 5.554 |  | 5.323 | 4.543 | ns | met on the schematic | model |
 
 Time and memory of each bench's runs in that run:
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
 |---|---|---|---|---|---|---|
-| burst | 40 | 3.0 | 4.0 | 1.30 | 123.4 | 2246 |
-| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
+| burst | 40 | 2.0 | 2.8 | 1.38 | 82.2 | 2257 |
+| flow | 1 | 1.2 | 1.2 | 1.00 | 1.2 | not printed by 1 of 1 runs |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.8 | 1.0 | 1.21 | 4.2 | not printed by 5 of 5 runs |
-| model | 5 | 1.7 | 1.7 | 1.02 | 8.4 | not printed by 5 of 5 runs |
-| pattern | 14 | 10.9 | 12.3 | 1.13 | 153.2 | 2245 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.17 | 6.2 | not printed by 60 of 60 runs |
+| loop | 5 | 0.5 | 0.6 | 1.13 | 2.4 | not printed by 5 of 5 runs |
+| model | 5 | 1.3 | 1.3 | 1.05 | 6.3 | not printed by 5 of 5 runs |
+| pattern | 14 | 8.6 | 9.6 | 1.12 | 122.4 | 2257 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.16 | 5.5 | not printed by 60 of 60 runs |
 | seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
-| skew | 3 | 2.6 | 2.7 | 1.04 | 7.8 | 2245 |
-| snm | 150 | 0.0 | 0.0 | 1.60 | 2.1 | not printed by 150 of 150 runs |
-| standby | 8 | 1.0 | 1.0 | 1.08 | 7.7 | 2245 |
-| wake | 3 | 2.9 | 3.1 | 1.08 | 8.9 | 2245 |
-| wake_settled | 3 | 2.1 | 2.3 | 1.09 | 6.3 | 2245 |
-| wm | 150 | 0.0 | 0.0 | 1.61 | 2.4 | not printed by 150 of 150 runs |
+| skew | 9 | 2.0 | 2.4 | 1.18 | 18.8 | 2256 |
+| snm | 150 | 0.0 | 0.0 | 1.65 | 2.0 | not printed by 150 of 150 runs |
+| standby | 8 | 0.6 | 0.8 | 1.34 | 5.1 | 2256 |
+| wake | 3 | 2.4 | 2.6 | 1.09 | 7.2 | 2256 |
+| wake_settled | 3 | 1.7 | 1.8 | 1.05 | 5.1 | 2256 |
+| wm | 150 | 0.0 | 0.0 | 1.55 | 2.3 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Array layout
@@ -125,6 +125,31 @@ and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
 `docs/layout.md` shows the drawing and sets the area beside the kit's OpenRAM macros.
 
 <!-- array: begin -->
+<!-- written by `python3 -m galram.results`; do not edit -->
+
+From .ci/run on a clean clone of c1b754d, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,188 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+| figure | value |
+|---|---|
+| galram_array.area_um2 | 2553.62 |
+| galram_array.wiring_fF | 1117.63 |
+| spec.array_leakage | 4.26738 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply current of the idle extracted array (dummy row, replica column and edge cells included), wordlines low, bitlines at vdd, gndh at 150 mV, from a settled transient | at most 4.5 | 4.2674 | uA | ff_hot, 3sigma of 8 samples | 3.7533 | 4.2674 | met |
 <!-- array: end -->
 
 ## Setting up and running

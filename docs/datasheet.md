@@ -167,46 +167,46 @@ mean plus three sigma for a ceiling.
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of ba8b238, its second run, 2026-12-26 (the spec check passed 36 of 36 rows in 2,824 s; the log ends before the faults and the verdict). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist it names for the row (spec/values.csv).
+From .ci/run on a clean clone of c1b754d, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,188 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist it names for the row (spec/values.csv).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|
-| `function_typical` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
-| `function_corners` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
-| `function_mismatch` | 0 | bits | tt sample 1 | at most 0 | schematic | met on the schematic |
-| `function_low_supply` | 0 | bits | ss_cold temp=0 vdd=1.35 | at most 0 | schematic | met on the schematic (stretch) |
-| `write_margin` | 206.87 | mV | fs_hot, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
-| `write_margin_no_assist` | 475.37 | mV | tt, 3sigma of 30 samples | no limit | schematic | measured on the schematic (stretch) |
+| `function_typical` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `function_corners` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `function_mismatch` | 0 | bits | tt sample 1 | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `function_low_supply` | 0 | bits | ss_cold temp=0 vdd=1.35 | at most 0 | extracted array, schematic periphery | met on the schematic (stretch) |
+| `write_margin` | 206.89 | mV | fs_hot, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
+| `write_margin_no_assist` | 475.2 | mV | tt, 3sigma of 30 samples | no limit | schematic | measured on the schematic (stretch) |
 | `read_snm` | 172.93 | mV | sf_cold, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
-| `access_time` | 6.4045 | ns | ss_cold, 3sigma of 8 samples | at most 8 | schematic | met on the schematic |
-| `gndh_low` | 138.85 | mV | ff_hot, 3sigma of 8 samples | at least 110 | schematic | met on the schematic |
-| `gndh_high` | 173.29 | mV | ff_hot, 3sigma of 8 samples | at most 190 | schematic | met on the schematic |
-| `standby_current` | 6.6379 | uA | ff_hot, 3sigma of 8 samples | at most 8 | schematic | met on the schematic |
-| `macro_current` | 199.43 | uA | tt, 3sigma of 8 samples | at most 300 | schematic | met on the schematic |
-| `stability_active` | 50.15 | deg | sf_cold | at least 45 | schematic | met on the schematic |
-| `stability_standby` | 57.963 | deg | tt | at least 45 | schematic | met on the schematic |
-| `model_agreement` | 9.8755 | % | ss_cold | at most 15 | model | met on the schematic |
+| `access_time` | 6.6393 | ns | ss_cold, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
+| `gndh_low` | 131.16 | mV | sf_cold, 3sigma of 8 samples | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `gndh_high` | 174.76 | mV | ff_hot, 3sigma of 8 samples | at most 190 | extracted array, schematic periphery | met on the schematic |
+| `standby_current` | 6.6747 | uA | ff_hot, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
+| `macro_current` | 196.31 | uA | tt, 3sigma of 8 samples | at most 300 | extracted array, schematic periphery | met on the schematic |
+| `stability_active` | 50.372 | deg | sf_cold | at least 45 | extracted array, schematic periphery | met |
+| `stability_standby` | 65.615 | deg | tt | at least 45 | extracted array, schematic periphery | met |
+| `model_agreement` | 9.1334 | % | ss_cold | at most 15 | model | met on the schematic |
 | `logic_bench` | 0 |  | tt | at most 0 | RTL | met |
 | `logic_reset` | 0 |  | tt | at most 0 | RTL | met |
 | `flow_setup` | 0.0703 | ns | tt | at least 0 | gates | met |
 | `flow_hold` | 0.0594 | ns | tt | at least 0 | gates | met |
 | `flow_routing` | 0 |  | tt | at most 0 | gates | met |
-| `skew_late_address` | 0 | bits | tt t_late_ad=4e-10 | at most 0 | schematic | met on the schematic |
-| `skew_late_wen` | 0 | bits | tt t_late_wen=4e-10 | at most 0 | schematic | met on the schematic |
-| `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | schematic | met on the schematic |
-| `sequencer_smoke` | 0 | cycles | tt | at most 0 | schematic | met on the schematic |
+| `wake_function` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `wake_gndh_low` | 137.2 | mV | ff_hot | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `wake_gndh_high` | 175.83 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
+| `wake_settled_function` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `wake_settled_gndh_low` | 140.8 | mV | ss_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `wake_settled_gndh_high` | 175.58 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
+| `skew_late_address` | 0 | bits | tt t_late_ad=4e-10 | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `skew_late_wen` | 0 | bits | tt t_late_wen=4e-10 | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | extracted array, schematic periphery | met on the schematic |
+| `sequencer_smoke` | 0 | cycles | tt | at most 0 | extracted array, schematic periphery | met |
 | `sa_offset` | 10.441 | mV | ss_cold, sigma of 30 samples | at most 15 | schematic | met on the schematic |
-| `wl_pulse_flip` | 0.070671 | ns | ff_hot, 3sigma of 8 samples | at least 0 | schematic | met on the schematic |
-| `wl_pulse_split` | 418.88 | mV | fs_hot, 3sigma of 8 samples | at least 90 | schematic | met on the schematic |
-| `runs_gndh_low` | 139.9 | mV | sf_cold | at least 110 | schematic | met on the schematic |
-| `runs_gndh_high` | 171.17 | mV | ff_hot | at most 190 | schematic | met on the schematic |
-| `wake_function` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
-| `wake_gndh_low` | 136.99 | mV | ff_hot | at least 110 | schematic | met on the schematic |
-| `wake_gndh_high` | 173.48 | mV | ff_hot | at most 190 | schematic | met on the schematic |
-| `wake_settled_function` | 0 | bits | tt | at most 0 | schematic | met on the schematic |
-| `wake_settled_gndh_low` | 141.76 | mV | ff_hot | at least 110 | schematic | met on the schematic |
-| `wake_settled_gndh_high` | 173.81 | mV | ff_hot | at most 190 | schematic | met on the schematic |
-| `standby_gndh` | 155.19 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | schematic | met on the schematic |
+| `wl_pulse_flip` | 0.08976 | ns | ff_hot, 3sigma of 8 samples | at least 0 | extracted array, schematic periphery | met on the schematic |
+| `wl_pulse_split` | 305.19 | mV | fs_hot, 3sigma of 8 samples | at least 90 | extracted array, schematic periphery | met on the schematic |
+| `runs_gndh_low` | 138.25 | mV | sf_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `runs_gndh_high` | 170.97 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
+| `standby_gndh` | 155.21 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | extracted array, schematic periphery | met on the schematic |
 | `flow_skew` | 0.1835 | ns | tt | at least 0 | gates | met |
-| `model_access` | 5.537 | ns | ss_cold | at most 8 | model | met on the schematic |
+| `model_access` | 5.554 | ns | ss_cold | at most 8 | model | met on the schematic |
 <!-- datasheet: end -->

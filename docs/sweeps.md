@@ -11,13 +11,13 @@ grid of supply and GNDH (`benches/model_sweep.sp`, the wm bench's ramp), and the
 deck's own points, so the leakage columns show how well the fitted curve follows them.
 
 Run on 2026-12-26 with `make sweeps`: the `sweeps` bench (`python3 -m galram.sweeps`)
-once at each corner below, without mismatch, two corners at a time. A schematic figure
-is ngspice on the transistors; a model figure is Icarus on the real-number model with
-that corner's parameters.
+once at each corner below, without mismatch, two corners at a time. The write margins
+are ngspice on the cell's schematic and the leakage ngspice on the extracted array; a
+model figure is Icarus on the real-number model with that corner's parameters.
 
 ## Summary
 
-| corner | write margin, largest model - schematic (mV) | leakage, model / schematic | write-margin points without a figure |
+| corner | write margin, largest model - schematic (mV) | leakage, model / extracted | write-margin points without a figure |
 |---|---|---|---|
 | tt | +3.4 | 0.98 to 1.14 | 0 of 20 |
 | fs_hot | +7.7 | 0.97 to 1.25 | 0 of 20 |
@@ -57,20 +57,20 @@ Write margin (mV), the highest bitline voltage that still flips the cell, at the
 
 Array leakage (uA), idle, wordlines at 0 V, bitlines at 1.8 V, GNDH at 150 mV:
 
-| temperature (C) | schematic | model | model / schematic |
+| temperature (C) | extracted | model | model / extracted |
 |---|---|---|---|
-| -40 | 0.0001174 | 0.0001174 | 1.00 |
-| -25 | 0.0001391 | 0.0001468 | 1.06 |
-| -10 | 0.0002408 | 0.0002736 | 1.14 |
-| 5 | 0.0006498 | 0.000736 | 1.13 |
-| 20 | 0.002049 | 0.002203 | 1.08 |
+| -40 | 0.0001176 | 0.0001176 | 1.00 |
+| -25 | 0.0001393 | 0.0001471 | 1.06 |
+| -10 | 0.000241 | 0.000274 | 1.14 |
+| 5 | 0.00065 | 0.0007367 | 1.13 |
+| 20 | 0.002049 | 0.002204 | 1.08 |
 | 35 | 0.006166 | 0.006336 | 1.03 |
-| 50 | 0.01693 | 0.01685 | 1.00 |
-| 65 | 0.04218 | 0.04134 | 0.98 |
-| 80 | 0.09622 | 0.09416 | 0.98 |
-| 95 | 0.2031 | 0.2007 | 0.99 |
-| 110 | 0.4005 | 0.4034 | 1.01 |
-| 125 | 0.7452 | 0.7693 | 1.03 |
+| 50 | 0.01692 | 0.01685 | 1.00 |
+| 65 | 0.04217 | 0.04132 | 0.98 |
+| 80 | 0.09618 | 0.09409 | 0.98 |
+| 95 | 0.2029 | 0.2005 | 0.99 |
+| 110 | 0.4001 | 0.4029 | 1.01 |
+| 125 | 0.7438 | 0.7682 | 1.03 |
 
 ## Corner fs_hot (fs, 1.5 V, 125 C)
 
@@ -101,9 +101,9 @@ Write margin (mV), the highest bitline voltage that still flips the cell, at the
 
 Array leakage (uA), idle, wordlines at 0 V, bitlines at 1.5 V, GNDH at 150 mV:
 
-| temperature (C) | schematic | model | model / schematic |
+| temperature (C) | extracted | model | model / extracted |
 |---|---|---|---|
-| -40 | 0.0004653 | 0.0005801 | 1.25 |
+| -40 | 0.0004655 | 0.0005802 | 1.25 |
 | -25 | 0.001906 | 0.002152 | 1.13 |
 | -10 | 0.006541 | 0.006874 | 1.05 |
 | 5 | 0.01929 | 0.01937 | 1.00 |
@@ -111,10 +111,10 @@ Array leakage (uA), idle, wordlines at 0 V, bitlines at 1.5 V, GNDH at 150 mV:
 | 35 | 0.1172 | 0.1137 | 0.97 |
 | 50 | 0.2509 | 0.2435 | 0.97 |
 | 65 | 0.4981 | 0.4874 | 0.98 |
-| 80 | 0.9282 | 0.9199 | 0.99 |
+| 80 | 0.9282 | 0.9198 | 0.99 |
 | 95 | 1.639 | 1.648 | 1.01 |
-| 110 | 2.766 | 2.822 | 1.02 |
-| 125 | 4.489 | 4.64 | 1.03 |
+| 110 | 2.765 | 2.822 | 1.02 |
+| 125 | 4.488 | 4.639 | 1.03 |
 
 ## Corner ff_hot (ff, 1.95 V, 125 C)
 
@@ -145,17 +145,17 @@ Write margin (mV), the highest bitline voltage that still flips the cell, at the
 
 Array leakage (uA), idle, wordlines at 0 V, bitlines at 1.95 V, GNDH at 150 mV:
 
-| temperature (C) | schematic | model | model / schematic |
+| temperature (C) | extracted | model | model / extracted |
 |---|---|---|---|
-| -40 | 0.000372 | 0.000372 | 1.00 |
-| -25 | 0.001082 | 0.00124 | 1.15 |
+| -40 | 0.0003721 | 0.0003721 | 1.00 |
+| -25 | 0.001082 | 0.001241 | 1.15 |
 | -10 | 0.003655 | 0.004057 | 1.11 |
 | 5 | 0.01146 | 0.01204 | 1.05 |
 | 20 | 0.03201 | 0.03222 | 1.01 |
 | 35 | 0.08006 | 0.07855 | 0.98 |
 | 50 | 0.1817 | 0.1764 | 0.97 |
-| 65 | 0.3794 | 0.369 | 0.97 |
-| 80 | 0.7378 | 0.7248 | 0.98 |
-| 95 | 1.351 | 1.348 | 1.00 |
+| 65 | 0.3794 | 0.3689 | 0.97 |
+| 80 | 0.7378 | 0.7247 | 0.98 |
+| 95 | 1.351 | 1.347 | 1.00 |
 | 110 | 2.348 | 2.387 | 1.02 |
-| 125 | 3.907 | 4.05 | 1.04 |
+| 125 | 3.906 | 4.049 | 1.04 |
