@@ -136,7 +136,7 @@ with the periphery's schematics, unless a line names another run.
        standby bench runs 540 ns and the pattern and standby a 1 ns step cap;
        the build runs beside the tests
      - ``.ci/run`` time and the README's time table: ``make check`` took 2,188 s
-       (36.5 minutes) on 8 cores with eight runs at once, every run within 1.4
+       (36.5 minutes; 2,472 s in the next run of a678cc0) on 8 cores with eight runs at once, every run within 1.4
        times its bench's median, 2.26 GB a whole-macro run; met against the
        45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17

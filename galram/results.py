@@ -338,8 +338,8 @@ def main(argv: list[str] | None = None) -> int:
                 + bench_times(a.signoff_dir) + END)
         sheet = (f"{SHEET_BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->"
                  f"\n\nFrom {a.run}. Figure, place, limit and status are signoff's own "
-                 "(spec/table.md), the source is the netlist it names for the row "
-                 "(spec/values.csv).\n\n"
+                 "(spec/table.md), the source is the netlist of the row's runs "
+                 "(spec/values.csv, and each run's cells.spice for the array).\n\n"
                  + datasheet_table(rows, pending, names, netlists, benches, extracted) + SHEET_END)
         readme = between(a.readme, BEGIN, END, body)
         if a.array is not None:

@@ -167,7 +167,7 @@ mean plus three sigma for a ceiling.
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of c1b754d, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,188 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist it names for the row (spec/values.csv).
+From .ci/run on a clean clone of a678cc0, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,472 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|

@@ -341,7 +341,7 @@ b4020ae took 72 minutes on 8 cores (572 run-minutes, burst 258 and pattern 240)
 with single runs of up to 25-30 minutes, most of the spread coming from the
 transient's operating point (next note). The changes and the clean-clone runs
 that judged them are listed below. The last run meets the 45-minute bound with
-8.5 minutes to spare and misses the 30-minute aim and the 1.5-minute burst, which
+3.8 to 8.5 minutes to spare and misses the 30-minute aim and the 1.5-minute burst, which
 stay in `signoff/pending` (`ci_time`). With KLU a whole-macro run takes as long
 with eight at once as with two, so a 2-core machine would need about 2.3 hours. Nothing else may run beside CI, because eight whole-macro runs hold
 18 GB of the machine's 23.
@@ -362,6 +362,7 @@ with eight at once as with two, so a 2-core machine would need about 2.3 hours. 
 | standby bench 540 ns instead of 1,040 ns at a 1 ns cap (same current to 1 nA), the pattern at the 1 ns cap, the d_cosim library, stimulus and tables built beside the tests (`make -j4 check`) | clean clone of ba8b238, SIGNOFF PASS with `make check` at 2,685 s (44.8 minutes), 362 run-minutes, the pattern 153 (10.9 minutes a run), the burst 123, the standby 7.7 (1.0 minute a run), the build and the tests 50 s | `.ci/run` |
 | KLU as the linear solver, then the array extracted, the skew rows at ss_cold and sf_cold and the pattern back at a 0.5 ns cap | clean clone of 9a0e832, SIGNOFF PASS with `make check` at 2,648 s (44.1 minutes), about 290 run-minutes, the pattern 134 (9.4 minutes a run), the burst 101 (2.4), the OTA fault on the wake bench 4.7 minutes after the spec check | `.ci/run` |
 | the wake rows listed ahead of the short runs, so that CI's last minutes stay full, and the OTA fault on the settled-standby wake bench | clean clone of c1b754d, SIGNOFF PASS with `make check` at 2,188 s (36.5 minutes), 260 run-minutes, the pattern 122 (8.6 minutes a run), the burst 82 (2.0, and 1.9-2.3 at ss_cold), the faults 2.8 minutes | `.ci/run` |
+| the same circuits again (results, plots and docs changed) | clean clone of a678cc0, SIGNOFF PASS with `make check` at 2,472 s (41.2 minutes), the spec check 2,223 s against 1,952 s, so two runs of the same code differ by about 14 % | `.ci/run` |
 
 | bench | corner | run time (s) |
 |---|---|---|
