@@ -27,6 +27,7 @@ import numpy as np
 
 from galram.cycles import load_ops
 from galram.model import parse_figures
+from galram.results import EXTRACTED_ARRAY, array_extracted
 from galram.wave import MeasurementError, read_wrdata, require_time, run_cli
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -170,12 +171,6 @@ def netlist_kinds(folder: Path) -> str:
     return ", ".join(f"{c} {k}" for c, k in other.items()) + ", the rest schematic"
 
 
-def array_extracted(folder: Path) -> bool:
-    """Whether a bench's runs (folder/RUN/cells.spice) simulated the array's extraction."""
-    return any("extracted by Magic" in p.read_text(errors="replace")
-               for p in sorted(folder.glob("*/cells.spice")))
-
-
 def bench_source(folder: Path, rows: list[str], corner: str) -> str:
     """A bench's source from spec/values.csv, else (signoff sim with no row) its netlists.
     signoff calls a netlist schematic while any block in it is one, so a bench whose
@@ -184,7 +179,7 @@ def bench_source(folder: Path, rows: list[str], corner: str) -> str:
     if found is None:
         found = netlist_kinds(folder.parent.parent / "netlists")
     if found in ("schematic", "configured") and array_extracted(folder):
-        return "extracted array, schematic periphery"
+        return EXTRACTED_ARRAY
     return found
 
 

@@ -149,13 +149,19 @@ def load_netlists(path: Path) -> dict[str, set[str]]:
     return out
 
 
+EXTRACTED_ARRAY = "extracted array, schematic periphery"
+
+
+def array_extracted(bench_dir: Path) -> bool:
+    """Whether a bench's runs (BENCH/RUN/cells.spice) simulated the array's extraction."""
+    return any("extracted by Magic" in p.read_text(errors="replace")
+               for p in sorted(bench_dir.glob("*/cells.spice")))
+
+
 def extracted_benches(signoff_dir: Path) -> set[str]:
-    """Benches whose runs simulated the array's extraction (signoff's cells.spice says so)."""
-    out = set()
-    for cells in sorted((signoff_dir / "spec").glob("*/*/cells.spice")):
-        if "extracted by Magic" in cells.read_text(errors="replace"):
-            out.add(cells.parent.parent.name)
-    return out
+    """Benches whose runs simulated the array's extraction."""
+    return {d.name for d in sorted((signoff_dir / "spec").iterdir())
+            if d.is_dir() and array_extracted(d)}
 
 
 def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
@@ -167,7 +173,7 @@ def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
     words = sorted(w for w in netlists.get(name, set()) if w)
     if bench in (extracted or set()) and words in (["schematic"], ["configured"]):
         # signoff calls a netlist schematic while any block in it is one
-        return "extracted array, schematic periphery"
+        return EXTRACTED_ARRAY
     if words == ["configured"]:
         return COMMAND_SOURCES.get(bench, "configured")
     return ", ".join(words)
@@ -208,8 +214,7 @@ def results_table(rows, values, pending: dict[str, str],
 
 
 def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
-                    netlists: dict[str, set[str]], benches: dict[str, str],
-                    extracted: set[str] | None = None) -> str:
+                    sources: dict[str, str]) -> str:
     """Every row with its worst figure, where it was found, its limit, source and status."""
     lines = ["| row | figure | unit | where | limit | source | status |",
              "|---|---|---|---|---|---|---|"]
@@ -217,7 +222,7 @@ def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
         name = names.get(r["Row"], r["Row"])
         status = r["Status"] + (" (pending)" if name in pending else "")
         lines.append(f"| `{name}` | {r['Worst']} | {r['Unit']} | {r['Where']} | {r['Limit']} | "
-                     f"{source(name, netlists, benches, extracted)} | {status} |")
+                     f"{sources.get(name, '')} | {status} |")
     return "\n".join(lines) + "\n"
 
 
@@ -340,7 +345,7 @@ def main(argv: list[str] | None = None) -> int:
                  f"\n\nFrom {a.run}. Figure, place, limit and status are signoff's own "
                  "(spec/table.md), the source is the netlist of the row's runs "
                  "(spec/values.csv, and each run's cells.spice for the array).\n\n"
-                 + datasheet_table(rows, pending, names, netlists, benches, extracted) + SHEET_END)
+                 + datasheet_table(rows, pending, names, sources) + SHEET_END)
         readme = between(a.readme, BEGIN, END, body)
         if a.array is not None:
             block = array_block(a.array, a.run)
