@@ -257,3 +257,27 @@ with the periphery's schematics, unless a line names another run.
      - the pattern runs at a 0.5 ns step cap, as the burst does; the same run held
        with SPARSE and with the schematic array
      - ``function_*`` rows at every corner on the extraction: 0 bits (met)
+   * - R31
+     - the whole-macro decks integrate with the trapezoidal rule at a 0.5 ns step
+       cap and ``xtrtol=7``; against a reference at a 0.1 ns cap, ``reltol=1e-4``
+       and ``xtrtol=1`` (trapezoidal and gear agree there to 1 ps and 0.01 mV), the
+       burst of sample 0 reads, CI setting against reference: access 6.42 against
+       6.02 ns at ss_cold, 5.75/5.64 at sf_cold, 2.81/2.76 at tt, 2.08/2.03 at
+       ff_hot; gndh's low 140.6 against 135.6 mV at sf_cold and 0.5-1.2 mV below
+       the reference elsewhere; the flip margin 0.03-0.14 ns short; the current
+       0.3-5.2 uA high; the split within 51 mV of 1,300-1,560 mV. The model's
+       transistor reference (``benches/model_reference.sp``) reads 6.11 against
+       5.97 ns at ss_cold, so ``model_agreement`` there reads 9.1 % where the
+       reference setting gives 6.9 %
+     - medium
+     - none in the settings: the accurate settings took 25-70 % longer, which
+       would put CI over its 45-minute bound, and the faster ones scatter further
+       (``docs/failures.md``, "No ngspice setting made the whole macro faster at
+       the same accuracy"). Every error but one lies on the safe side of its
+       limit; the exception, gndh's low at sf_cold, is 5 mV high, and
+       ``gndh_low`` there (131.2 mV, mean - 3 sigma) keeps 16 mV over its 110 mV
+       limit after it
+     - reference decks run by hand from the folders of ``signoff sim
+       signoff/galram.toml burst --samples 0`` at ss_cold, sf_cold, tt and ff_hot
+       and of ``signoff sim signoff/galram.toml model --corner ss_cold`` (not in
+       CI: 2-11 minutes each)

@@ -164,6 +164,13 @@ Every row of the sign-off, with its worst figure and the corner and statistic it
 found at. The figures over mismatch are the mean minus three sigma for a floor and the
 mean plus three sigma for a ceiling.
 
+The whole-macro figures come from ngspice's trapezoidal rule at a 0.5 ns step cap.
+Against a reference run at a 0.1 ns cap and tighter tolerances (mismatch sample 0 of
+the burst, decks run by hand at ss_cold, sf_cold, tt and ff_hot), they read the access
+0.05-0.40 ns long, the flip margin 0.03-0.14 ns short and the current 0.3-5.2 uA high,
+all on the safe side; gndh's low reads 0.5-1.2 mV low except at sf_cold, where it reads
+5 mV high (doc/design_review.rst, R31).
+
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 

@@ -321,8 +321,9 @@ and 78 s for 2,000, and the whole macro of about 2,800 devices 130-200 s).
 signoff's start-up file sets the kit's `ngbehavior=hsa`, with which ngspice
 keeps only the model bin an instance uses, and the ff_hot burst deck, parsed and
 expanded with no analysis, took 45 s and 2.4 GB with it against 199 s and 2.9 GB
-without (five other runs sharing the machine). A run under signoff therefore
-pays about 45 s before it simulates, and decks run by hand for design work need
+without (five other runs sharing the machine; the ss_cold burst deck alone took
+13.7 s, in "No ngspice setting made the whole macro faster"). A run under signoff therefore pays 14-45 s before it
+simulates, and decks run by hand for design work need
 the same line in a `.spiceinit` of their folder.
 
 **KLU made the whole-macro transient slower.** On a 300 ns stretch of the
@@ -339,11 +340,12 @@ to 0.03 s). `[spice] options` now selects KLU.
 **CI took far longer than 30 minutes.** The `.ci/run` on a clean clone of
 b4020ae took 72 minutes on 8 cores (572 run-minutes, burst 258 and pattern 240)
 with single runs of up to 25-30 minutes, most of the spread coming from the
-transient's operating point (next note). The changes and the clean-clone runs
+transient's operating point ("Whole-macro operating points fell back to gmin stepping"). The changes and the clean-clone runs
 that judged them are listed below. The last run meets the 45-minute bound with
 3.8 to 8.5 minutes to spare and misses the 30-minute aim and the 1.5-minute burst, which
-stay in `signoff/pending` (`ci_time`). With KLU a whole-macro run takes as long
-with eight at once as with two, so a 2-core machine would need about 2.3 hours. Nothing else may run beside CI, because eight whole-macro runs hold
+stay in `signoff/pending` (`ci_time`). A whole-macro run took 1.2-1.3 times as
+long with four or five at once as alone (ss_cold burst, 104 s alone), and a
+2-core machine would need about two hours, CI's hard limit. Nothing else may run beside CI, because eight whole-macro runs hold
 18 GB of the machine's 23.
 
 | change or run | figure | source |
@@ -351,7 +353,7 @@ with eight at once as with two, so a 2-core machine would need about 2.3 hours. 
 | 0.5 ns step cap and `xtrtol=7` (above) | the b4020ae run | `.ci/run` |
 | 2 ns step cap | 12% less on the ss_cold pattern, because the points gather at the edges | ss_cold pattern |
 | `.ic` on the sense amplifiers' output latches | the slowness moved between samples (sf_cold burst sample 8's operating point from 2,795 to 547 iterations, sample 5 from 2.8 to 24.7 minutes) | CI |
-| switches for the initial state (next note), flat sense amplifier output stage | run times in the table after this one, no run over 1.3 times its bench's median, 240 run-minutes over the CI's runs (pattern 14, burst 40, standby 8, skew 3 taken as the burst at tt) plus 8 for the small benches, each run 1.1-1.5 times slower with eight at once (the ss_cold burst 162 s with six runs on the machine against 147 s, an sf_cold burst sample of the first macro 405 s in CI against 273 s with two other runs), and so about 34-46 minutes expected on 8 cores, over half of it in the pattern | two to six whole-macro runs at once, schematic |
+| switches for the initial state ("Whole-macro operating points fell back to gmin stepping"), flat sense amplifier output stage | run times in the table after this one, no run over 1.3 times its bench's median, 240 run-minutes over the CI's runs (pattern 14, burst 40, standby 8, skew 3 taken as the burst at tt) plus 8 for the small benches, each run 1.1-1.5 times slower with eight at once (the ss_cold burst 162 s with six runs on the machine against 147 s, an sf_cold burst sample of the first macro 405 s in CI against 273 s with two other runs), and so about 34-46 minutes expected on 8 cores, over half of it in the pattern | two to six whole-macro runs at once, schematic |
 | clean clone of e7cf2dc | 50 minutes, `signoff run` 2,963 s. The wake deck's three runs (199 cycles for a 4 us standby, 9.4 minutes each) started 41 minutes in and alone set the last 9 minutes, and eight whole-macro runs outside CI shared the machine for six minutes, when the out-of-memory killer ended nine pattern runs (exit code -9) and left no pattern row judged | `.ci/run` |
 | settled standby in a separate deck, with the operating point taken in standby | `benches/wake_settled.sp` 16 cycles and 2.1 minutes at tt, the wake deck 29 cycles and 3.4-4.0 minutes with the start from 0 V and the short standby | wake, wake_settled |
 | `bypass=1` | 10% less time, iavg moved by 1.4%, not used | tt burst |
@@ -363,6 +365,7 @@ with eight at once as with two, so a 2-core machine would need about 2.3 hours. 
 | KLU as the linear solver, then the array extracted, the skew rows at ss_cold and sf_cold and the pattern back at a 0.5 ns cap | clean clone of 9a0e832, SIGNOFF PASS with `make check` at 2,648 s (44.1 minutes), about 290 run-minutes, the pattern 134 (9.4 minutes a run), the burst 101 (2.4), the OTA fault on the wake bench 4.7 minutes after the spec check | `.ci/run` |
 | the wake rows listed ahead of the short runs, so that CI's last minutes stay full, and the OTA fault on the settled-standby wake bench | clean clone of c1b754d, SIGNOFF PASS with `make check` at 2,188 s (36.5 minutes), 260 run-minutes, the pattern 122 (8.6 minutes a run), the burst 82 (2.0, and 1.9-2.3 at ss_cold), the faults 2.8 minutes | `.ci/run` |
 | the same circuits again (results, plots and docs changed) | clean clone of a678cc0, SIGNOFF PASS with `make check` at 2,472 s (41.2 minutes), the spec check 2,223 s against 1,952 s, so two runs of the same code differ by about 14 % | `.ci/run` |
+| ngspice's integration method and tolerances (gear, `xtrtol` 10-40, `chgtol`, `abstol`, `itl4`, `rshunt`) against a tight reference (next note) | none ran faster at equal accuracy: the faster ones moved a figure by more than the present setting's own error (the flip margin by up to 0.2 ns, the current by 3 %, and one read failed); the accurate ones took 25-70 % longer | the ss_cold burst of sample 0, decks run by hand |
 
 | bench | corner | run time (s) |
 |---|---|---|
@@ -371,6 +374,45 @@ with eight at once as with two, so a 2-core machine would need about 2.3 hours. 
 | pattern | tt, ss_cold, sf_cold, ff_hot, fs_hot | 531, 619, 658, 630, 467 |
 | pattern | 1.35 V and 0 C | 496-594 |
 | standby | ff_hot | 86 |
+
+**No ngspice setting made the whole macro faster at the same accuracy.** The
+ss_cold burst deck of sample 0, written by `signoff sim signoff/galram.toml burst
+--corner ss_cold --samples 0` and run by hand from its folder with signoff's
+start-up file, alone on the machine: parsing and expansion took 13.7 s and 2.29 GB
+before any analysis, the operating point (239 iterations, dynamic gmin stepping)
+and the first step about 9 s, and the 440 ns transient 82 s, with 1,868 time
+points (307 rejected by the truncation test), 8,247 iterations and, for each,
+8.6 ms of device evaluation and 2.4 ms of factoring. The matrix has 14,866
+equations for 1,103 circuit nodes: the kit's MOSFET cards set `rbodymod = 1`
+and `nrd = nrs = 0.14/w`, so each of the macro's 2,750 transistors carries five
+internal nodes. Each setting below ran the same deck; the reference is
+`xtrtol=1 reltol=1e-4` with a 0.1 ns step cap, where trapezoidal and gear
+integration agree to 1 ps, 0.01 mV and 0.05 uA. Times are the transient analysis
+with four or five runs sharing the machine (the present setting took 105 s and
+129 s in two such batches).
+
+| setting | analysis (s) | points | access (ns) | gndh min, max (mV) | iavg (uA) | flip margin (ns) | split (mV) |
+|---|---|---|---|---|---|---|---|
+| reference, trapezoidal | 503 | 11,207 | 6.017 | 139.99, 161.23 | 149.10 | 0.799 | 1,303 |
+| reference, gear | 641 | 14,228 | 6.018 | 139.99, 161.23 | 149.05 | 0.800 | 1,303 |
+| present: trapezoidal, `xtrtol=7`, 0.5 ns cap | 105-129 | 1,868 | 6.421 | 139.48, 161.26 | 149.40 | 0.762 | 1,252 |
+| 0.25 ns cap | 130 | 2,442 | 6.037 | 140.13, 161.33 | 149.91 | 0.763 | 1,292 |
+| gear | 181 | 2,818 | 6.008 | 139.93, 161.08 | 148.48 | 0.835 | 1,295 |
+| gear, `xtrtol=15` | 132 | 1,957 | 5.972 | 139.29, 160.92 | 149.01 | 0.768 | 1,245 |
+| gear, `xtrtol=40` | 84 | 1,269 | a read failed (q4) | 141.39, 161.77 | 151.10 | 0.583 | 961 |
+| `xtrtol=10` | 100 | 1,615 | 6.303 | 143.27, 161.38 | 149.68 | 0.537 | 1,251 |
+| `xtrtol=15` | 79 | 1,317 | 6.313 | 137.76, 161.32 | 151.18 | 0.977 | 1,331 |
+| `chgtol=1e-13` | 64 | 1,106 | 6.269 | 141.71, 161.18 | 144.61 | 0.906 | 1,263 |
+| `chgtol=3e-14` | 90 | 1,444 | 6.179 | 141.69, 161.34 | 156.37 | 0.755 | 1,185 |
+| `abstol=1e-10`, `itl4=30` or `rshunt=1e12` | 111-131 | 1,868-1,884 | 6.421-6.422 | 139.43-139.48, 161.12-161.26 | 149.27-149.56 | 0.762-0.764 | 1,252-1,253 |
+
+The rejected points come from the truncation test, not from Newton (a larger
+`itl4` changed nothing), and the looser truncation settings scatter the figures
+both ways. The present setting stays: its error is on the safe side of every
+limit at this corner, and R31 in doc/design_review.rst gives it at four corners.
+Neither target of `ci_time` can be reached by a setting: the burst run at ss_cold
+spends 23 s before its transient even alone, and its transient would have to
+lose a third of its points.
 
 **Whole-macro operating points fell back to gmin stepping.** Plain Newton failed
 at the cold corners for most mismatch samples (sf_cold burst, 6 of 8), and
