@@ -69,7 +69,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * Turn off ngspice's transient operating point, so that a failed operating
 * point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
-tran 0.5n 190n
+tran 0.5n 90n
 * The script takes access_ns as galram.burst does, clk to the last q bit.
 wrdata model_reference.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc

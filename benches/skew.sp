@@ -76,7 +76,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * Turn off ngspice's transient operating point, so that a failed operating
 * point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
-tran 0.5n 415n
+tran 0.5n 315n
 let t_late_ad_ns = late_ad*1e9
 let t_late_wen_ns = late_wen*1e9
 let t_late_en_ns = late_en*1e9

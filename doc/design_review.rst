@@ -133,10 +133,14 @@ with the periphery's schematics, unless a line names another run.
        0.32 s; ngspice's transient operating point is deselected so that a failed
        one stops the run; the sense amplifier's output stage has 14 devices
        instead of 22; the settled standby has its own short wake deck; the
-       standby bench runs 540 ns and the pattern and standby a 1 ns step cap;
-       the build runs beside the tests
+       standby bench runs 540 ns at a 1 ns step cap (the pattern's went back to
+       0.5 ns, R30);
+       the build runs beside the tests; the reset and the wake count ahead of
+       the first access run at 5 ns a cycle in the burst, pattern, skew and
+       model decks (the same figures to five digits, 13 % fewer time points in
+       the burst)
      - ``.ci/run`` time and the README's time table: ``make check`` took 2,188 s
-       (36.5 minutes; 2,472 s in the next run of a678cc0) on 8 cores with eight runs at once, every run within 1.4
+       (36.5 minutes; 2,472 s and 2,531 s in later runs of the same circuits, a678cc0 and 07872ab) on 8 cores with eight runs at once, every run within 1.4
        times its bench's median, 2.26 GB a whole-macro run; met against the
        45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17

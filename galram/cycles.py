@@ -2,10 +2,11 @@
 
 Shared by the pattern checker and the burst measurements. The ops file (format
 in galram.stimulus) names one op a cycle; cycle k's rising clk edge is nominally
-at first_edge_ns + k * period_ns. The measured edge is the rising crossing of
-the clk column through the middle of its swing nearest that time (within a
-quarter period); cycle k runs from its edge to the next one (for the last
-cycle, one period after its edge).
+at the ops file's edge time (first_edge_ns plus the periods of the cycles before
+it). The measured edge is the rising crossing of the clk column through the
+middle of its swing nearest that time (within a quarter of the cycle's period);
+cycle k runs from its edge to the next one (for the last cycle, one period after
+its edge).
 """
 
 from __future__ import annotations
@@ -59,6 +60,7 @@ class Run:
 
     @property
     def period(self) -> float:
+        """The period of the access cycles (the lead cycles may be shorter)."""
         return self.ops.period_ns * NS
 
     def strobe(self, k: int) -> float:
@@ -88,7 +90,6 @@ def load_run(ops_path: str, wave_path: str, vdd: float | None,
         raise MeasurementError(
             f"{tab.path}: '{clk}' swings {lo:.3f} to {hi:.3f} V: no clock")
     rises = crossings(t, c, 0.5 * (lo + hi), "rise")
-    period = ops.period_ns * NS
     n = len(ops.ops)
     edges = np.empty(n)
     for k in range(n):
@@ -97,13 +98,14 @@ def load_run(ops_path: str, wave_path: str, vdd: float | None,
             raise MeasurementError(
                 f"{tab.path}: data end at {t[-1] / NS:.3f} ns, before cycle {k}'s "
                 f"edge at {nominal / NS:.3f} ns")
-        near = rises[np.abs(rises - nominal) <= 0.25 * period] if rises.size else rises
+        window = 0.25 * ops.period_of(k) * NS
+        near = rises[np.abs(rises - nominal) <= window] if rises.size else rises
         if near.size == 0:
             raise MeasurementError(
                 f"{tab.path}: no rising clk edge within a quarter period of cycle {k}'s "
                 f"edge at {nominal / NS:.3f} ns: the clock and the ops file disagree")
         edges[k] = near[np.argmin(np.abs(near - nominal))]
-    ends = np.append(edges[1:], edges[-1] + period)
+    ends = np.append(edges[1:], edges[-1] + ops.period_of(n - 1) * NS)
     return Run(ops, tab, t, q, vdd, edges, ends)
 
 

@@ -428,7 +428,7 @@ def stby_fall_ns(ops) -> float:
     """When stby falls: with the inputs of the first cycle out of standby."""
     for k, op in enumerate(ops.ops):
         if k > 0 and op.kind not in ("S", "RS") and ops.ops[k - 1].kind in ("S", "RS"):
-            return ops.edge_ns(k) - ops.period_ns / 2
+            return ops.input_ns(k)
     raise MeasurementError("the ops file has no standby exit (S or RS, then another op)")
 
 

@@ -131,7 +131,7 @@ def check(ops: Ops, wave: dict[str, np.ndarray],
     if missing:
         raise CheckError(f"missing columns: {' '.join(missing)}")
     t = wave["time"]
-    if t[-1] < ops.end_ns * 1e-9 - 0.25 * ops.period_ns * 1e-9:
+    if t[-1] < ops.end_ns * 1e-9 - 0.25 * ops.period_of(len(ops.ops) - 1) * 1e-9:
         raise CheckError(f"data ends at {t[-1] * 1e9:.3f} ns, before the last "
                          f"cycle's samples (end {ops.end_ns:g} ns)")
     vhigh = float(np.max(wave["clk"]))
@@ -141,9 +141,9 @@ def check(ops: Ops, wave: dict[str, np.ndarray],
 
     # cycle levels
     wrong = 0
-    quarter = ops.period_ns / 4
     for k, exp in enumerate(expected_levels(ops, wake_cycles)):
         bad = False
+        quarter = ops.period_of(k) / 4
         for when, levels in ((ops.edge_ns(k) + quarter, exp.high),
                              (ops.edge_ns(k) + 3 * quarter, exp.low)):
             ts = when * 1e-9

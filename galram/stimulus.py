@@ -5,6 +5,7 @@ An ops file lists one macro cycle a line:
     # comment lines and blank lines are ignored; '#' starts a comment anywhere
     period_ns 25          # clock period
     first_edge_ns 15      # time of the first rising clk edge (cycle 0); >= period/2
+    lead_period_ns 5      # optional: the period of the cycles before the first access
     RST                   # a cycle with rst_n low (ce low)
     RS                    # a cycle with rst_n low in standby (stby high, ce low)
     N                     # a cycle with no access (ce low)
@@ -14,9 +15,13 @@ An ops file lists one macro cycle a line:
 
 Before the first op, lines 'init ADDR HEX' give the array's contents at t = 0
 (the whole-macro decks start the cells from .ic states); a word without one
-starts at 0. After the two header lines, the k-th op line is cycle k, whose rising clk edge
-is at first_edge_ns + k * period_ns. The inputs of cycle k are applied at the
-falling edge before it, half a period earlier. addr and din keep their last
+starts at 0. After the header lines, the k-th op line is cycle k. Cycle k lasts one
+period from its rising clk edge to the next, so its edge is at first_edge_ns plus
+the periods of the cycles before it; with lead_period_ns, the cycles before the
+first access (the reset and the sequencer's wake count, in which the macro sits
+idle) take that shorter period, and every cycle from the first W or R on takes
+period_ns. The inputs of cycle k are applied at the falling edge before it, half
+the period of cycle k - 1 earlier. addr and din keep their last
 value in cycles that do not set them (N, S, RST, and din in R). The first op
 must be RST or RS: the sequencer has no defined state before a reset. A deck
 that starts with RS and first_edge_ns = period_ns / 2 has stby high at t = 0,
@@ -27,7 +32,8 @@ sequencer's d_cosim input vector, highest bit first:
 
     clk rst_n ce we stby addr[3] .. addr[0] din[15] .. din[0]
 
-clk is low from t = 0 to the first rising edge and has a 50 % duty cycle.
+clk is low from t = 0 to the first rising edge and is high for the first half of
+each cycle.
 At t = 0 every input is low but rst_n, so that the first op (RST) gives the
 asynchronous reset a falling edge, which event-driven simulators need (with
 first_edge_ns = period_ns / 2 the RST inputs are already there at t = 0). The file ends
@@ -89,10 +95,31 @@ class Ops:
     first_edge_ns: float
     ops: tuple[Op, ...]
     init: tuple[int, ...] = (0,) * N_WORDS   # array contents at t = 0
+    lead_period_ns: float | None = None      # period of the cycles before the first access
+
+    @property
+    def first_access(self) -> int:
+        """Index of the first W or R cycle (the number of cycles if there is none)."""
+        for k, op in enumerate(self.ops):
+            if op.kind in ("W", "R"):
+                return k
+        return len(self.ops)
+
+    def period_of(self, k: int) -> float:
+        """Period of cycle k, from its rising edge to the next."""
+        if self.lead_period_ns is not None and k < self.first_access:
+            return self.lead_period_ns
+        return self.period_ns
 
     def edge_ns(self, k: int) -> float:
         """Time of the rising clk edge of cycle k."""
-        return self.first_edge_ns + k * self.period_ns
+        n_lead = min(k, self.first_access) if self.lead_period_ns is not None else 0
+        lead = self.lead_period_ns if self.lead_period_ns is not None else 0.0
+        return self.first_edge_ns + n_lead * lead + (k - n_lead) * self.period_ns
+
+    def input_ns(self, k: int) -> float:
+        """Time at which cycle k's inputs are applied: the falling edge before it."""
+        return self.edge_ns(k) - self.period_of(max(k - 1, 0)) / 2
 
     @property
     def end_ns(self) -> float:
@@ -141,6 +168,13 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
             header[want] = _number(tok[1], want, where)
             continue
         kind = tok[0]
+        if kind == "lead_period_ns":
+            if ops or seen_init or "lead_period_ns" in header:
+                raise OpsError(f"{where}: 'lead_period_ns' must follow first_edge_ns, once")
+            if len(tok) != 2:
+                raise OpsError(f"{where}: expected 'lead_period_ns NUMBER', got '{body}'")
+            header[kind] = _number(tok[1], kind, where)
+            continue
         if kind == "init":
             if ops:
                 raise OpsError(f"{where}: 'init' lines must come before the first op")
@@ -161,17 +195,22 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
     if len(header) < 2:
         raise OpsError(f"{name}: missing header (period_ns, first_edge_ns)")
     period, first = header["period_ns"], header["first_edge_ns"]
+    lead = header.get("lead_period_ns")
     if period <= 0:
         raise OpsError(f"{name}: period_ns must be positive, got {period:g}")
-    if first < period / 2:
-        raise OpsError(f"{name}: first_edge_ns ({first:g}) must be >= period_ns/2 "
-                       f"({period / 2:g})")
+    if lead is not None and not 0 < lead <= period:
+        raise OpsError(f"{name}: lead_period_ns must be above 0 and at most period_ns "
+                       f"({period:g}), got {lead:g}")
     if not ops:
         raise OpsError(f"{name}: no op lines")
+    first_period = lead if lead is not None and ops[0].kind not in ("W", "R") else period
+    if first < first_period / 2:
+        raise OpsError(f"{name}: first_edge_ns ({first:g}) must be >= half the first "
+                       f"cycle's period ({first_period / 2:g})")
     if ops[0].kind not in ("RST", "RS"):
         raise OpsError(f"{name}:{ops[0].line}: the first op must be RST or RS "
                        f"(the sequencer is undefined before a reset), got '{ops[0].kind}'")
-    return Ops(period, first, tuple(ops), tuple(init))
+    return Ops(period, first, tuple(ops), tuple(init), lead)
 
 
 def read_ops(path: str | Path) -> Ops:
@@ -212,7 +251,6 @@ def _row(clk: int, lv: dict[str, int]) -> list[int]:
 
 def dsrc_events(ops: Ops) -> list[tuple[float, list[int]]]:
     """(time_ns, column values) at each change, first at t = 0."""
-    half = ops.period_ns / 2
     idle = dict(rst_n=1, ce=0, we=0, stby=0, addr=0, din=0)
     events: list[tuple[float, list[int]]] = [(0.0, _row(0, idle))]
 
@@ -226,10 +264,10 @@ def dsrc_events(ops: Ops) -> list[tuple[float, list[int]]]:
 
     lv = idle
     for k, lv in enumerate(input_levels(ops)):
-        edge = ops.edge_ns(k)
-        put(edge - half, _row(0, lv))   # inputs with the falling edge before
-        put(edge, _row(1, lv))          # rising edge of cycle k
-    put(ops.edge_ns(len(ops.ops) - 1) + half, _row(0, lv))  # last falling edge
+        put(ops.input_ns(k), _row(0, lv))  # inputs with the falling edge before
+        put(ops.edge_ns(k), _row(1, lv))   # rising edge of cycle k
+    last = len(ops.ops) - 1
+    put(ops.edge_ns(last) + ops.period_of(last) / 2, _row(0, lv))  # last falling edge
     return events
 
 
@@ -238,7 +276,8 @@ def dsrc_text(ops: Ops, source: str = "") -> str:
         "* galram sequencer stimulus: XSPICE d_source vector file",
         f"* from {source}" if source else "* from an ops file",
         f"* period_ns {ops.period_ns:g} first_edge_ns {ops.first_edge_ns:g} "
-        f"cycles {len(ops.ops)} end_ns {ops.end_ns:g}",
+        + (f"lead_period_ns {ops.lead_period_ns:g} " if ops.lead_period_ns is not None else "")
+        + f"cycles {len(ops.ops)} end_ns {ops.end_ns:g}",
         "* columns: time_s " + " ".join(COLUMNS),
     ]
     for t_ns, bits in dsrc_events(ops):

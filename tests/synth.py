@@ -66,11 +66,15 @@ class Macro:
 
     def __init__(self, ops: list[str], period_ns: float = 25, first_ns: float = 15,
                  vdd: float = 1.8, lo: float = 0.1, hi: float = 1.75, dt_ns: float = 0.02,
-                 tail_ns: float | None = None):
+                 tail_ns: float | None = None, lead_ns: float | None = None):
         self.ops, self.period, self.first, self.vdd = ops, period_ns, first_ns, vdd
         self.lo, self.hi = lo, hi
-        end = first_ns + len(ops) * period_ns if tail_ns is None else \
-            first_ns + (len(ops) - 1) * period_ns + tail_ns
+        # cycles before the first W or R take lead_ns, when given
+        self.lead = lead_ns
+        kinds = [op.split("#")[0].split()[0] for op in ops]
+        self.first_access = next((k for k, op in enumerate(kinds) if op in ("W", "R")), len(ops))
+        n = len(ops)
+        end = self.edge(n) / NS if tail_ns is None else self.edge(n - 1) / NS + tail_ns
         self.t = np.arange(0.0, end * NS + 1e-15, dt_ns * NS)
         self.delays: dict[tuple[int, int], float] = {}   # (cycle, bit) -> ns
         self.skip: set[tuple[int, int]] = set()          # (cycle, bit) that do not change
@@ -78,17 +82,22 @@ class Macro:
         self.weak: list[tuple[int, int, float]] = []     # (cycle, bit, volts) held late in the cycle
         self.start_word = 0
 
+    def period_of(self, k: int) -> float:
+        return self.lead if self.lead is not None and k < self.first_access else self.period
+
     def edge(self, k: int) -> float:
-        return (self.first + k * self.period) * NS
+        return (self.first + sum(self.period_of(j) for j in range(k))) * NS
 
     def ops_text(self) -> str:
+        lead = [f"lead_period_ns {self.lead:g}"] if self.lead is not None else []
         return "\n".join([f"period_ns {self.period:g}  # clock", f"first_edge_ns {self.first:g}",
-                          *self.ops]) + "\n"
+                          *lead, *self.ops]) + "\n"
 
     def clk(self) -> np.ndarray:
         steps = []
         for k in range(len(self.ops) + 1):
-            steps += [(self.edge(k), self.vdd), (self.edge(k) + self.period * NS / 2, 0.0)]
+            steps += [(self.edge(k), self.vdd),
+                      (self.edge(k) + self.period_of(k) * NS / 2, 0.0)]
         return ramp_steps(self.t, 0.0, steps)
 
     def q(self) -> list[np.ndarray]:

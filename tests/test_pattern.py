@@ -24,6 +24,20 @@ def test_clean_run(tmp_path):
                  "q_margin_mv": pytest.approx(800, abs=0.01)}
 
 
+
+def test_lead_cycles_before_the_first_access(tmp_path):
+    # the reset and a wait at 5 ns, then the same accesses at 25 ns; one bit of
+    # the read in cycle 6 (1234) is left at its old level
+    ops = ["RST", "N"] + OPS[1:]
+    m = Macro(ops, lead_ns=5)
+    assert m.edge(2) == 25 * NS and m.edge(3) == 50 * NS
+    r, f = run(tmp_path, m, "--vdd", "1.8")
+    assert r.returncode == 0, r.stderr
+    assert f["errors"] == 0 and f["bits_checked"] == 64 and f["q_changes_in_writes"] == 0
+    m.skip.add((6, 4))
+    r, f = run(tmp_path, m, "--vdd", "1.8")
+    assert f["errors"] == 1 and "cycle 6" in r.stderr and "q4" in r.stderr
+
 def test_one_wrong_bit_and_one_write_glitch(tmp_path):
     m = Macro(OPS)
     m.skip.add((5, 4))                         # read of 1234 leaves q4 at its old 0

@@ -52,7 +52,7 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of a678cc0, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,472 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -99,20 +99,20 @@ Time and memory of each bench's runs in that run:
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
 |---|---|---|---|---|---|---|
-| burst | 40 | 2.2 | 3.2 | 1.43 | 94.5 | 2257 |
-| flow | 1 | 1.3 | 1.3 | 1.00 | 1.3 | not printed by 1 of 1 runs |
+| burst | 40 | 2.6 | 3.6 | 1.38 | 106.9 | 2257 |
+| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.6 | 0.7 | 1.11 | 2.8 | not printed by 5 of 5 runs |
-| model | 5 | 1.6 | 1.7 | 1.06 | 8.0 | not printed by 5 of 5 runs |
-| pattern | 14 | 9.8 | 11.4 | 1.17 | 140.1 | 2257 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.47 | 6.2 | not printed by 60 of 60 runs |
-| seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
-| skew | 9 | 2.2 | 2.3 | 1.05 | 19.5 | 2256 |
-| snm | 150 | 0.0 | 0.0 | 1.74 | 2.2 | not printed by 150 of 150 runs |
-| standby | 8 | 0.6 | 0.8 | 1.19 | 5.3 | 2256 |
-| wake | 3 | 2.6 | 2.7 | 1.06 | 7.8 | 2256 |
-| wake_settled | 3 | 1.9 | 1.9 | 1.02 | 5.4 | 2256 |
-| wm | 150 | 0.0 | 0.0 | 1.72 | 2.6 | not printed by 150 of 150 runs |
+| loop | 5 | 0.6 | 0.6 | 1.06 | 2.8 | not printed by 5 of 5 runs |
+| model | 5 | 1.5 | 1.5 | 1.02 | 7.3 | not printed by 5 of 5 runs |
+| pattern | 14 | 9.9 | 11.0 | 1.11 | 136.0 | 2258 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.42 | 5.8 | not printed by 60 of 60 runs |
+| seq_smoke | 1 | 0.6 | 0.6 | 1.00 | 0.6 | not printed by 1 of 1 runs |
+| skew | 9 | 2.3 | 2.5 | 1.09 | 19.8 | 2257 |
+| snm | 150 | 0.0 | 0.0 | 1.64 | 2.2 | not printed by 150 of 150 runs |
+| standby | 8 | 0.7 | 0.7 | 1.10 | 5.2 | 2257 |
+| wake | 3 | 2.7 | 2.7 | 1.00 | 7.9 | 2257 |
+| wake_settled | 3 | 1.8 | 1.9 | 1.07 | 5.5 | 2256 |
+| wm | 150 | 0.0 | 0.0 | 1.76 | 2.7 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Array layout
@@ -127,7 +127,7 @@ and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
 <!-- array: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of a678cc0, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,472 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
+From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
 
 | check | status |
 |---|---|

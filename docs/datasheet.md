@@ -71,7 +71,7 @@ the same word or another one.
 |---|---|
 | `vdd`, `vdda` | 1.5 to 1.95 V |
 | temperature | -40 to 125 C |
-| clock | 40 MHz, 50 % duty; other rates are not simulated |
+| clock | 40 MHz, 50 % duty; accesses and the wake from standby are simulated at 40 MHz only (the burst, pattern, skew and model benches run the reset and the wake count after it at 5 ns a cycle, with `gndh` already settled) |
 | `vref` | 150 mV from a low-impedance source |
 | `ibias` | 0.2 uA out of the pin |
 
@@ -174,7 +174,7 @@ all on the safe side; gndh's low reads 0.5-1.2 mV low except at sf_cold, where i
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of a678cc0, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,472 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
+From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|

@@ -341,8 +341,8 @@ to 0.03 s). `[spice] options` now selects KLU.
 b4020ae took 72 minutes on 8 cores (572 run-minutes, burst 258 and pattern 240)
 with single runs of up to 25-30 minutes, most of the spread coming from the
 transient's operating point ("Whole-macro operating points fell back to gmin stepping"). The changes and the clean-clone runs
-that judged them are listed below. The last run meets the 45-minute bound with
-3.8 to 8.5 minutes to spare and misses the 30-minute aim and the 1.5-minute burst, which
+that judged them are listed below. The last runs meet the 45-minute bound with
+2.8 to 8.5 minutes to spare and misses the 30-minute aim and the 1.5-minute burst, which
 stay in `signoff/pending` (`ci_time`). A whole-macro run took 1.2-1.3 times as
 long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 2-core machine would need about two hours, CI's hard limit. Nothing else may run beside CI, because eight whole-macro runs hold
@@ -365,6 +365,7 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | KLU as the linear solver, then the array extracted, the skew rows at ss_cold and sf_cold and the pattern back at a 0.5 ns cap | clean clone of 9a0e832, SIGNOFF PASS with `make check` at 2,648 s (44.1 minutes), about 290 run-minutes, the pattern 134 (9.4 minutes a run), the burst 101 (2.4), the OTA fault on the wake bench 4.7 minutes after the spec check | `.ci/run` |
 | the wake rows listed ahead of the short runs, so that CI's last minutes stay full, and the OTA fault on the settled-standby wake bench | clean clone of c1b754d, SIGNOFF PASS with `make check` at 2,188 s (36.5 minutes), 260 run-minutes, the pattern 122 (8.6 minutes a run), the burst 82 (2.0, and 1.9-2.3 at ss_cold), the faults 2.8 minutes | `.ci/run` |
 | the same circuits again (results, plots and docs changed) | clean clone of a678cc0, SIGNOFF PASS with `make check` at 2,472 s (41.2 minutes), the spec check 2,223 s against 1,952 s, so two runs of the same code differ by about 14 % | `.ci/run` |
+| the same circuits once more (docs changed) | clean clone of 07872ab, SIGNOFF PASS with `make check` at 2,531 s (42.2 minutes), 303 run-minutes kept at eight runs from the first to the 38th minute of the spec check, the pattern 136 (9.9 a run) and the burst 107 (2.6 a run) | `.ci/run` |
 | ngspice's integration method and tolerances (gear, `xtrtol` 10-40, `chgtol`, `abstol`, `itl4`, `rshunt`) against a tight reference (next note) | none ran faster at equal accuracy: the faster ones moved a figure by more than the present setting's own error (the flip margin by up to 0.2 ns, the current by 3 %, and one read failed); the accurate ones took 25-70 % longer | the ss_cold burst of sample 0, decks run by hand |
 
 | bench | corner | run time (s) |
