@@ -140,7 +140,7 @@ with the periphery's schematics, unless a line names another run.
        model decks (the same figures to five digits, 13 % fewer time points in
        the burst)
      - ``.ci/run`` time and the README's time table: ``make check`` took 2,188 s
-       (36.5 minutes; 2,472 s and 2,531 s in later runs of the same circuits, a678cc0 and 07872ab) on 8 cores with eight runs at once, every run within 1.4
+       (36.5 minutes; 2,472 s and 2,531 s in later runs of the same circuits, a678cc0 and 07872ab, and 2,309 s with the short lead cycles, 300d670) on 8 cores with eight runs at once, every run within 1.4
        times its bench's median, 2.26 GB a whole-macro run; met against the
        45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17
@@ -279,8 +279,9 @@ with the periphery's schematics, unless a line names another run.
        (``docs/failures.md``, "No ngspice setting made the whole macro faster at
        the same accuracy"). Every error but one lies on the safe side of its
        limit; the exception, gndh's low at sf_cold, is 5 mV high, and
-       ``gndh_low`` there (131.2 mV, mean - 3 sigma) keeps 16 mV over its 110 mV
-       limit after it
+       ``gndh_low`` there (131.2 mV, mean - 3 sigma, in the c1b754d run; 135.5 mV
+       in the run of 300d670, whose decks start the accesses 100 ns earlier) keeps
+       16 mV over its 110 mV limit after it
      - reference decks run by hand from the folders of ``signoff sim
        signoff/galram.toml burst --samples 0`` at ss_cold, sf_cold, tt and ff_hot
        and of ``signoff sim signoff/galram.toml model --corner ss_cold`` (not in

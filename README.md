@@ -52,7 +52,7 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -63,8 +63,8 @@ From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both confi
 | `write_margin` | at least 100 | 517.4, 862.1 | 307.9, 632.7 | 629.8, 980.3 | 516.6, 838.6 | 206.9, 552 | mV | met on the schematic | schematic |
 | `write_margin_no_assist` | no limit | 475.2, 819.8 | 271.6, 596.7 | 582.2, 930.9 | 474.6, 800.5 | 164.1, 511.1 | mV | measured on the schematic (stretch) | schematic |
 | `read_snm` | at least 100 | 299.1, 428 | 239.3, 364.4 | 268.7, 401.6 | 172.9, 290.5 | 272.7, 403.6 | mV | met on the schematic | schematic |
-| `access_time` | at most 8 | 2.682, 2.996 | 5.76, 6.639 | 2.034, 2.137 | 5.507, 5.88 | 4.605, 5.001 | ns | met on the schematic | extracted array, schematic periphery |
-| `gndh_low` | at least 110 | 141.3, 147 | 135.7, 146.4 | 139.4, 146.9 | 131.2, 144.5 | 143.4, 149.9 | mV | met on the schematic | extracted array, schematic periphery |
+| `access_time` | at most 8 | 2.682, 2.996 | 5.756, 6.642 | 2.034, 2.137 | 5.507, 5.88 | 4.612, 5.004 | ns | met on the schematic | extracted array, schematic periphery |
+| `gndh_low` | at least 110 | 141.3, 147 | 135.7, 146.4 | 139.3, 147.1 | 135.5, 141.6 | 143.3, 149.9 | mV | met on the schematic | extracted array, schematic periphery |
 | `gndh_high` | at most 190 | 163.1, 171.9 | 158.4, 164.8 | 167.6, 174.8 | 160.2, 167.3 | 157.3, 166.5 | mV | met on the schematic | extracted array, schematic periphery |
 | `standby_current` | at most 8 |  |  | 6.146, 6.675 |  |  | uA | met on the schematic | extracted array, schematic periphery |
 | `macro_current` | at most 300 | 184.8, 196.3 |  |  |  |  | uA | met on the schematic | extracted array, schematic periphery |
@@ -87,8 +87,8 @@ From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both confi
 | `skew_early_precharge` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
 | `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met | extracted array, schematic periphery |
 | `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic | schematic |
-| `wl_pulse_flip` | at least 0 | 0.1586, 0.2958 | 0.4935, 0.8525 | 0.08976, 0.2261 | 0.3654, 0.6195 | 0.2092, 0.3647 | ns | met on the schematic | extracted array, schematic periphery |
-| `wl_pulse_split` | at least 90 | 1088, 1656 | 579.2, 1341 | 1261, 1566 | 1218, 1376 | 305.2, 781.7 | mV | met on the schematic | extracted array, schematic periphery |
+| `wl_pulse_flip` | at least 0 | 0.1586, 0.2958 | 0.4935, 0.8525 | 0.08834, 0.2284 | 0.3649, 0.6207 | 0.2105, 0.3653 | ns | met on the schematic | extracted array, schematic periphery |
+| `wl_pulse_split` | at least 90 | 1087, 1657 | 579.2, 1341 | 1261, 1566 | 1221, 1379 | 304.7, 781.5 | mV | met on the schematic | extracted array, schematic periphery |
 | `runs_gndh_low` | at least 110 | 144.5 | 139.9 | 143.3 | 138.3 | 145.8 | mV | met on the schematic | extracted array, schematic periphery |
 | `runs_gndh_high` | at most 190 | 167.7 | 167.2 | 171 | 167.3 | 164.1 | mV | met on the schematic | extracted array, schematic periphery |
 | `standby_gndh` | at least 110, at most 190 |  |  | 149.1, 155.2 |  |  | mV | met on the schematic | extracted array, schematic periphery |
@@ -99,20 +99,20 @@ Time and memory of each bench's runs in that run:
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
 |---|---|---|---|---|---|---|
-| burst | 40 | 2.6 | 3.6 | 1.38 | 106.9 | 2257 |
-| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
+| burst | 40 | 2.1 | 2.8 | 1.33 | 85.1 | 2257 |
+| flow | 1 | 1.3 | 1.3 | 1.00 | 1.3 | not printed by 1 of 1 runs |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.6 | 0.6 | 1.06 | 2.8 | not printed by 5 of 5 runs |
-| model | 5 | 1.5 | 1.5 | 1.02 | 7.3 | not printed by 5 of 5 runs |
-| pattern | 14 | 9.9 | 11.0 | 1.11 | 136.0 | 2258 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.42 | 5.8 | not printed by 60 of 60 runs |
+| loop | 5 | 0.5 | 0.5 | 1.02 | 2.6 | not printed by 5 of 5 runs |
+| model | 5 | 1.3 | 1.5 | 1.18 | 6.5 | not printed by 5 of 5 runs |
+| pattern | 14 | 9.2 | 11.2 | 1.22 | 132.2 | 2258 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.42 | 6.1 | not printed by 60 of 60 runs |
 | seq_smoke | 1 | 0.6 | 0.6 | 1.00 | 0.6 | not printed by 1 of 1 runs |
-| skew | 9 | 2.3 | 2.5 | 1.09 | 19.8 | 2257 |
-| snm | 150 | 0.0 | 0.0 | 1.64 | 2.2 | not printed by 150 of 150 runs |
-| standby | 8 | 0.7 | 0.7 | 1.10 | 5.2 | 2257 |
-| wake | 3 | 2.7 | 2.7 | 1.00 | 7.9 | 2257 |
-| wake_settled | 3 | 1.8 | 1.9 | 1.07 | 5.5 | 2256 |
-| wm | 150 | 0.0 | 0.0 | 1.76 | 2.7 | not printed by 150 of 150 runs |
+| skew | 9 | 1.9 | 2.4 | 1.30 | 18.0 | 2257 |
+| snm | 150 | 0.0 | 0.0 | 1.70 | 2.2 | not printed by 150 of 150 runs |
+| standby | 8 | 0.6 | 0.7 | 1.19 | 5.0 | 2257 |
+| wake | 3 | 2.5 | 2.6 | 1.04 | 7.3 | 2256 |
+| wake_settled | 3 | 1.8 | 2.0 | 1.13 | 5.3 | 2257 |
+| wm | 150 | 0.0 | 0.0 | 1.58 | 2.7 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Array layout
@@ -127,7 +127,7 @@ and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
 <!-- array: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
+From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
 
 | check | status |
 |---|---|

@@ -174,7 +174,7 @@ all on the safe side; gndh's low reads 0.5-1.2 mV low except at sf_cold, where i
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,531 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
+From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|
@@ -185,8 +185,8 @@ From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both confi
 | `write_margin` | 206.89 | mV | fs_hot, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
 | `write_margin_no_assist` | 475.2 | mV | tt, 3sigma of 30 samples | no limit | schematic | measured on the schematic (stretch) |
 | `read_snm` | 172.93 | mV | sf_cold, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
-| `access_time` | 6.6393 | ns | ss_cold, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
-| `gndh_low` | 131.16 | mV | sf_cold, 3sigma of 8 samples | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `access_time` | 6.6419 | ns | ss_cold, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
+| `gndh_low` | 135.46 | mV | sf_cold, 3sigma of 8 samples | at least 110 | extracted array, schematic periphery | met on the schematic |
 | `gndh_high` | 174.76 | mV | ff_hot, 3sigma of 8 samples | at most 190 | extracted array, schematic periphery | met on the schematic |
 | `standby_current` | 6.6747 | uA | ff_hot, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
 | `macro_current` | 196.31 | uA | tt, 3sigma of 8 samples | at most 300 | extracted array, schematic periphery | met on the schematic |
@@ -209,9 +209,9 @@ From .ci/run on a clean clone of 07872ab, 2026-12-26 (SIGNOFF PASS on both confi
 | `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | extracted array, schematic periphery | met on the schematic |
 | `sequencer_smoke` | 0 | cycles | tt | at most 0 | extracted array, schematic periphery | met |
 | `sa_offset` | 10.441 | mV | ss_cold, sigma of 30 samples | at most 15 | schematic | met on the schematic |
-| `wl_pulse_flip` | 0.08976 | ns | ff_hot, 3sigma of 8 samples | at least 0 | extracted array, schematic periphery | met on the schematic |
-| `wl_pulse_split` | 305.19 | mV | fs_hot, 3sigma of 8 samples | at least 90 | extracted array, schematic periphery | met on the schematic |
-| `runs_gndh_low` | 138.25 | mV | sf_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
+| `wl_pulse_flip` | 0.088341 | ns | ff_hot, 3sigma of 8 samples | at least 0 | extracted array, schematic periphery | met on the schematic |
+| `wl_pulse_split` | 304.68 | mV | fs_hot, 3sigma of 8 samples | at least 90 | extracted array, schematic periphery | met on the schematic |
+| `runs_gndh_low` | 138.26 | mV | sf_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
 | `runs_gndh_high` | 170.97 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
 | `standby_gndh` | 155.21 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | extracted array, schematic periphery | met on the schematic |
 | `flow_skew` | 0.1835 | ns | tt | at least 0 | gates | met |
