@@ -60,7 +60,7 @@ class Run:
 
     @property
     def period(self) -> float:
-        """The period of the access cycles (the lead cycles may be shorter)."""
+        """The period of the access cycles (the waiting cycles before them may be shorter)."""
         return self.ops.period_ns * NS
 
     def strobe(self, k: int) -> float:
@@ -115,10 +115,10 @@ def word_bits(word: int) -> np.ndarray:
 
 
 def first_access(run: Run) -> float:
-    for k, op in enumerate(run.ops.ops):
-        if op.kind in ("W", "R"):
-            return float(run.edges[k])
-    raise MeasurementError("the ops file has no access (W or R)")
+    k = run.ops.first_access
+    if k == len(run.ops.ops):
+        raise MeasurementError("the ops file has no access (W or R)")
+    return float(run.edges[k])
 
 
 def gndh_extremes(run: Run, name: str) -> tuple[float, float]:

@@ -433,10 +433,10 @@ def stby_fall_ns(ops) -> float:
 
 
 def first_access_ns(ops) -> float:
-    for k, op in enumerate(ops.ops):
-        if op.kind in ("W", "R"):
-            return ops.edge_ns(k)
-    raise MeasurementError("the ops file has no access (W or R)")
+    k = ops.first_access
+    if k == len(ops.ops):
+        raise MeasurementError("the ops file has no access (W or R)")
+    return ops.edge_ns(k)
 
 
 def plot_gndh_wake(run_dir: Path, run_text: str, config: Path, ops_file: Path,

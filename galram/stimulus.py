@@ -5,7 +5,7 @@ An ops file lists one macro cycle a line:
     # comment lines and blank lines are ignored; '#' starts a comment anywhere
     period_ns 25          # clock period
     first_edge_ns 15      # time of the first rising clk edge (cycle 0); >= period/2
-    lead_period_ns 5      # optional: the period of the cycles before the first access
+    wait_period_ns 5      # optional: the period of the cycles before the first access
     RST                   # a cycle with rst_n low (ce low)
     RS                    # a cycle with rst_n low in standby (stby high, ce low)
     N                     # a cycle with no access (ce low)
@@ -17,7 +17,7 @@ Before the first op, lines 'init ADDR HEX' give the array's contents at t = 0
 (the whole-macro decks start the cells from .ic states); a word without one
 starts at 0. After the header lines, the k-th op line is cycle k. Cycle k lasts one
 period from its rising clk edge to the next, so its edge is at first_edge_ns plus
-the periods of the cycles before it; with lead_period_ns, the cycles before the
+the periods of the cycles before it; with wait_period_ns, the cycles before the
 first access (the reset and the sequencer's wake count, in which the macro sits
 idle) take that shorter period, and every cycle from the first W or R on takes
 period_ns. The inputs of cycle k are applied at the falling edge before it, half
@@ -95,7 +95,7 @@ class Ops:
     first_edge_ns: float
     ops: tuple[Op, ...]
     init: tuple[int, ...] = (0,) * N_WORDS   # array contents at t = 0
-    lead_period_ns: float | None = None      # period of the cycles before the first access
+    wait_period_ns: float | None = None      # period of the cycles before the first access
 
     @property
     def first_access(self) -> int:
@@ -107,15 +107,16 @@ class Ops:
 
     def period_of(self, k: int) -> float:
         """Period of cycle k, from its rising edge to the next."""
-        if self.lead_period_ns is not None and k < self.first_access:
-            return self.lead_period_ns
+        if self.wait_period_ns is not None and k < self.first_access:
+            return self.wait_period_ns
         return self.period_ns
 
     def edge_ns(self, k: int) -> float:
         """Time of the rising clk edge of cycle k."""
-        n_lead = min(k, self.first_access) if self.lead_period_ns is not None else 0
-        lead = self.lead_period_ns if self.lead_period_ns is not None else 0.0
-        return self.first_edge_ns + n_lead * lead + (k - n_lead) * self.period_ns
+        if self.wait_period_ns is None:
+            return self.first_edge_ns + k * self.period_ns
+        n_wait = min(k, self.first_access)
+        return self.first_edge_ns + n_wait * self.wait_period_ns + (k - n_wait) * self.period_ns
 
     def input_ns(self, k: int) -> float:
         """Time at which cycle k's inputs are applied: the falling edge before it."""
@@ -168,11 +169,11 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
             header[want] = _number(tok[1], want, where)
             continue
         kind = tok[0]
-        if kind == "lead_period_ns":
-            if ops or seen_init or "lead_period_ns" in header:
-                raise OpsError(f"{where}: 'lead_period_ns' must follow first_edge_ns, once")
+        if kind == "wait_period_ns":
+            if ops or seen_init or "wait_period_ns" in header:
+                raise OpsError(f"{where}: 'wait_period_ns' must follow first_edge_ns, once")
             if len(tok) != 2:
-                raise OpsError(f"{where}: expected 'lead_period_ns NUMBER', got '{body}'")
+                raise OpsError(f"{where}: expected 'wait_period_ns NUMBER', got '{body}'")
             header[kind] = _number(tok[1], kind, where)
             continue
         if kind == "init":
@@ -195,22 +196,23 @@ def parse_ops(text: str, name: str = "<ops>") -> Ops:
     if len(header) < 2:
         raise OpsError(f"{name}: missing header (period_ns, first_edge_ns)")
     period, first = header["period_ns"], header["first_edge_ns"]
-    lead = header.get("lead_period_ns")
+    wait = header.get("wait_period_ns")
     if period <= 0:
         raise OpsError(f"{name}: period_ns must be positive, got {period:g}")
-    if lead is not None and not 0 < lead <= period:
-        raise OpsError(f"{name}: lead_period_ns must be above 0 and at most period_ns "
-                       f"({period:g}), got {lead:g}")
+    if wait is not None and not 0 < wait <= period:
+        raise OpsError(f"{name}: wait_period_ns must be above 0 and at most period_ns "
+                       f"({period:g}), got {wait:g}")
     if not ops:
         raise OpsError(f"{name}: no op lines")
-    first_period = lead if lead is not None and ops[0].kind not in ("W", "R") else period
-    if first < first_period / 2:
-        raise OpsError(f"{name}: first_edge_ns ({first:g}) must be >= half the first "
-                       f"cycle's period ({first_period / 2:g})")
     if ops[0].kind not in ("RST", "RS"):
         raise OpsError(f"{name}:{ops[0].line}: the first op must be RST or RS "
                        f"(the sequencer is undefined before a reset), got '{ops[0].kind}'")
-    return Ops(period, first, tuple(ops), tuple(init), lead)
+    # the first op is a reset, so the first cycle takes the waiting period if one is set
+    first_period = wait if wait is not None else period
+    if first < first_period / 2:
+        raise OpsError(f"{name}: first_edge_ns ({first:g}) must be >= half the first "
+                       f"cycle's period ({first_period / 2:g})")
+    return Ops(period, first, tuple(ops), tuple(init), wait)
 
 
 def read_ops(path: str | Path) -> Ops:
@@ -276,7 +278,7 @@ def dsrc_text(ops: Ops, source: str = "") -> str:
         "* galram sequencer stimulus: XSPICE d_source vector file",
         f"* from {source}" if source else "* from an ops file",
         f"* period_ns {ops.period_ns:g} first_edge_ns {ops.first_edge_ns:g} "
-        + (f"lead_period_ns {ops.lead_period_ns:g} " if ops.lead_period_ns is not None else "")
+        + (f"wait_period_ns {ops.wait_period_ns:g} " if ops.wait_period_ns is not None else "")
         + f"cycles {len(ops.ops)} end_ns {ops.end_ns:g}",
         "* columns: time_s " + " ".join(COLUMNS),
     ]

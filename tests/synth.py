@@ -66,11 +66,11 @@ class Macro:
 
     def __init__(self, ops: list[str], period_ns: float = 25, first_ns: float = 15,
                  vdd: float = 1.8, lo: float = 0.1, hi: float = 1.75, dt_ns: float = 0.02,
-                 tail_ns: float | None = None, lead_ns: float | None = None):
+                 tail_ns: float | None = None, wait_ns: float | None = None):
         self.ops, self.period, self.first, self.vdd = ops, period_ns, first_ns, vdd
         self.lo, self.hi = lo, hi
-        # cycles before the first W or R take lead_ns, when given
-        self.lead = lead_ns
+        # cycles before the first W or R take wait_ns, when given
+        self.wait = wait_ns
         kinds = [op.split("#")[0].split()[0] for op in ops]
         self.first_access = next((k for k, op in enumerate(kinds) if op in ("W", "R")), len(ops))
         n = len(ops)
@@ -83,15 +83,15 @@ class Macro:
         self.start_word = 0
 
     def period_of(self, k: int) -> float:
-        return self.lead if self.lead is not None and k < self.first_access else self.period
+        return self.wait if self.wait is not None and k < self.first_access else self.period
 
     def edge(self, k: int) -> float:
         return (self.first + sum(self.period_of(j) for j in range(k))) * NS
 
     def ops_text(self) -> str:
-        lead = [f"lead_period_ns {self.lead:g}"] if self.lead is not None else []
+        wait = [f"wait_period_ns {self.wait:g}"] if self.wait is not None else []
         return "\n".join([f"period_ns {self.period:g}  # clock", f"first_edge_ns {self.first:g}",
-                          *lead, *self.ops]) + "\n"
+                          *wait, *self.ops]) + "\n"
 
     def clk(self) -> np.ndarray:
         steps = []

@@ -25,11 +25,11 @@ def test_clean_run(tmp_path):
 
 
 
-def test_lead_cycles_before_the_first_access(tmp_path):
+def test_waiting_cycles_before_the_first_access(tmp_path):
     # the reset and a wait at 5 ns, then the same accesses at 25 ns; one bit of
     # the read in cycle 6 (1234) is left at its old level
     ops = ["RST", "N"] + OPS[1:]
-    m = Macro(ops, lead_ns=5)
+    m = Macro(ops, wait_ns=5)
     assert m.edge(2) == 25 * NS and m.edge(3) == 50 * NS
     r, f = run(tmp_path, m, "--vdd", "1.8")
     assert r.returncode == 0, r.stderr

@@ -97,10 +97,10 @@ def test_cli_writes_file(tmp_path):
     assert _data_rows(out.read_text()) == TINY_ROWS
 
 
-LEAD = """\
+WAIT = """\
 period_ns 10
 first_edge_ns 5
-lead_period_ns 4    # the reset and the wait before the first access
+wait_period_ns 4    # the reset and the wait before the first access
 RST
 N
 W 3 a5c3
@@ -111,7 +111,7 @@ R 3 a5c3
 # 4 ns, so the edges are at 5, 9, 13 and 23 ns; each cycle's inputs come with the
 # falling edge before it, half of the previous cycle's period earlier (3, 7, 11
 # and 18 ns), and the last falling edge is at 28 ns.
-LEAD_ROWS = [
+WAIT_ROWS = [
     ("0.000000000e+00", _bits(0, 1, 0, 0, 0, 0, 0)),
     ("3.000000000e-09", _bits(0, 0, 0, 0, 0, 0, 0)),
     ("5.000000000e-09", _bits(1, 0, 0, 0, 0, 0, 0)),
@@ -125,26 +125,26 @@ LEAD_ROWS = [
 ]
 
 
-def test_lead_cycles_take_the_lead_period():
-    ops = stimulus.parse_ops(LEAD)
-    assert ops.lead_period_ns == 4 and ops.first_access == 2
+def test_waiting_cycles_take_the_waiting_period():
+    ops = stimulus.parse_ops(WAIT)
+    assert ops.wait_period_ns == 4 and ops.first_access == 2
     assert [ops.period_of(k) for k in range(4)] == [4, 4, 10, 10]
     assert [ops.edge_ns(k) for k in range(4)] == [5, 9, 13, 23]
     assert [ops.input_ns(k) for k in range(4)] == [3, 7, 11, 18]
     assert ops.end_ns == 33
-    assert _data_rows(stimulus.dsrc_text(ops)) == LEAD_ROWS
+    assert _data_rows(stimulus.dsrc_text(ops)) == WAIT_ROWS
 
 
-def test_without_an_access_every_cycle_is_a_lead_cycle():
-    ops = stimulus.parse_ops("period_ns 10\nfirst_edge_ns 5\nlead_period_ns 4\nRST\nN\nN\n")
+def test_without_an_access_every_cycle_is_a_waiting_cycle():
+    ops = stimulus.parse_ops("period_ns 10\nfirst_edge_ns 5\nwait_period_ns 4\nRST\nN\nN\n")
     assert ops.first_access == 3 and ops.end_ns == 17
 
 
 def test_first_edge_is_held_to_half_the_first_cycle():
-    # 3 ns is too early for a 10 ns first cycle, and enough for a 4 ns lead cycle
+    # 3 ns is too early for a 10 ns first cycle, and enough for a 4 ns waiting cycle
     with pytest.raises(stimulus.OpsError):
         stimulus.parse_ops("period_ns 10\nfirst_edge_ns 3\nRST\n")
-    assert stimulus.parse_ops("period_ns 10\nfirst_edge_ns 3\nlead_period_ns 4\nRST\n").edge_ns(1) == 7
+    assert stimulus.parse_ops("period_ns 10\nfirst_edge_ns 3\nwait_period_ns 4\nRST\n").edge_ns(1) == 7
 
 
 GARBLED = {
@@ -166,12 +166,12 @@ GARBLED = {
     "no ops": "period_ns 25\nfirst_edge_ns 15\n# nothing\n",
     "no reset first": "period_ns 25\nfirst_edge_ns 15\nW 3 0000\n",
     "empty": "",
-    "lead period above the period": "period_ns 10\nfirst_edge_ns 15\nlead_period_ns 12\nRST\n",
-    "zero lead period": "period_ns 10\nfirst_edge_ns 15\nlead_period_ns 0\nRST\n",
-    "lead period after an op": "period_ns 10\nfirst_edge_ns 15\nRST\nlead_period_ns 4\n",
-    "lead period twice": "period_ns 10\nfirst_edge_ns 15\nlead_period_ns 4\nlead_period_ns 4\nRST\n",
-    "lead period without a number": "period_ns 10\nfirst_edge_ns 15\nlead_period_ns\nRST\n",
-    "first edge too early for the lead": "period_ns 10\nfirst_edge_ns 1\nlead_period_ns 4\nRST\n",
+    "waiting period above the period": "period_ns 10\nfirst_edge_ns 15\nwait_period_ns 12\nRST\n",
+    "zero waiting period": "period_ns 10\nfirst_edge_ns 15\nwait_period_ns 0\nRST\n",
+    "waiting period after an op": "period_ns 10\nfirst_edge_ns 15\nRST\nwait_period_ns 4\n",
+    "waiting period twice": "period_ns 10\nfirst_edge_ns 15\nwait_period_ns 4\nwait_period_ns 4\nRST\n",
+    "waiting period without a number": "period_ns 10\nfirst_edge_ns 15\nwait_period_ns\nRST\n",
+    "first edge too early for the waiting period": "period_ns 10\nfirst_edge_ns 1\nwait_period_ns 4\nRST\n",
 }
 
 

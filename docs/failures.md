@@ -367,7 +367,7 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | the same circuits again (results, plots and docs changed) | clean clone of a678cc0, SIGNOFF PASS with `make check` at 2,472 s (41.2 minutes), the spec check 2,223 s against 1,952 s, so two runs of the same code differ by about 14 % | `.ci/run` |
 | the same circuits once more (docs changed) | clean clone of 07872ab, SIGNOFF PASS with `make check` at 2,531 s (42.2 minutes), 303 run-minutes kept at eight runs from the first to the 38th minute of the spec check, the pattern 136 (9.9 a run) and the burst 107 (2.6 a run) | `.ci/run` |
 | ngspice's integration method and tolerances (gear, `xtrtol` 10-40, `chgtol`, `abstol`, `itl4`, `rshunt`) against a tight reference (next note) | none ran faster at equal accuracy: the faster ones moved a figure by more than the present setting's own error (the flip margin by up to 0.2 ns, the current by 3 %, and one read failed); the accurate ones took 25-70 % longer | the ss_cold burst of sample 0, decks run by hand |
-| the reset and the wake count ahead of the first access at 5 ns a cycle in the burst, pattern, skew and model decks (`lead_period_ns`), the accesses still at 40 MHz | decks run by hand: the ss_cold burst of sample 0 with the same figures to five digits on 1,361 time points against 1,561, the ss_cold pattern with the same errors and gndh extremes on 6,699 against 6,899, the model's reference on 348 against 548; clean clone of 300d670, SIGNOFF PASS with `make check` at 2,309 s (38.5 minutes), 273 run-minutes, the pattern 132 (9.2 a run), the burst 85 (2.1 a run, 2.0-2.6 at ss_cold), the skew 18; over the mismatch samples the figures moved by the numerical error in "No ngspice setting made the whole macro faster at the same accuracy" (gndh's low at sf_cold from 131.2 to 135.5 mV, the least flip margin from 0.090 to 0.088 ns, the rest by under 0.5 %) | `.ci/run` |
+| the reset and the wake count ahead of the first access at 5 ns a cycle in the burst, pattern, skew and model decks (`wait_period_ns`), the accesses still at 40 MHz | decks run by hand: the ss_cold burst of sample 0 with the same figures to five digits on 1,361 time points against 1,561, the ss_cold pattern with the same errors and gndh extremes on 6,699 against 6,899, the model's reference on 348 against 548; clean clone of 300d670, SIGNOFF PASS with `make check` at 2,309 s (38.5 minutes), 273 run-minutes, the pattern 132 (9.2 a run), the burst 85 (2.1 a run, 2.0-2.6 at ss_cold), the skew 18; over the mismatch samples the figures moved by the numerical error in "No ngspice setting made the whole macro faster at the same accuracy" (gndh's low at sf_cold from 131.2 to 135.5 mV, the least flip margin from 0.090 to 0.088 ns, the rest by under 0.5 %) | `.ci/run` |
 
 | bench | corner | run time (s) |
 |---|---|---|
