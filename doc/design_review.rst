@@ -140,7 +140,7 @@ with the periphery's schematics, unless a line names another run.
        model decks (the same figures to five digits, 13 % fewer time points in
        the burst)
      - ``.ci/run`` time and the README's time table: ``make check`` took 2,188 s
-       (36.5 minutes; 2,472 s and 2,531 s in later runs of the same circuits, a678cc0 and 07872ab, and 2,309 s with the short waiting cycles, 300d670) on 8 cores with eight runs at once, every run within 1.4
+       (36.5 minutes; 2,472 s and 2,531 s in later runs of the same circuits, a678cc0 and 07872ab, and 2,309 s and 2,234 s with the short waiting cycles, 300d670 and 43de503) on 8 cores with eight runs at once, every run within 1.4
        times its bench's median, 2.26 GB a whole-macro run; met against the
        45-minute bound, not the 30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R17

@@ -52,7 +52,7 @@ row's reason is its line in `signoff/pending`. `make results` writes the table
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -99,20 +99,20 @@ Time and memory of each bench's runs in that run:
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
 |---|---|---|---|---|---|---|
-| burst | 40 | 2.1 | 2.8 | 1.33 | 85.1 | 2257 |
-| flow | 1 | 1.3 | 1.3 | 1.00 | 1.3 | not printed by 1 of 1 runs |
+| burst | 40 | 2.1 | 2.7 | 1.33 | 84.5 | 2257 |
+| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.5 | 0.5 | 1.02 | 2.6 | not printed by 5 of 5 runs |
-| model | 5 | 1.3 | 1.5 | 1.18 | 6.5 | not printed by 5 of 5 runs |
-| pattern | 14 | 9.2 | 11.2 | 1.22 | 132.2 | 2258 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.42 | 6.1 | not printed by 60 of 60 runs |
-| seq_smoke | 1 | 0.6 | 0.6 | 1.00 | 0.6 | not printed by 1 of 1 runs |
-| skew | 9 | 1.9 | 2.4 | 1.30 | 18.0 | 2257 |
-| snm | 150 | 0.0 | 0.0 | 1.70 | 2.2 | not printed by 150 of 150 runs |
-| standby | 8 | 0.6 | 0.7 | 1.19 | 5.0 | 2257 |
-| wake | 3 | 2.5 | 2.6 | 1.04 | 7.3 | 2256 |
-| wake_settled | 3 | 1.8 | 2.0 | 1.13 | 5.3 | 2257 |
-| wm | 150 | 0.0 | 0.0 | 1.58 | 2.7 | not printed by 150 of 150 runs |
+| loop | 5 | 0.6 | 0.7 | 1.15 | 3.2 | not printed by 5 of 5 runs |
+| model | 5 | 1.2 | 1.4 | 1.15 | 6.4 | not printed by 5 of 5 runs |
+| pattern | 14 | 8.8 | 9.4 | 1.06 | 121.5 | 2257 |
+| sa_offset | 60 | 0.1 | 0.1 | 1.45 | 6.2 | not printed by 60 of 60 runs |
+| seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
+| skew | 9 | 2.1 | 2.5 | 1.17 | 19.6 | 2256 |
+| snm | 150 | 0.0 | 0.0 | 1.66 | 2.2 | not printed by 150 of 150 runs |
+| standby | 8 | 0.7 | 0.8 | 1.25 | 5.4 | 2257 |
+| wake | 3 | 2.4 | 2.7 | 1.11 | 7.6 | 2257 |
+| wake_settled | 3 | 1.8 | 2.0 | 1.09 | 5.5 | 2256 |
+| wm | 150 | 0.0 | 0.0 | 1.62 | 2.7 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
 ## Array layout
@@ -127,7 +127,7 @@ and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
 <!-- array: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
+From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
 
 | check | status |
 |---|---|

@@ -174,7 +174,7 @@ all on the safe side; gndh's low reads 0.5-1.2 mV low except at sf_cold, where i
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 300d670, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,309 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
+From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|

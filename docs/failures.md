@@ -342,7 +342,7 @@ b4020ae took 72 minutes on 8 cores (572 run-minutes, burst 258 and pattern 240)
 with single runs of up to 25-30 minutes, most of the spread coming from the
 transient's operating point ("Whole-macro operating points fell back to gmin stepping"). The changes and the clean-clone runs
 that judged them are listed below. The last runs meet the 45-minute bound with
-2.8 to 8.5 minutes to spare (6.5 in the last) and misses the 30-minute aim and the 1.5-minute burst, which
+2.8 to 8.5 minutes to spare (7.8 in the last) and misses the 30-minute aim and the 1.5-minute burst, which
 stay in `signoff/pending` (`ci_time`). A whole-macro run took 1.2-1.3 times as
 long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 2-core machine would need about two hours, CI's hard limit. Nothing else may run beside CI, because eight whole-macro runs hold
@@ -368,6 +368,7 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | the same circuits once more (docs changed) | clean clone of 07872ab, SIGNOFF PASS with `make check` at 2,531 s (42.2 minutes), 303 run-minutes kept at eight runs from the first to the 38th minute of the spec check, the pattern 136 (9.9 a run) and the burst 107 (2.6 a run) | `.ci/run` |
 | ngspice's integration method and tolerances (gear, `xtrtol` 10-40, `chgtol`, `abstol`, `itl4`, `rshunt`) against a tight reference (next note) | none ran faster at equal accuracy: the faster ones moved a figure by more than the present setting's own error (the flip margin by up to 0.2 ns, the current by 3 %, and one read failed); the accurate ones took 25-70 % longer | the ss_cold burst of sample 0, decks run by hand |
 | the reset and the wake count ahead of the first access at 5 ns a cycle in the burst, pattern, skew and model decks (`wait_period_ns`), the accesses still at 40 MHz | decks run by hand: the ss_cold burst of sample 0 with the same figures to five digits on 1,361 time points against 1,561, the ss_cold pattern with the same errors and gndh extremes on 6,699 against 6,899, the model's reference on 348 against 548; clean clone of 300d670, SIGNOFF PASS with `make check` at 2,309 s (38.5 minutes), 273 run-minutes, the pattern 132 (9.2 a run), the burst 85 (2.1 a run, 2.0-2.6 at ss_cold), the skew 18; over the mismatch samples the figures moved by the numerical error in "No ngspice setting made the whole macro faster at the same accuracy" (gndh's low at sf_cold from 131.2 to 135.5 mV, the least flip margin from 0.090 to 0.088 ns, the rest by under 0.5 %) | `.ci/run` |
+| the same decks again (the ops key renamed, docs changed) | clean clone of 43de503, SIGNOFF PASS with `make check` at 2,234 s (37.2 minutes), 265 run-minutes, the burst at ss_cold 2.0-2.4 minutes a run, every figure as in the run of 300d670 | `.ci/run` |
 
 | bench | corner | run time (s) |
 |---|---|---|
