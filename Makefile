@@ -1,6 +1,13 @@
 # galram build. Everything built goes under build/.
 
 PYTHON  ?= python3
+
+# A whole-macro ngspice run holds 2.3 GB of kit model copies and walks them on
+# every iteration. glibc backs its heap with transparent huge pages when asked,
+# which cut an ss_cold burst from 240 to 219 s on the same time points (fewer TLB
+# misses); the figures are bit for bit the same. Where the kernel gives no huge
+# pages the setting does nothing.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 NGSPICE ?= ngspice
 # ngspice's script that runs Verilator and links a d_cosim shared library.
 VLNGGEN ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen
@@ -14,7 +21,7 @@ SEQ_COSIM := $(COSIM_DIR)/galram_seq_cosim.so
 OPS  := $(wildcard tests/cases/*.ops)
 DSRC := $(patsubst tests/cases/%.ops,$(STIM_DIR)/%.dsrc,$(OPS))
 
-.PHONY: all cosim stim tables layout layout-png test sim flow check signoff pending results plots cross-wires crossings crossings-small margin model sweeps clean
+.PHONY: all cosim stim tables layout layout-png test sim flow check signoff pending results plots cross-wires crossings crossings-small margin rail model sweeps clean
 
 # Everything the benches need, built from source.
 all: cosim stim tables layout
@@ -45,20 +52,26 @@ $(STIM_DIR)/%.dsrc: tests/cases/%.ops galram/stimulus.py
 tables:
 	$(PYTHON) -m galram.tables
 
-# The array's layout (gdstk), read by signoff/galram_array.toml.
-LAYOUT_DIR := build/layout
-layout: $(LAYOUT_DIR)/galram_array.gds
+# The drawn leaves (gdstk), one script a leaf: layout/array.py gives
+# galram_array.gds, layout/rowdec.py galram_rowdec.gds and so on. The leaves take
+# the array's pitch from layout/array.py. Read by signoff/galram_<leaf>.toml and
+# signoff/galram.toml.
+LAYOUT_DIR     := build/layout
+LAYOUT_SCRIPTS := $(filter-out layout/png.py,$(wildcard layout/*.py))
+LAYOUT_GDS     := $(patsubst layout/%.py,$(LAYOUT_DIR)/galram_%.gds,$(LAYOUT_SCRIPTS))
+layout: $(LAYOUT_GDS)
 
-$(LAYOUT_DIR)/galram_array.gds: layout/array.py
+$(LAYOUT_DIR)/galram_%.gds: layout/%.py layout/array.py
 	mkdir -p $(LAYOUT_DIR)
-	$(PYTHON) layout/array.py $@
+	$(PYTHON) layout/$*.py $@
 
-# docs/array.png and docs/cell.png from the GDS, and the area table of docs/layout.md
-# (needs matplotlib, outside CI).
+# docs/array.png, docs/cell.png and a plot of each periphery leaf from the GDS, and
+# the area table of docs/layout.md (needs matplotlib, outside CI).
 layout-png: layout
 	$(PYTHON) layout/png.py $(LAYOUT_DIR)/galram_array.gds docs
 
-test:
+# The tests; the device-count test extracts each drawn leaf, so the layout comes first.
+test: layout
 	$(PYTHON) -m pytest -q tests
 
 # The whole macro's pattern at typical, on transistors: what it wrote and read,
@@ -77,9 +90,23 @@ flow:
 # The tests, then signoff on each configuration in signoff/ (the locked limits
 # files are included by them, not run alone), then the pending list.
 CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+# The drawn leaves' configurations are short and mostly single-threaded (DRC,
+# LVS, extraction, a few seconds a run), so they run beside the macro's, one core
+# each, and fill the cores its last long runs leave idle; their output follows
+# the macro's.
+LEAF_CONFIGS := $(filter-out signoff/galram.toml,$(CONFIGS))
 check: all test
-	@status=0; for c in $(CONFIGS); do \
-	    echo "== signoff run $$c"; MAKEFLAGS= MFLAGS= signoff run $$c || status=1; \
+	@status=0; mkdir -p build/signoff; \
+	for c in $(LEAF_CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff/$$n.rc; \
+	    ( MAKEFLAGS= MFLAGS= signoff run $$c -j 1 > build/signoff/$$n.log 2>&1; \
+	      echo $$? > build/signoff/$$n.rc ) & \
+	done; \
+	echo "== signoff run signoff/galram.toml"; \
+	MAKEFLAGS= MFLAGS= signoff run signoff/galram.toml || status=1; \
+	wait; \
+	for c in $(LEAF_CONFIGS); do n=$$(basename $$c .toml); \
+	    echo "== signoff run $$c (beside the macro's, one core)"; cat build/signoff/$$n.log; \
+	    test "$$(cat build/signoff/$$n.rc 2>/dev/null)" = 0 || status=1; \
 	done; $(MAKE) --no-print-directory pending; exit $$status
 
 signoff: all
@@ -90,13 +117,18 @@ pending:
 	@cat signoff/pending
 
 # The README's and the datasheet's tables of results from the last `make check`
-# (build/signoff/galram, or RUN_DIR): RUN names the run, e.g.
-# make results RUN=".ci/run on a clean clone, 2026-12-25".
+# (build/signoff/galram, or RUN_DIR): RUN names the run, CHECK_SECONDS is make
+# check's time from its log and CROWDING how much faster a whole-macro run is two
+# at a time than eight at a time on that host, e.g.
+# make results RUN=".ci/run on a clean clone, 2026-12-25" CHECK_SECONDS=2234 CROWDING=1.2
 RUN     ?= make check, $(shell date -u +%Y-%m-%d)
 RUN_DIR ?= build/signoff/galram
-ARRAY_DIR ?= $(dir $(RUN_DIR))galram_array
+LEAF_DIRS ?= $(patsubst signoff/%.toml,$(dir $(RUN_DIR))%,$(filter-out signoff/galram.toml,$(CONFIGS)))
 results:
-	$(PYTHON) -m galram.results $(RUN_DIR) --array $(ARRAY_DIR) --run "$(RUN)"
+	@test -n "$(CHECK_SECONDS)" -a -n "$(CROWDING)" \
+	    || { echo "error: set CHECK_SECONDS and CROWDING" >&2; exit 1; }
+	$(PYTHON) -m galram.results $(RUN_DIR) --run "$(RUN)" $(addprefix --leaf ,$(LEAF_DIRS)) \
+	    $(addprefix --also ,$(LEAF_DIRS)) --check-seconds $(CHECK_SECONDS) --crowding $(CROWDING)
 
 # The datasheet's curves (docs/*.png) from the same run folder and from the last
 # `make sweeps`; every input must be there.
@@ -105,7 +137,8 @@ plots:
 
 # Each block's shortest bench once at the crossings of process, supply and
 # temperature, outside CI: two configurations in crossings/, one for each end of
-# the capacitance (the MIM by the corner, the wire loads by crossings/wires.py).
+# the capacitance (the MIM by the corner, the generator's wire loads by
+# crossings/wires.py; the drawn leaves come from their extractions).
 # docs/crossings.md records the results. The small benches' mismatch rows keep
 # their samples; the whole-macro benches run one nominal run a corner. Logs and
 # tables go to build/crossings/BENCH-END/.
@@ -113,7 +146,7 @@ CROSS_ENDS    := low high
 CROSS_low     := ss_hv_cold,fs_lv_cold
 CROSS_high    := ff_lv_hot,sf_hv_hot
 CROSS_JOBS    ?= 2
-CROSS_SMALL   := loop wm snm sa_offset
+CROSS_SMALL   := loop wm snm
 CROSS_MACRO   := burst seq_smoke
 
 cross-wires:
@@ -138,13 +171,32 @@ crossings: cosim stim cross-wires
 	@status=0; for b in $(CROSS_SMALL) $(CROSS_MACRO); do \
 	    $(call cross_bench,low); $(call cross_bench,high); done; exit $$status
 
-# The burst with the periphery's estimated wire loads x 1.5 and the array from its
-# extraction, outside CI: the margin left in the GNDH window (docs/crossings.md).
+# The burst with the generator's estimated wire loads x 1.5 and every other leaf
+# from its extraction, outside CI: the margin left in the GNDH window.
 MARGIN_CORNERS ?= ff_hot,sf_cold
 margin: cosim stim
 	$(PYTHON) crossings/wires.py 1.5 build/crossings/wires_x1.5
 	signoff sim crossings/galram_margin.toml burst --corner $(MARGIN_CORNERS) --samples 0 \
 	    -j 2 --out build/crossings/burst-margin
+
+# The array with its resistance extracted (array_parasitics = rc), outside CI: the
+# burst at ff_hot and sf_cold beside the same burst on the capacitance-only array.
+# The rc runs are several times slower than the burst bench's time-out, so
+# signoff sim only prepares their folders there and galram/rail.py runs each deck
+# to its end by hand, with gndh at the pull-down source farthest from the pin
+# written beside the pin's; the burst's own figures then come from its post.
+RAIL_CORNERS ?= ff_hot sf_cold
+BURST_POST = $(shell sed -n 's/^post = "\(python3 -m galram.burst .*\)"$$/\1/p' signoff/galram.toml)
+rail: cosim stim
+	signoff sim signoff/galram.toml burst --corner $(subst $(space),$(comma),$(RAIL_CORNERS)) \
+	    --samples 0 -j 2 --out build/rail/c
+	-signoff sim signoff/galram.toml burst --corner $(subst $(space),$(comma),$(RAIL_CORNERS)) \
+	    --samples 0 -j 2 -D array_parasitics=rc --out build/rail/rc
+	@for c in $(RAIL_CORNERS); do d=build/rail/rc/spec/burst/$$c; \
+	    echo "== $$c: the rc burst run by hand, gndh at the farthest pull-down source"; \
+	    $(PYTHON) -m galram.rail $$d tests/cases/burst.ops build/rail/rc/spice || exit 1; \
+	    export SIGNOFF_DIR=$$d SIGNOFF_VDD=$$(sed -n "s/^\.param vdd=//p" $$d/run.sp | head -n 1); \
+	    sh -c "$(BURST_POST)" || exit 1; done
 
 # The sequencer's self-checking bench around the model, and its reset test, in
 # Icarus: prints failures and reset_unknowns (signoff's logic bench runs this).

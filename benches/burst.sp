@@ -90,6 +90,9 @@ save v(xdut.bl15) v(xdut.blb15) v(xdut.xarray.xr15_xc15_q) v(xdut.xarray.xr15_xc
 * point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 340n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 * galram.burst: access_ns (clk to the last q bit at 50 %, worst read),
 * gndh_min_mv and gndh_max_mv from the first access, iavg_ua over whole cycles
 wrdata burst.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh) i(vvdd)

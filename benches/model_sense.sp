@@ -40,20 +40,20 @@ cq1 q1 0 20f
 vinit_rail init_rail 0 {vdd}
 vinit_release init_release 0 pwl(0 1 10p 1 20p 0)
 .model init_switch sw vt=0.5 vh=0 ron=1 roff=1e15
-sinit0 xsa.xs0.holdb init_rail init_release 0 init_switch
-sinit1 xsa.xs1.hold init_rail init_release 0 init_switch
+sinit0 xsa.xs0_holdb init_rail init_release 0 init_switch
+sinit1 xsa.xs1_hold init_rail init_release 0 init_switch
 
 .csparam vhalf={vdd/2}
 .csparam vmc={v_m}
 
 .control
-save v(rbl) v(sae) v(xsa.xs0.holdb) v(xsa.xs1.holdb) v(q0) v(q1)
+save v(rbl) v(sae) v(xsa.xs0_holdb) v(xsa.xs1_holdb) v(q0) v(q1)
 tran 10p 16n 0 100p
 meas tran t_vm when v(rbl)=$&vmc fall=1
 meas tran t_sae when v(sae)=$&vhalf rise=1
-meas tran t_hold_set when v(xsa.xs0.holdb)=$&vhalf fall=1
+meas tran t_hold_set when v(xsa.xs0_holdb)=$&vhalf fall=1
 meas tran t_q_rise when v(q0)=$&vhalf rise=1
-meas tran t_hold_reset when v(xsa.xs1.holdb)=$&vhalf rise=1
+meas tran t_hold_reset when v(xsa.xs1_holdb)=$&vhalf rise=1
 meas tran t_q_fall when v(q1)=$&vhalf fall=1
 * t_rt rbl through V_M to sae, t_sa sae to holdb at vdd/2, t_out holdb to q
 let t_rt_ns = (t_sae - t_vm) * 1e9

@@ -75,6 +75,9 @@ optran 1 1 1 0 10u 0
 * 0.46 ns step over a wordline's rise at sf_cold flipped an idle SA's output
 * keeper, which no device drives there. At 0.5 ns the run holds at no extra cost.
 tran 0.5n 1640n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 * galram.pattern: errors, bits_checked, q_changes_in_writes and q_margin_mv
 * (smallest |q - vdd/2| at a strobe)
 wrdata pattern.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)

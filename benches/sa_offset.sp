@@ -21,11 +21,11 @@ cwire line vss 10f
 
 vvdd vdd 0 {vdd}
 
-* sae from a kit buffer, about the timer's last stage, with 70 um of wire
+* sae from a kit buffer, about the timer's last stage; the sae line along the
+* amplifiers is the block's own
 vsaein saein 0 pulse(0 {vdd} {tsae} 0.2n 0.2n 10n 20n)
 rsaein saein saebuf 1k
 xsaedrv saebuf 0 0 vdd vdd sae sky130_fd_sc_hd__buf_8
-csae sae 0 14f
 
 xsa sae
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
@@ -182,8 +182,26 @@ repeat $&steps
   * slowly at the cold corners (its nodes sit near both thresholds), and its
   * sign is settled long before q moves. A 4 ns strobe gave the same offsets.
   let last = length(time) - 1
+  * each latch by its full name, which signoff renames on the extraction
+  let latch = vector(16)
+  let latch[0] = v(xsa.xs0.sn)[last] - v(xsa.xs0.snb)[last]
+  let latch[1] = v(xsa.xs1.sn)[last] - v(xsa.xs1.snb)[last]
+  let latch[2] = v(xsa.xs2.sn)[last] - v(xsa.xs2.snb)[last]
+  let latch[3] = v(xsa.xs3.sn)[last] - v(xsa.xs3.snb)[last]
+  let latch[4] = v(xsa.xs4.sn)[last] - v(xsa.xs4.snb)[last]
+  let latch[5] = v(xsa.xs5.sn)[last] - v(xsa.xs5.snb)[last]
+  let latch[6] = v(xsa.xs6.sn)[last] - v(xsa.xs6.snb)[last]
+  let latch[7] = v(xsa.xs7.sn)[last] - v(xsa.xs7.snb)[last]
+  let latch[8] = v(xsa.xs8.sn)[last] - v(xsa.xs8.snb)[last]
+  let latch[9] = v(xsa.xs9.sn)[last] - v(xsa.xs9.snb)[last]
+  let latch[10] = v(xsa.xs10.sn)[last] - v(xsa.xs10.snb)[last]
+  let latch[11] = v(xsa.xs11.sn)[last] - v(xsa.xs11.snb)[last]
+  let latch[12] = v(xsa.xs12.sn)[last] - v(xsa.xs12.snb)[last]
+  let latch[13] = v(xsa.xs13.sn)[last] - v(xsa.xs13.snb)[last]
+  let latch[14] = v(xsa.xs14.sn)[last] - v(xsa.xs14.snb)[last]
+  let latch[15] = v(xsa.xs15.sn)[last] - v(xsa.xs15.snb)[last]
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let diff = v(xsa.xs{$c}.sn)[last] - v(xsa.xs{$c}.snb)[last]
+    let diff = latch[$c]
     if abs(diff) lt half
       let unresolved[$c] = unresolved[$c] + 1
     end

@@ -56,6 +56,9 @@ save v(clk) v(pre_n) v(wl_en) v(wen) v(ren) v(ready) v(a0) v(a1) v(a2) v(a3) v(d
 * Cap the step at 0.5 ns and let the XSPICE events and bridge edges set their
 * own breakpoints. A 20 ps step took 6 min at tt with the idle array.
 tran 0.5n 515n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 * galram.seqcheck: wrong_cycles, t_clk_wl_en_ns (clk to wl_en at the pin,
 * t_seq + 1 kOhm x 10 fF), t_out_min_ns and t_out_max_ns over every output edge
 wrdata seq_smoke.txt v(clk) v(pre_n) v(wl_en) v(wen) v(ren) v(ready) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)

@@ -77,6 +77,9 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 315n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 let t_late_ad_ns = late_ad*1e9
 let t_late_wen_ns = late_wen*1e9
 let t_late_en_ns = late_en*1e9

@@ -74,6 +74,9 @@ optran 1 1 1 0 10u 0
 * A 1 ns step cap is enough, as only the clock switches. A 1 us run at 0.5 ns
 * gave the same current to 1 nA (ff_hot).
 tran 0.5n 540n 0 1n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 * istby_ua from vdda (array and generator) and gndh_stby_mv over the last 200 ns
 meas tran ia avg i(vvdda) from=340n to=540n
 meas tran gndh_v avg v(xdut.gndh) from=340n to=540n

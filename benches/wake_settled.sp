@@ -73,6 +73,9 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 * point stops the run instead of going on from an unsettled state.
 optran 1 1 1 0 10u 0
 tran 0.5n 412.5n
+* where the run's time went: parse and expand, operating point, transient
+rusage trantime
+rusage
 * galram.pattern: errors, bits_checked, q_changes_in_writes, q_margin_mv, and
 * gndh_min_mv and gndh_max_mv from the first access
 wrdata wake_settled.txt v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xdut.gndh)

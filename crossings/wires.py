@@ -14,8 +14,9 @@ import re
 import sys
 from pathlib import Path
 
-# The array is drawn and comes from its extraction, so it is not scaled.
-LEAVES = ["galram_rowdec", "galram_colio", "galram_sa", "galram_rtimer", "galram_gndh"]
+# The array and the periphery are drawn and come from their extractions, so only
+# the generator's estimated wire loads are scaled.
+LEAVES = ["galram_gndh"]
 CAP = re.compile(r"^(c\S+\s+\S+\s+\S+\s+)([0-9.]+)f(\s*)$", re.IGNORECASE)
 
 

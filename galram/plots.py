@@ -27,7 +27,7 @@ import numpy as np
 
 from galram.cycles import load_ops
 from galram.model import parse_figures
-from galram.results import EXTRACTED_ARRAY, array_extracted
+from galram.results import array_extracted, mixed_netlist
 from galram.wave import MeasurementError, read_wrdata, require_time, run_cli
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -178,8 +178,8 @@ def bench_source(folder: Path, rows: list[str], corner: str) -> str:
     found = source_of(read_records(folder.parent / "values.csv"), rows, corner)
     if found is None:
         found = netlist_kinds(folder.parent.parent / "netlists")
-    if found in ("schematic", "configured") and array_extracted(folder):
-        return EXTRACTED_ARRAY
+    if found in ("schematic", "configured") and (words := mixed_netlist(folder)):
+        return words
     return found
 
 

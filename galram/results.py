@@ -45,8 +45,8 @@ BEGIN = "<!-- results: begin -->"
 END = "<!-- results: end -->"
 SHEET_BEGIN = "<!-- datasheet: begin -->"
 SHEET_END = "<!-- datasheet: end -->"
-ARRAY_BEGIN = "<!-- array: begin -->"
-ARRAY_END = "<!-- array: end -->"
+LEAVES_BEGIN = "<!-- leaves: begin -->"
+LEAVES_END = "<!-- leaves: end -->"
 # what values.csv calls "configured" (a command bench) is the logic as it runs there
 COMMAND_SOURCES = {"logic": "RTL", "flow": "gates"}
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
@@ -149,23 +149,53 @@ def load_netlists(path: Path) -> dict[str, set[str]]:
     return out
 
 
-EXTRACTED_ARRAY = "extracted array, schematic periphery"
+LEAVES = ["array", "rowdec", "colio", "sa", "rtimer", "gndh"]
+SUBCKT = re.compile(r"^\.subckt\s+galram_(\w+)\s", re.MULTILINE | re.IGNORECASE)
+MAGIC = re.compile(r"^\* galram_(\w+), extracted by Magic", re.MULTILINE)
+
+
+def _names(words: list[str]) -> str:
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def leaf_netlists(bench_dir: Path) -> tuple[set[str], set[str]]:
+    """(leaves present, leaves extracted) over a bench's runs (BENCH/RUN/cells.spice)."""
+    present: set[str] = set()
+    drawn: set[str] = set()
+    for path in sorted(bench_dir.glob("*/cells.spice")):
+        text = path.read_text(errors="replace")
+        present |= {m for m in SUBCKT.findall(text) if m in LEAVES}
+        drawn |= {m for m in MAGIC.findall(text) if m in LEAVES}
+    return present, drawn
+
+
+def mixed_netlist(bench_dir: Path) -> str | None:
+    """Which of the macro's leaves a bench simulated extracted and which as schematics,
+    or None where it simulated none extracted."""
+    present, drawn = leaf_netlists(bench_dir)
+    if not drawn:
+        return None
+    rest = [leaf for leaf in LEAVES if leaf in present - drawn]
+    text = "extracted " + _names([leaf for leaf in LEAVES if leaf in drawn])
+    return text + (f", schematic {_names(rest)}" if rest else "")
 
 
 def array_extracted(bench_dir: Path) -> bool:
-    """Whether a bench's runs (BENCH/RUN/cells.spice) simulated the array's extraction."""
-    return any("extracted by Magic" in p.read_text(errors="replace")
-               for p in sorted(bench_dir.glob("*/cells.spice")))
+    """Whether a bench's runs simulated the array's extraction."""
+    return "array" in leaf_netlists(bench_dir)[1]
 
 
-def extracted_benches(signoff_dir: Path) -> set[str]:
-    """Benches whose runs simulated the array's extraction."""
-    return {d.name for d in sorted((signoff_dir / "spec").iterdir())
-            if d.is_dir() and array_extracted(d)}
+def extracted_benches(signoff_dir: Path) -> dict[str, str]:
+    """bench -> its mixed netlist, for the benches whose runs simulated an extraction."""
+    out = {}
+    for d in sorted((signoff_dir / "spec").iterdir()):
+        if d.is_dir() and (words := mixed_netlist(d)):
+            out[d.name] = words
+    return out
 
 
 def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
-           extracted: set[str] | None = None) -> str:
+           extracted: dict[str, str] | None = None) -> str:
     """Where a row's figure comes from: schematic, extracted, model, RTL or gates."""
     bench = benches.get(name, "")
     if bench == "model":
@@ -173,7 +203,7 @@ def source(name: str, netlists: dict[str, set[str]], benches: dict[str, str],
     words = sorted(w for w in netlists.get(name, set()) if w)
     if bench in (extracted or set()) and words in (["schematic"], ["configured"]):
         # signoff calls a netlist schematic while any block in it is one
-        return EXTRACTED_ARRAY
+        return (extracted or {})[bench]
     if words == ["configured"]:
         return COMMAND_SOURCES.get(bench, "configured")
     return ", ".join(words)
@@ -213,15 +243,34 @@ def results_table(rows, values, pending: dict[str, str],
     return head + "\n".join(lines) + "\n"
 
 
+def least(corners: dict[str, list[float]]) -> tuple[float, str]:
+    """The smallest figure over the corners, and its corner (the first of equals)."""
+    found = [(v, c) for c in CORNERS for v in corners.get(c, [])]
+    if not found:
+        raise ResultsError("no figures to take the least of")
+    return min(found, key=lambda pair: pair[0])
+
+
 def datasheet_table(rows, pending: dict[str, str], names: dict[str, str],
-                    sources: dict[str, str]) -> str:
-    """Every row with its worst figure, where it was found, its limit, source and status."""
+                    sources: dict[str, str], values=None) -> str:
+    """Every row with its worst figure, where it was found, its limit, source and status.
+
+    A row with no limit has no worst, and signoff's table then names one corner's
+    figure; the datasheet gives the least over the corners instead (for a row over
+    samples, the least mean - 3 sigma), so that it reads beside a floor's worst.
+    """
     lines = ["| row | figure | unit | where | limit | source | status |",
              "|---|---|---|---|---|---|---|"]
     for r in rows:
         name = names.get(r["Row"], r["Row"])
         status = r["Status"] + (" (pending)" if name in pending else "")
-        lines.append(f"| `{name}` | {r['Worst']} | {r['Unit']} | {r['Where']} | {r['Limit']} | "
+        figure, where = r["Worst"], r["Where"]
+        if r["Limit"] == "no limit" and (values or {}).get(name):
+            value, corner = least(values[name])
+            samples = where.partition(",")[2].strip()
+            figure = f"{value:.5g}"
+            where = f"{corner}, the least over the corners" + (f" ({samples})" if samples else "")
+        lines.append(f"| `{name}` | {figure} | {r['Unit']} | {where} | {r['Limit']} | "
                      f"{sources.get(name, '')} | {status} |")
     return "\n".join(lines) + "\n"
 
@@ -254,25 +303,71 @@ def created(path: Path) -> float:
     return t
 
 
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+TRANSIENT = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)", re.MULTILINE)
+ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+
+
+def phases(text: str) -> tuple[float, float, float] | None:
+    """(parse and expand, operating point, transient) in seconds, from the rusage
+    lines a deck prints after its transient, or None where it printed none."""
+    found = [pattern.findall(text) for pattern in (ANALYSIS, TRANSIENT, ELAPSED)]
+    if not all(found):
+        return None
+    analysis, transient, elapsed = (float(f[-1]) for f in found)
+    if not 0 <= transient <= analysis <= elapsed:
+        raise ResultsError(f"run times out of order: transient {transient} s, analysis "
+                           f"{analysis} s, elapsed {elapsed} s")
+    return elapsed - analysis, analysis - transient, transient
+
+
+def run_logs(bench: Path) -> list[Path]:
+    """Each run's log (a deck's run.log, a command bench's command.log)."""
+    logs = []
+    for run in sorted(p for p in bench.iterdir() if p.is_dir()):
+        for name in ("run.log", "command.log"):
+            if (run / name).exists():
+                logs.append(run / name)
+                break
+    return logs
+
+
+def run_minutes(log: Path) -> float:
+    return (log.stat().st_mtime - created(log)) / 60
+
+
+def all_run_minutes(signoff_dirs: list[Path]) -> float:
+    """Run-minutes of every bench run of these folders, the faults' reruns included."""
+    total = 0.0
+    for folder in signoff_dirs:
+        for spec in [folder / "spec", *sorted(folder.glob("faults/*/run/spec"))]:
+            if spec.is_dir():
+                total += sum(run_minutes(log) for bench in sorted(spec.iterdir())
+                             if bench.is_dir() for log in run_logs(bench))
+    return total
+
+
 def bench_times(signoff_dir: Path) -> str:
-    """Runs, median, longest and summed run time, and peak memory of each bench."""
+    """Runs, median, longest and summed run time, peak memory, and the median run's
+    split into parse and expand, operating point and transient, for each bench."""
     spec = signoff_dir / "spec"
     if not spec.is_dir():
         raise ResultsError(f"no folder {spec}")
     lines = []
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        minutes, peaks = [], []
-        for run in sorted(p for p in bench.iterdir() if p.is_dir()):
-            # a deck's run writes run.log, a command bench's run command.log
-            log = run / "run.log"
-            if not log.exists():
-                log = run / "command.log"
-            if not log.exists():
-                continue
-            minutes.append((log.stat().st_mtime - created(log)) / 60)
-            found = PEAK.findall(log.read_text(errors="replace"))
+        minutes, peaks, split = [], [], []
+        for log in run_logs(bench):
+            minutes.append(run_minutes(log))
+            text = log.read_text(errors="replace")
+            found = PEAK.findall(text)
             if found:
                 peaks.append(int(found[-1]))
+            try:
+                parts = phases(text)
+            except ResultsError as e:
+                raise ResultsError(f"{log}: {e}") from e
+            if parts:
+                split.append(parts)
         if not minutes:
             continue
         median = statistics.median(minutes)
@@ -281,39 +376,78 @@ def bench_times(signoff_dir: Path) -> str:
             memory = f"{max(peaks)}"
         else:
             memory = f"not printed by {len(minutes) - len(peaks)} of {len(minutes)} runs"
+        if len(split) == len(minutes):
+            times = " | ".join(f"{statistics.median(p[k] for p in split):.0f}" for k in range(3))
+        else:
+            times = " | ".join(["not printed"] * 3)
         lines.append(f"| {bench.name} | {len(minutes)} | {median:.1f} | {max(minutes):.1f} | "
-                     f"{ratio} | {sum(minutes):.1f} | {memory} |")
+                     f"{ratio} | {sum(minutes):.1f} | {memory} | {times} |")
     if not lines:
         raise ResultsError(f"no bench runs under {spec}")
     return ("| bench | runs | median run, min | longest run, min | longest / median "
-            "| run-minutes, summed | peak memory of a run, MB |\n"
-            "|---|---|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
+            "| run-minutes, summed | peak memory of a run, MB | parse and expand, s "
+            "| operating point, s | transient, s |\n"
+            "|---|---|---|---|---|---|---|---|---|---|\n" + "\n".join(lines) + "\n")
 
 
-def array_block(array_dir: Path, run: str) -> str:
-    """The array configuration's verdict, checks, figures and rows, as signoff wrote them."""
-    path = array_dir / "report.json"
+def two_core_estimate(signoff_dirs: list[Path], check_seconds: float, cores: int,
+                      crowding: float) -> str:
+    """make check's time on 2 cores from a run on `cores` cores.
+
+    The run-minutes R of every bench run (faults' reruns too) were spent `cores` at
+    a time, so the steps that ran alone took the rest of the wall time, T - R /
+    cores (imperfect packing of the last runs counts there too). On 2 cores a run
+    is `crowding` times faster than with `cores` of them sharing the machine, so
+    the estimate is T - R / cores + R / (2 crowding).
+    """
+    if check_seconds <= 0 or cores < 2 or crowding < 1:
+        raise ResultsError(f"no estimate from {check_seconds} s on {cores} cores "
+                           f"at a crowding of {crowding}")
+    total = check_seconds / 60
+    work = all_run_minutes(signoff_dirs)
+    serial = total - work / cores
+    if serial < 0:
+        raise ResultsError(f"{work:.0f} run-minutes cannot fit in {total:.1f} minutes "
+                           f"on {cores} cores")
+    estimate = serial + work / (2 * crowding)
+    return (f"make check took {total:.1f} minutes on {cores} cores for {work:.0f} "
+            f"run-minutes over {len(signoff_dirs)} configurations, so the steps that "
+            f"ran alone took {serial:.1f} minutes. A run is {crowding:.2f} times faster "
+            f"with 2 at once than with {cores}, so 2 cores would take about "
+            f"{serial:.1f} + {work:.0f} / 2 / {crowding:.2f} = **{estimate:.0f} minutes**.\n")
+
+
+def leaf_block(leaf_dir: Path) -> str:
+    """One drawn leaf's configuration: its verdict, checks, figures and rows, as
+    signoff wrote them (report.json and spec/table.md)."""
+    path = leaf_dir / "report.json"
     try:
         report = json.loads(path.read_text())
-        verdict, checks, figures = report["verdict"], report["checks"], report["figures"]
-        statuses = [(name, check["status"]) for name, check in checks.items()]
+        name, verdict, checks, figures = (report["name"], report["verdict"], report["checks"],
+                                          report["figures"])
+        statuses = [(check, entry["status"]) for check, entry in checks.items()]
     except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
-        raise ResultsError(f"{path}: no verdict, checks and figures: {e}") from e
-    table = array_dir / "spec" / "table.md"
+        raise ResultsError(f"{path}: no name, verdict, checks and figures: {e}") from e
+    table = leaf_dir / "spec" / "table.md"
     try:
         rows = table.read_text().strip()
     except OSError as e:
         raise ResultsError(f"cannot read {table}: {e}") from e
     if not rows.startswith("| Row |"):
         raise ResultsError(f"{table}: no table of rows")
-    lines = [f"{ARRAY_BEGIN}", "<!-- written by `python3 -m galram.results`; do not edit -->", "",
-             f"From {run}: `signoff run signoff/galram_array.toml` ended in {verdict} "
+    lines = [f"#### {name}", "", f"`signoff run signoff/{name}.toml` ended in {verdict} "
              "(report.json).", "", "| check | status |", "|---|---|"]
-    lines += [f"| {name} | {status} |" for name, status in statuses]
+    lines += [f"| {check} | {status} |" for check, status in statuses]
     lines += ["", "| figure | value |", "|---|---|"]
-    lines += [f"| {name} | {value:.6g} |" for name, value in sorted(figures.items())]
-    lines += ["", rows, ARRAY_END]
-    return "\n".join(lines)
+    lines += [f"| {figure} | {value:.6g} |" for figure, value in sorted(figures.items())]
+    return "\n".join(lines + ["", rows])
+
+
+def leaves_block(leaf_dirs: list[Path], run: str) -> str:
+    """Every drawn leaf's block between the leaves markers."""
+    body = "\n\n".join(leaf_block(d) for d in leaf_dirs)
+    return (f"{LEAVES_BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->\n\n"
+            f"From {run}.\n\n{body}\n{LEAVES_END}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -324,7 +458,18 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--readme", type=Path, default=Path("README.md"))
     ap.add_argument("--config", type=Path, default=Path("signoff/galram.toml"))
     ap.add_argument("--datasheet", type=Path, default=Path("docs/datasheet.md"))
-    ap.add_argument("--array", type=Path, help="the array configuration's run folder")
+    ap.add_argument("--leaf", type=Path, action="append", default=[],
+                    help="a drawn leaf's configuration run folder (galram_array, ...)")
+    ap.add_argument("--layout-doc", type=Path, default=Path("docs/layout.md"))
+    ap.add_argument("--also", type=Path, action="append", default=[],
+                    help="another configuration's run folder of the same make check, "
+                         "whose runs count toward the 2-core estimate")
+    ap.add_argument("--check-seconds", type=float, required=True,
+                    help="make check's wall time in that run (the CI log's last line)")
+    ap.add_argument("--cores", type=int, default=8, help="the cores that run had")
+    ap.add_argument("--crowding", type=float, required=True,
+                    help="how many times faster a whole-macro run is with 2 at once than "
+                         "with --cores at once, measured on the same host")
     a = ap.parse_args(argv)
     try:
         rows = load_table(a.signoff_dir / "spec" / "table.md")
@@ -339,20 +484,27 @@ def main(argv: list[str] | None = None) -> int:
                 f"From {a.run}. Limit and status are signoff's own (spec/table.md); the "
                 "corner columns hold the figures it wrote for each row (spec/values.csv).\n\n"
                 + results_table(rows, values, pending, names, sources)
-                + "\nTime and memory of each bench's runs in that run:\n\n"
-                + bench_times(a.signoff_dir) + END)
+                + "\nTime and memory of each bench's runs in that run (the three last "
+                "columns from the median run's own rusage lines):\n\n"
+                + bench_times(a.signoff_dir) + "\n"
+                + two_core_estimate([a.signoff_dir, *a.also], a.check_seconds, a.cores,
+                                    a.crowding) + END)
         sheet = (f"{SHEET_BEGIN}\n<!-- written by `python3 -m galram.results`; do not edit -->"
                  f"\n\nFrom {a.run}. Figure, place, limit and status are signoff's own "
                  "(spec/table.md), the source is the netlist of the row's runs "
                  "(spec/values.csv, and each run's cells.spice for the array).\n\n"
-                 + datasheet_table(rows, pending, names, sources) + SHEET_END)
+                 + datasheet_table(rows, pending, names, sources, values) + SHEET_END)
         readme = between(a.readme, BEGIN, END, body)
-        if a.array is not None:
-            block = array_block(a.array, a.run)
-            readme = between_text(readme, a.readme, ARRAY_BEGIN, ARRAY_END, block)
+        layout_doc = None
+        if a.leaf:
+            block = leaves_block(a.leaf, a.run)
+            readme = between_text(readme, a.readme, LEAVES_BEGIN, LEAVES_END, block)
+            layout_doc = between(a.layout_doc, LEAVES_BEGIN, LEAVES_END, block)
         datasheet = between(a.datasheet, SHEET_BEGIN, SHEET_END, sheet)
         a.readme.write_text(readme)
         a.datasheet.write_text(datasheet)
+        if layout_doc is not None:
+            a.layout_doc.write_text(layout_doc)
     except ResultsError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

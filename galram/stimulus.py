@@ -305,7 +305,7 @@ def ic_text(ops: Ops, source: str = "") -> str:
                          "init_rail init_release 0 init_switch")
     lines.append("* each sense amplifier's output keeper: holdb high, so q starts at 0")
     for bit in range(N_BITS):
-        lines.append(f"sinit_sa{bit} xdut.xsa.xs{bit}.holdb init_rail init_release 0 init_switch")
+        lines.append(f"sinit_sa{bit} xdut.xsa.xs{bit}_holdb init_rail init_release 0 init_switch")
     return "\n".join(lines) + "\n"
 
 

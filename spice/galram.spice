@@ -23,6 +23,10 @@ xsa sae
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vss galram_sa
 xrtimer rbl ren done sae vdd vss galram_rtimer
+* The leaves abut, so their extractions carry every wire but the strap that
+* takes done from the column periphery's left end up to the decoder's pin,
+* about 12 um of met2.
+cdone_strap done vss 3f
 * gndh is an inner net, probed as xdut.gndh in the benches
 xgndh gndh vref ibias stby vdda vss galram_gndh
 .ends galram

@@ -57,24 +57,23 @@ xwd2 blb gblb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=
 * precharge control
 * pch_on = NOR2(pre_n, wle), so precharge never fights an open wordline even
 * when pre_n falls before wl_en at the pins, and turns off as soon as pre_n
-* rises. The inverters taper up to pchb, about 50 fF of gate and 15 fF of wire.
+* rises. The inverters taper up to pchb, about 50 fF of gate and the line
+* along the 17 slices.
 xpn pre_n wle pch_on vdd vss cio_nor2
 xp1 pch_on p1 vdd vss cio_inv wn=0.42 wp=0.84
 xp2 p1 p2 vdd vss cio_inv wn=1.0 wp=2.0
 xp3 p2 pchb vdd vss cio_inv wn=2.5 wp=5.0
-cpchb pchb vss 15f
 * rbl precharge, the same pfet as a bitline's
 xprbl rbl pchb vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * write enable
 * The drivers turn on only once pchb is seen off on the line itself and wle has
 * risen (address and data settled). done releases them, so the written bitline
 * floats and the cells stop drawing current out of gndh. The wgob line carries
-* 32 NOR2 inputs, about 100 fF, plus 15 fF of wire.
+* 32 NOR2 inputs, about 100 fF, and its wire along the slices.
 xdn done doneb vdd vss cio_inv
 xwn wen wle pchb doneb w1 vdd vss cio_nand4
 xw2 w1 w2 vdd vss cio_inv wn=0.84 wp=1.68
 xw3 w2 wgob vdd vss cio_inv wn=3.0 wp=6.0
-cwgob wgob vss 15f
 * columns
 xc0 pchb wgob d0 bl0 blb0 vdd vdda vss cio_col
 xc1 pchb wgob d1 bl1 blb1 vdd vdda vss cio_col

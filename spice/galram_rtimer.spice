@@ -20,15 +20,13 @@ xnb m b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xi1 rbl dm vdd vss rt_inv wn=0.42 wp=0.84
 * done, two stages tapering 1 : 3 : 10
 * done follows dm and drives 17 wordline NOR2 gates (about 8 fF each), the colio
-* inverter and 40 um of wire, about 140 fF. The last stage gives an edge of about
-* 0.1 ns into it at tt.
+* inverter and the wire to them, about 140 fF. The last stage gives an edge of
+* about 0.1 ns into it at tt.
 xd1 dm d1 vdd vss rt_inv wn=1.2 wp=2.4
 xd2 d1 done vdd vss rt_inv wn=4.0 wp=8.0
-cdone done vss 8f
 * sae = done & ren, taken from dm so that the SAs are not a gate behind done.
-* sae drives 16 SAs (about 8 fF each) and 70 um of wire (14 fF), and its last
-* stage gives an edge of about 0.1 ns into them at tt.
+* sae drives 16 SAs (about 8 fF each) and their 84 um line, and its last stage
+* gives an edge of about 0.1 ns into them at tt.
 xsn dm ren saeb vdd vss rt_nand2 wn=1.68 wp=1.68
 xs1 saeb sae vdd vss rt_inv wn=4.0 wp=8.0
-csae sae vss 14f
 .ends galram_rtimer

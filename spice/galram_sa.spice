@@ -30,11 +30,12 @@ xbn2 nr sn  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * sae sits at the foot, so in a write (ns or nr high, sae low) a stack only
 * shares its inner node with the keeper and q changes only on a read. The 1.68
 * set stack overcomes the keeper's strong pfet xkp1, the 0.84 reset stack its
-* weak one.
-xsn holdb ns sx  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xsf sx    sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xrn hold  nr rx  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xrf rx    sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* weak one. The inner nodes sx and rx are bare diffusion 0.25 um long between
+* the two gates, which keeps the charge they take from the keeper small.
+xsn holdb ns sx  vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.21 pd=3.94 ps=1.93
+xsf sx    sae vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.21 as=0.487 pd=1.93 ps=3.94
+xrn hold  nr rx  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.105 pd=2.26 ps=1.09
+xrf rx    sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.105 as=0.244 pd=1.09 ps=2.26
 
 * keeper: holds q between reads. A set drives q through holdb directly; a reset
 * reaches holdb through xkp1, so xkp1 is 0.84/0.15 to keep q's fall as fast as

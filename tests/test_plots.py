@@ -211,6 +211,9 @@ def test_a_bench_run_on_the_extracted_array_says_so(tmp_path):
         "row,where,value,unit,netlist\naccess_time,tt,2.9,ns,schematic\n")
     (spec / "tt" / "cells.spice").write_text("* galram_rowdec\n")
     assert plots.bench_source(spec, ["access_time"], "tt") == "schematic"
-    (spec / "tt" / "cells.spice").write_text("* galram_array, extracted by Magic\n")
+    (spec / "tt" / "cells.spice").write_text(
+        "* galram_array, extracted by Magic\n.subckt galram_array a\n.ends\n"
+        "* galram_sa, extracted by Magic\n.subckt galram_sa a\n.ends\n"
+        ".subckt galram_gndh a\n.ends\n")
     assert plots.bench_source(spec, ["access_time"], "tt") == \
-        "extracted array, schematic periphery"
+        "extracted array and sa, schematic gndh"

@@ -5,8 +5,8 @@ import os
 import pytest
 
 import galram.results
-from galram.results import (ARRAY_BEGIN, ARRAY_END, BEGIN, END, SHEET_BEGIN, SHEET_END,
-                            ResultsError, created, main)
+from galram.results import (BEGIN, END, LEAVES_BEGIN, LEAVES_END, SHEET_BEGIN, SHEET_END,
+                            ResultsError, created, main, phases, two_core_estimate)
 
 BORN = 1_000_000.0   # every run's log created then (the file system's own creation
                      # time is not read here: not every file system keeps one)
@@ -41,7 +41,7 @@ def setup(tmp_path, values, runs=(("b", "tt", 60.0, 2400),), table=TABLE):
         os.utime(d / "run.log", (BORN + seconds, BORN + seconds))
     return ["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
             "--datasheet", str(tmp_path / "datasheet.md"), str(tmp_path / "run"),
-            "--run", "CI, today"]
+            "--run", "CI, today", "--check-seconds", "600", "--crowding", "1.25"]
 
 
 def row(text, name):
@@ -86,7 +86,7 @@ def test_a_command_bench_is_timed_from_its_command_log(tmp_path):
     os.utime(d / "command.log", (BORN + 120.0, BORN + 120.0))
     assert main(["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
                  "--datasheet", str(tmp_path / "datasheet.md"), str(tmp_path / "run"),
-                 "--run", "CI, today"]) == 0
+                 "--run", "CI, today", "--check-seconds", "600", "--crowding", "1.25"]) == 0
     assert "| model | 1 | 2.0 | 2.0 | 1.00 | 2.0 | not printed by 1 of 1 runs |" in \
         (tmp_path / "README.md").read_text()
 
@@ -172,6 +172,24 @@ def test_the_datasheet_table_comes_from_the_same_run(tmp_path):
     assert "From CI, today." in (tmp_path / "README.md").read_text()
 
 
+@pytest.mark.parametrize("first, second", [((475.2, 819.8), (164.1, 511.1)),
+                                            ((164.1, 511.1), (475.2, 819.8))])
+def test_a_row_with_no_limit_gives_its_least_over_the_corners(tmp_path, first, second):
+    # signoff names one corner's figure for a row with no limit (tt here); the
+    # datasheet gives the least mean - 3 sigma and its corner, in either order
+    table = TABLE + ("| free | no limit | 475.2 | mV | tt, 3sigma of 30 samples | 164.1 | 819.8 "
+                     "| measured on the schematic (stretch) |\n")
+    values = VALUES + "".join(f'free,"{corner}, 3sigma of 30 samples",{v},mV,schematic\n'
+                              for corner, pair in (("tt", first), ("fs_hot", second))
+                              for v in pair)
+    assert main(setup(tmp_path, values, table=table)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    corner = "fs_hot" if second[0] < first[0] else "tt"
+    assert row(text, "free") == (f"| `free` | 164.1 | mV | {corner}, the least over the corners "
+                                 "(3sigma of 30 samples) | no limit | schematic | "
+                                 "measured on the schematic (stretch) |")
+
+
 def test_the_source_is_the_netlist_the_model_or_the_logic(tmp_path):
     (tmp_path / "config.toml").write_text(
         '[[spec]]\nname = "hi"\nfigure = "model.access_error_pct"\n'
@@ -208,39 +226,50 @@ ARRAY_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Statu
 """
 
 
-def array_run(tmp_path, report):
-    folder = tmp_path / "array"
+def leaf_run(tmp_path, name, report):
+    folder = tmp_path / name
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "table.md").write_text(ARRAY_TABLE)
     (folder / "report.json").write_text(report)
-    readme = tmp_path / "README.md"
-    readme.write_text(readme.read_text() + f"\n{ARRAY_BEGIN}\nold array\n{ARRAY_END}\n")
-    return ["--array", str(folder)]
+    return ["--leaf", str(folder)]
 
 
-REPORT = ('{"verdict": "PASS", "figures": {"galram_array.area_um2": 2553.617}, '
+def with_markers(tmp_path):
+    for doc in ("README.md", "layout.md"):
+        path = tmp_path / doc
+        text = path.read_text() if path.exists() else "# layout\n"
+        path.write_text(text + f"\n{LEAVES_BEGIN}\nold leaves\n{LEAVES_END}\n")
+    return ["--layout-doc", str(tmp_path / "layout.md")]
+
+
+REPORT = ('{"name": "galram_array", "verdict": "PASS", '
+          '"figures": {"galram_array.area_um2": 2553.617}, '
           '"checks": {"drc": {"status": "pass"}, "lvs": {"status": "fail"}}}')
 
 
-def test_the_array_block_copies_signoffs_verdict_checks_and_rows(tmp_path):
-    args = setup(tmp_path, VALUES)
-    args += array_run(tmp_path, REPORT)
+def test_the_leaves_block_copies_signoffs_verdict_checks_and_rows(tmp_path):
+    args = setup(tmp_path, VALUES) + with_markers(tmp_path)
+    args += leaf_run(tmp_path, "array", REPORT)
+    args += leaf_run(tmp_path, "sa", REPORT.replace("galram_array", "galram_sa"))
     assert main(args) == 0
-    text = (tmp_path / "README.md").read_text()
-    assert "ended in PASS" in text and "old array" not in text
-    assert "| drc | pass |" in text and "| lvs | fail |" in text
-    assert "| galram_array.area_um2 | 2553.62 |" in text
-    assert "| leak | at most 4.5 | 4.2674 |" in text
-    assert text.index("| drc |") < text.index("| lvs |")
+    for doc in ("README.md", "layout.md"):
+        text = (tmp_path / doc).read_text()
+        assert "`signoff run signoff/galram_array.toml` ended in PASS" in text
+        assert "old leaves" not in text and "From CI, today." in text
+        assert "| drc | pass |" in text and "| lvs | fail |" in text
+        assert "| galram_array.area_um2 | 2553.62 |" in text
+        assert "| leak | at most 4.5 | 4.2674 |" in text
+        assert text.index("#### galram_array") < text.index("#### galram_sa")
 
 
 @pytest.mark.parametrize("report", ["{}", "not json", '{"verdict": "PASS", "figures": {}, "checks": []}'])
-def test_a_garbled_array_report_fails_and_writes_nothing(tmp_path, capsys, report):
-    args = setup(tmp_path, VALUES)
-    args += array_run(tmp_path, report)
+def test_a_garbled_leaf_report_fails_and_writes_nothing(tmp_path, capsys, report):
+    args = setup(tmp_path, VALUES) + with_markers(tmp_path)
+    args += leaf_run(tmp_path, "array", report)
     assert main(args) == 1
     assert "report.json" in capsys.readouterr().err
-    assert "old array" in (tmp_path / "README.md").read_text()
+    assert "old leaves" in (tmp_path / "README.md").read_text()
+    assert "old leaves" in (tmp_path / "layout.md").read_text()
 
 
 def test_a_bench_run_on_the_extracted_array_says_so(tmp_path):
@@ -251,11 +280,76 @@ def test_a_bench_run_on_the_extracted_array_says_so(tmp_path):
                                          ("wm", "tt_sample_1", 5.0, 300)))
     args += ["--config", str(tmp_path / "config.toml")]
     spec = tmp_path / "run" / "spec"
-    (spec / "burst" / "tt_sample_1" / "cells.spice").write_text("* galram_array, extracted by Magic\n")
+    (spec / "burst" / "tt_sample_1" / "cells.spice").write_text(
+        "* galram_array, extracted by Magic\n.subckt galram_array a\n.ends\n"
+        ".subckt galram_rowdec a\n.ends\n.subckt galram_gndh a\n.ends\n"
+        ".subckt galram_colio a\n.ends\n")
     (spec / "wm" / "tt_sample_1" / "cells.spice").write_text("* galram_cell\n")
     assert main(args) == 0
     readme = (tmp_path / "README.md").read_text()
     sheet = (tmp_path / "datasheet.md").read_text()
-    assert row(readme, "hi").endswith("| met on the schematic | extracted array, schematic periphery |")
+    assert row(readme, "hi").endswith("| met on the schematic | extracted array, schematic rowdec, "
+                                      "colio and gndh |")
     assert row(readme, "lo").endswith("| missed on the schematic | schematic |")
-    assert "| extracted array, schematic periphery | met on the schematic |" in row(sheet, "hi")
+    assert ("| extracted array, schematic rowdec, colio and gndh | met on the schematic |"
+            in row(sheet, "hi"))
+
+
+RUSAGE = """Total analysis time (seconds) = 180.5
+Transient analysis time = 175.1
+Total elapsed time (seconds) = 219.0
+"""
+
+
+def test_a_runs_time_splits_into_parse_operating_point_and_transient():
+    parse, op, tran = phases("stuff\n" + RUSAGE)
+    assert (round(parse, 1), round(op, 1), round(tran, 1)) == (38.5, 5.4, 175.1)
+    assert phases("no rusage here\n") is None
+    with pytest.raises(ResultsError, match="out of order"):
+        phases(RUSAGE.replace("175.1", "190.0"))
+
+
+def test_the_bench_table_gives_the_median_runs_split(tmp_path):
+    runs = (("b", "tt", 60.0, 2400), ("b", "ss_cold", 120.0, 2300))
+    setup(tmp_path, VALUES, runs=runs)
+    for corner, text in (("tt", RUSAGE), ("ss_cold", RUSAGE.replace("219.0", "239.0"))):
+        log = tmp_path / "run" / "spec" / "b" / corner / "run.log"
+        seconds = 60.0 if corner == "tt" else 120.0
+        log.write_text(log.read_text() + text)
+        os.utime(log, (BORN + seconds, BORN + seconds))
+    assert main(setup_args(tmp_path)) == 0
+    # medians: parse and expand (38.5, 58.5) -> 48.5, operating point 5.4, transient 175.1
+    assert "| b | 2 | 1.5 | 2.0 | 1.33 | 3.0 | 2400 | 48 | 5 | 175 |" in \
+        (tmp_path / "README.md").read_text()
+
+
+def setup_args(tmp_path):
+    return ["--pending", str(tmp_path / "pending"), "--readme", str(tmp_path / "README.md"),
+            "--datasheet", str(tmp_path / "datasheet.md"), str(tmp_path / "run"),
+            "--run", "CI, today", "--check-seconds", "600", "--crowding", "1.25"]
+
+
+def test_the_two_core_estimate_counts_every_configurations_runs(tmp_path):
+    # 8 run-minutes here and 16 in a leaf's folder, 4 of them a fault's rerun: 24 in
+    # all; 30 minutes on 8 cores leave 27 alone; 27 + 24 / 2 / 1.5 = 35
+    setup(tmp_path, VALUES, runs=(("b", "tt", 480.0, 2400),))
+    leaf = tmp_path / "leaf"
+    for sub, seconds in (("spec/x/tt", 720.0), ("faults/f/run/spec/x/tt", 240.0)):
+        (leaf / sub).mkdir(parents=True)
+        (leaf / sub / "run.log").write_text("done\n")
+        os.utime(leaf / sub / "run.log", (BORN + seconds, BORN + seconds))
+    text = two_core_estimate([tmp_path / "run", leaf], 1800, 8, 1.5)
+    assert "24 run-minutes over 2 configurations" in text
+    assert "27.0 + 24 / 2 / 1.50 = **35 minutes**" in text
+    # the same with the folders in the other order
+    assert "**35 minutes**" in two_core_estimate([leaf, tmp_path / "run"], 1800, 8, 1.5)
+
+
+@pytest.mark.parametrize("seconds, cores, crowding, message", [
+    (0, 8, 1.2, "no estimate"), (1800, 1, 1.2, "no estimate"), (1800, 8, 0.5, "no estimate"),
+    (60, 8, 1.2, "cannot fit"),
+])
+def test_an_impossible_two_core_estimate_fails(tmp_path, seconds, cores, crowding, message):
+    setup(tmp_path, VALUES, runs=(("b", "tt", 4800.0, 2400),))
+    with pytest.raises(ResultsError, match=message):
+        two_core_estimate([tmp_path / "run"], seconds, cores, crowding)

@@ -235,7 +235,7 @@ def test_init_words_and_held_nodes():
         f"xdut.xarray.xr{w}_xc{b}" for w in range(16) for b in range(16)}
     # and every sense amplifier's output keeper, q at 0 (holdb high)
     assert [n for n in held if n.startswith("xdut.xsa.")] == [
-        f"xdut.xsa.xs{bit}.holdb" for bit in range(16)]
+        f"xdut.xsa.xs{bit}_holdb" for bit in range(16)]
     assert len(held) == 16 * 16 + 16
     # gndh only a starting guess for the operating point; no .ic anywhere
     assert ".nodeset v(xdut.gndh)=0.15" in text
@@ -273,3 +273,4 @@ def test_held_nodes_go_to_the_rail_and_are_released():
 def test_init_garbled_fails(bad):
     with pytest.raises(stimulus.OpsError):
         stimulus.parse_ops(bad)
+

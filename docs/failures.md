@@ -595,3 +595,66 @@ against 6), with the array's schematic, and with KLU at a 0.5 ns step cap in
 place of 1 ns, which took no longer. The pattern now runs at a 0.5 ns cap, as
 the burst does (`signoff sim` of a copy of the pattern deck with the amplifier's
 inner nodes saved, at sf_cold).
+
+### The periphery drawn
+
+The next notes came from drawing the decoder, the column periphery, the sense
+amplifiers and the timer at the array's pitch (`layout/rowdec.py`, `colio.py`,
+`sa.py`, `rtimer.py`) and signing each off alone (`signoff/galram_<leaf>.toml`).
+
+**The decoder missed its share of the access budget by half.** Into a wordline
+with the array's extracted load, `wl_en` at the pin to the selected wordline took
+2.59 ns at ss_cold on the schematic against the 1.7 ns that the access budget
+gives address, enable and wordline. Most of it was the skew stage: two
+long-channel inverters whose pfets slow 2.2 times from tt to ss_cold (1.19 ns
+there). The stage is now one slow falling edge, a 0.42/1.4 nfet with a short
+pfet that resets it at once, followed by a 0.84/2.52 inverter; an nfet of long
+channel slows only 1.5 times from tt to ss_cold, so the stage still covers more
+than 0.4 ns of late address at every skew corner (the skew rows, 0 bits at tt,
+ss_cold and sf_cold on the extracted decoder). The wordline driver's series pfets
+went from 3 to 4.5 um, the row NAND2's nfets to 1.26 um and the buffers of the
+input, predecode and enable paths up one size. The first extraction then read
+1.75 ns, because the drawn wled, pa and pb lines carry 8-11 fF each; the nfet's
+channel went to 1.4 um with a larger second inverter, and the row now reads
+1.635 ns at ss_cold on the extraction (`rowdec_delay`).
+
+**The sense enable line carries five times its estimate.** The drawn `sae` runs
+84 um along the sixteen slices and extracts at 69 fF against the 14 fF the
+schematic assumed, so its 10-90 % edge at ss_cold is 0.51 ns and sae to q went
+from 0.43 to 0.51 ns (rising) and 0.44 to 0.56 ns (falling) at sf_cold. The
+timer's row (`rtimer_delay`, rbl to sae at ss_cold) reads 0.765 ns on the
+extraction against 0.650 ns on the schematic, inside its 1.2 ns share.
+
+**Magic's rules that KLayout's deck let pass.** A poly contact wants 0.235 um to
+p-diffusion, not the generic 0.19 um (293 markers in the column periphery); tap
+contacts want 0.12 um of tap beyond them; tap implants of one type may not meet
+diagonally 0.31 um apart; NPC on neighbouring pads needs its own spacing; and a
+latch's substrate strip between two full-width n-wells counts as untapped
+(LU.2), because Magic's tap reach does not cross an n-well. Each was mended in
+the script that drew it (the rows re-spaced, taps inset, substrate taps at the
+sense amplifier's slice sides). KLayout also found contacts off the 5 nm grid in
+the decoder, whose coordinates are now snapped.
+
+**Supply contacts joined only through li.** LVS of the column periphery found two
+supply contacts open where a tap's li strip ended early, and the vdda and vss
+contacts reached their rails through 2 um of li, which a capacitance-only
+extraction hides. The strips now run their full length and the contacts are
+strapped on met1.
+
+**The offset bench's columns lost their names.** `benches/sa_offset.sp` named
+each column's latch nets inside a control loop (`xs{$c}`), which signoff does not
+map onto the extraction's flat names, so the bench broke on the drawn sense
+amplifiers. It now names each latch net explicitly. The same rename
+(`xs5.holdb` becomes `xs5_holdb`) applies to the macro's initial-state switches
+and the model's sense deck; a test now checks that every node the initial state
+holds is a net of the leaf's extraction.
+
+**The keeper was never short of margin.** The new `sa_keeper` bench runs a read
+and then writes with `sae` low through all sixteen columns, with the bitlines
+driven as a write drives them. At sf_cold the stacks never open in a write (ns
+and nr stay under 15 mV), and the keeper's margin to its trip is 416-497 mV on
+the schematic and 447-492 mV on the extraction over 8 samples; the deepest write
+dip, 44 mV on `hold` at fs_hot on the extraction, leaves 553 mV. The flip seen in
+the first pattern on the extracted array was therefore a numerical event of one
+long time step, not a weak keeper. The stacks' inner nodes are now drawn as bare
+0.25 um diffusion between the two gates, which cuts the charge they can take.

@@ -1,4 +1,15 @@
-# Array layout
+# Layout
+
+Every leaf but the GNDH generator is drawn, each by a short gdstk script in
+`layout/` and each signed off alone by `signoff/galram_<leaf>.toml`. The leaves
+are drawn in one frame, the array's, at its pitch, so that they abut with no wire
+between them: the decoder's wordlines meet the array's on its left edge, and the
+bitlines run straight down through the column periphery into the sense
+amplifiers. Every whole-macro bench runs on their extractions (capacitance only).
+The top-level assembly (`layout/galram.py`, with DRC and LVS of the whole macro)
+is not drawn yet; it stands in `signoff/pending`.
+
+## The array
 
 The bitcell array is drawn by `layout/array.py` with gdstk, under the kit's ordinary
 logic rules (no SRAM core rules or markers). `make layout` writes
@@ -8,7 +19,7 @@ logic rules (no SRAM core rules or markers). `make layout` writes
 
 ![array](array.png)
 
-## The cell
+### The cell
 
 The cell is 5.24 x 1.45 um. All gates run along the wordline, so the pass gates,
 pull-downs and pull-ups share one orientation, and the two halves are mirror images
@@ -33,7 +44,7 @@ line and contacted in the middle of every cell.
 | met2 | bl and blb (vertical), gndh landing pads |
 | met3 | gndh rail on every shared top edge, 1.23 um wide; gndh straps (vertical) |
 
-## The array
+### Rows, columns and edges
 
 Row 0 lies next to the column periphery at the bottom and column 0 next to the row
 decoder at the left. The dummy row is placed above row 15 and the replica column to
@@ -58,7 +69,7 @@ the right of column 15, at the far end of the wordlines.
 - vdd is on met1 rails along the shared top edges and on the top edge row's rail, vss
   on met1 in both edge rows; met2 straps at both sides tie each set together.
 
-## Ports
+### Ports
 
 Every port is labelled on metal in the top cell, on the array's edge.
 
@@ -69,7 +80,7 @@ Every port is labelled on metal in the top cell, on the array's edge.
 | vdd, vss | met2 (left straps) | bottom |
 | gndh | met3 (left strap) | bottom |
 
-## Results
+### Results
 
 From `signoff run -j 2 signoff/galram_array.toml` (SIGNOFF PASS), on the extracted
 array:
@@ -101,7 +112,7 @@ dual-port macros with their periphery, ours the array alone.
 | sky130_sram_2kbyte_1rw1r_32x512_8 (whole macro, LEF) | 284538 | 16384 | 17.37 |
 | sram_1rw1r_32_256_8_sky130 (whole macro, LEF) | 167999 | 8192 | 20.51 |
 
-## GNDH drop
+### GNDH drop
 
 These are hand estimates from the kit's sheet and contact resistances (Magic's
 extraction section), with 0.2 mA a cell at the start of a read (the pass gate's
@@ -119,7 +130,7 @@ sees them.
   pull-down. An extraction with resistance (`parasitics = "rc"`) would show it in the
   benches.
 
-## What LVS sees
+### What LVS sees
 
 LVS cannot see bl and blb swapped within one column: the cell is symmetric, so the
 swap is the same circuit as naming q and qb the other way round. The planted layout
@@ -128,3 +139,100 @@ between rwl and vss down one row instead, which LVS reports as one gate missing 
 rwl. The dummy and replica cells are interchangeable in the match, so their inner nets
 keep Magic's names (`net_...`), while every storage cell keeps `xrR_xcC_q` and
 `xrR_xcC_qb`.
+
+## The periphery
+
+Each script takes the pitch, the layer numbers and its drawing helpers from
+`layout/array.py`, so a re-sized cell redraws the periphery with it. Each draws
+every device of its schematic as one gate, so the extracted netlists hold exactly
+the schematic's devices (`tests/test_netcount.py` checks this for every drawn
+leaf): array 1,728, decoder 268, column periphery 297, sense amplifiers 336,
+timer 12. `make layout-png` draws each leaf with its pins.
+
+| leaf | script | size (um) | area (um2) | place in the macro's frame |
+|---|---|---|---|---|
+| `galram_rowdec` | `layout/rowdec.py` | 19.25 x 48.95 | 942 | left of the array, x -22.25 to -3.0 |
+| `galram_colio` | `layout/colio.py` | 94.70 x 12.20 | 1,155 | under the array, y -13.2 to -1.0 |
+| `galram_sa` | `layout/sa.py` | 83.60 x 17.26 | 1,443 | under the column periphery, columns 0-15 |
+| `galram_rtimer` | `layout/rtimer.py` | 7.90 x 17.26 | 136 | beside the sense amplifiers, under the replica column |
+
+The sense amplifiers and the timer are drawn with their top edge at y = 0 of their
+own frame; the top places both at the column periphery's bottom edge.
+
+### Row decoder
+
+One driver a row, gates along the row, and rows mirrored in pairs like the array's,
+so vdd, vss and `done` contacts are shared by two rows and each wordline leaves on
+met1 at exactly the array's wordline track. The predecode lines run up the rows on
+met2. The input buffers, predecoders and the enable chain sit in four cell rows
+below the array's bottom edge, beside the column periphery.
+
+![rowdec](rowdec.png)
+
+| pin | layer | edge |
+|---|---|---|
+| wl0-wl15, rwl | met1 | right (x = -3.0), on the array's wordline tracks |
+| wle, done | met1 | right, below the array (wle on the column periphery's wle line) |
+| a0-a3, wl_en | met3 | bottom |
+| vdd, vss | met2 | bottom |
+
+### Column periphery
+
+One slice a column, 5.24 um wide, with the bl and blb halves mirrored so that the
+precharge, the keepers and the write drivers load both lines alike. Neighbouring
+slices share the vdda precharge source and the vss driver source on their common
+edge. The precharge and keeper pfets sit in a vdda n-well, the logic's pfets in vdd
+n-wells. The rbl precharge sits in the replica column's slot and the shared control
+(the pchb and wgob tapers, the NOR2 and NAND4) to its right. pchb, wle and wgob run
+along the slices on met1, and `done` runs from the timer's pin along the bottom to
+the left edge for the decoder.
+
+![colio](colio.png)
+
+| pin | layer | edge |
+|---|---|---|
+| bl0-15, blb0-15, rbl | met2 | top and bottom, at the array's bitline x |
+| d0-d15 | met3 | bottom, at each column's centre |
+| done | met2 | bottom, x = 87.40 (the timer's pin); also met1 on the left edge |
+| wle | met1 | left |
+| wen, pre_n | met2 | bottom, right of the replica slot |
+| vdda, vss | met2 | top to bottom, continuing the array's left straps |
+| vdd | met2 | bottom |
+
+The drawn bl carries 2.75 fF of wiring and blb 3.05 fF, about 1.5 % of a line's
+load: the two keeper cross-couplings run beside different neighbours.
+
+### Sense amplifiers and timer
+
+One amplifier a column. The latch is the matched part, since its offset is
+untrimmed, so the two halves of each slice (isolation pair, latch pair, buffers)
+are drawn as mirror images with equal neighbours; only the gate crossing of the
+latch breaks the symmetry. The stacks' inner nodes are bare 0.25 um diffusion
+between their two gates. `sae` runs along the slices on met1 to the timer, which
+sits under the replica column and takes rbl straight down from the column
+periphery. The amplifiers use no met3, so the top can run each `d` line straight
+down through them.
+
+![sa](sa.png)
+
+![rtimer](rtimer.png)
+
+| leaf | pin | layer | edge |
+|---|---|---|---|
+| galram_sa | bl0-15, blb0-15 | met2 | top, at the array's bitline x |
+| galram_sa | q0-q15 | met2 | bottom |
+| galram_sa | sae | met1 | right (x = 83.84), met to the timer |
+| galram_rtimer | rbl, done | met2 | top (x = 84.73, 87.40) |
+| galram_rtimer | sae | met1 | left |
+| galram_rtimer | ren | met2 | bottom |
+| both | vdd, vss | met2 | bottom |
+
+### Each leaf's own row
+
+Each leaf's configuration runs Magic's and KLayout's DRC, LVS against its
+schematic, its extraction and one row on the leaf alone, at the corner where the
+row binds, bounding the leaf's share of a budget. Figures are from the extracted
+layout.
+
+<!-- leaves: begin -->
+<!-- leaves: end -->
