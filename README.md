@@ -8,7 +8,8 @@ while the write drivers pull a bitline to true GND, so the low storage node is d
 below the cell ground and the cell keeps a strong pull-up for read stability. A
 replica-bitline timer ends every access, latch-type sense amplifiers with PMOS isolation
 read the bitlines, and a clocked SystemVerilog sequencer runs the cycle. The circuits are
-hand-written ngspice subcircuits, one block a file in `spice/`.
+hand-written ngspice subcircuits, one block a file in `spice/`, and every leaf but the
+GNDH generator is drawn at the array's pitch by a short gdstk script in `layout/`.
 
 The GNDH generator keeps gndh in its 110-190 mV window through both mode changes. Its
 current sources all hang on the always-biased `ibias` line and the active ones are
@@ -40,14 +41,17 @@ Every row that `signoff run signoff/galram.toml` judged: the locked rows of
 row's limit and status are signoff's own words from its `spec/table.md`; the corner
 columns hold the figures it wrote for the row (`spec/values.csv`: for a row over
 samples, mean - 3 sigma and mean + 3 sigma, or the sigma, or each sample's figure where
-every sample is judged). The whole-macro rows and the loop run on the extracted array
-(capacitance only) with the periphery's schematics. signoff words their status "on
-the schematic" while any block in the netlist is a schematic, so the last column
-names the netlist, taken from each run's `cells.spice`. `model_agreement` and
+every sample is judged). The whole-macro rows and the loop run on the extractions
+(capacitance only) of the array, the decoder, the column periphery, the sense
+amplifiers and the timer, with the GNDH generator's schematic. signoff words their
+status "on the schematic" while any block in the netlist is a schematic, so the last
+column names the netlist, taken from each run's `cells.spice`. `model_agreement` and
 `model_access` set the real-number model against the same netlists. A pending
 row's reason is its line in `signoff/pending`. `make results` writes the table
 (`python3 -m galram.results`) from the folder that `make check` leaves,
-`build/signoff/galram`.
+`build/signoff/galram`. Below the table, the time of each bench's runs splits the
+median run into parsing and expansion, operating point and transient (the rusage lines
+each whole-macro deck prints), and the 2-core estimate comes from the same run.
 
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
@@ -115,42 +119,22 @@ Time and memory of each bench's runs in that run:
 | wm | 150 | 0.0 | 0.0 | 1.62 | 2.7 | not printed by 150 of 150 runs |
 <!-- results: end -->
 
-## Array layout
+## Layout
 
-The array is drawn by `layout/array.py` (gdstk) under the kit's ordinary logic rules
-and is signed off on its own by `signoff/galram_array.toml`: DRC in Magic and KLayout,
-LVS against `spice/galram_array.spice`, and the idle array's leakage on its extraction
-at ff_hot. The cell is 5.24 x 1.45 um, and the array with its dummy row, replica column
-and edge rows is 94.93 x 26.90 um, or 9.98 um2 a bit (`make layout-png`).
-`docs/layout.md` shows the drawing and sets the area beside the kit's OpenRAM macros.
+The array, the row decoder, the column periphery, the sense amplifiers and the timer
+are drawn under the kit's ordinary logic rules by `layout/array.py`, `rowdec.py`,
+`colio.py`, `sa.py` and `rtimer.py`, at the array's 5.24 x 1.45 um cell pitch, so that
+the leaves abut with no wire between them. Each draws every device of its schematic as
+one gate, so its extraction holds exactly the schematic's devices (a test checks it),
+and each is signed off alone by `signoff/galram_<leaf>.toml`: DRC in Magic and
+KLayout, LVS against its schematic, and one row on the leaf alone that bounds its share
+of a budget. The array with its dummy row, replica column and edge rows is 94.93 x 26.90
+um, or 9.98 um2 a bit. The GNDH generator and the assembled macro are not drawn yet
+(`signoff/pending`). `docs/layout.md` shows each leaf with its pins and sets the
+figures on the estimated wires beside the drawn ones.
 
-<!-- array: begin -->
-<!-- written by `python3 -m galram.results`; do not edit -->
-
-From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores): `signoff run signoff/galram_array.toml` ended in PASS (report.json).
-
-| check | status |
-|---|---|
-| lock | pass |
-| drc | pass |
-| lvs | pass |
-| pex | pass |
-| lef | n/a |
-| spec | pass |
-| rebuilt | n/a |
-| goals | n/a |
-| faults | pass |
-
-| figure | value |
-|---|---|
-| galram_array.area_um2 | 2553.62 |
-| galram_array.wiring_fF | 1117.63 |
-| spec.array_leakage | 4.26738 |
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| supply current of the idle extracted array (dummy row, replica column and edge cells included), wordlines low, bitlines at vdd, gndh at 150 mV, from a settled transient | at most 4.5 | 4.2674 | uA | ff_hot, 3sigma of 8 samples | 3.7533 | 4.2674 | met |
-<!-- array: end -->
+<!-- leaves: begin -->
+<!-- leaves: end -->
 
 ## Setting up and running
 
@@ -163,14 +147,17 @@ On a fresh machine with the tools below, from the project's root:
 and runs `make check`. Other jobs: `make cosim` (the sequencer as a d_cosim library, built
 by Verilator through ngspice's vlnggen), `make stim` (stimulus and initial states from
 `tests/cases/*.ops`), `make tables` (gm/ID and delay tables into `build/tables/`),
-`make test` (the Python tests), `make layout` (the array's GDS from `layout/array.py`
-into `build/layout/`), `make layout-png` (`docs/array.png`, `docs/cell.png` and the area
-table of `docs/layout.md`), `make logic` (the sequencer's self-checking
+`make test` (the Python tests), `make layout` (each leaf's GDS from `layout/<leaf>.py`
+into `build/layout/`), `make layout-png` (`docs/array.png`, `docs/cell.png`, a plot of
+each periphery leaf and the area table of `docs/layout.md`), `make logic` (the sequencer's self-checking
 bench around the model and its reset test, in Icarus), `make pending`, `make results`
-(the table above and the datasheet's, from the last `make check`), `make plots` (the
+(the tables above and the datasheet's, from the last `make check`, with CHECK_SECONDS
+and CROWDING from that run's host), `make plots` (the
 datasheet's curves in `docs/`, from the last `make check` and `make sweeps`), `make crossings` (each block's shortest bench at the crossings of
 supply, temperature and passives that the locked corners leave out, outside CI; results
-in `docs/crossings.md`), `make margin` (the burst with the periphery's wire loads x 1.5), `make flow`
+in `docs/crossings.md`), `make margin` (the burst with the generator's wire loads x 1.5), `make rail` (the burst
+at ff_hot and sf_cold on the array extracted with resistance, and gndh at the farthest
+pull-down source, outside CI), `make flow`
 (the sequencer through the stock OpenROAD flow), `make model CORNER=...` (the model
 bench at one corner), `make sweeps` (write margin and leakage, model beside schematic,
 into `docs/sweeps.md`), `make clean`.
@@ -191,12 +178,12 @@ not signed off.
 | `rtl/` | the sequencer `galram_seq.sv` and its d_cosim wrapper |
 | `model/` | the real-number SystemVerilog model (`galram_model.sv`, its equations in `model/README.md`) and the drivers that time one read and evaluate the sweeps |
 | `tb/` | the sequencer's self-checking testbench around the model (`galram_seq_tb.sv`) and its reset test (`galram_seq_reset_tb.sv`), run by `make logic` |
-| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `sa_offset`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`, `gndh_powerup`, `array_leak` (the array alone); `seq.inc` drives the macro from the sequencer |
-| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's and the datasheet's results, the datasheet's plots |
+| `benches/` | plain ngspice decks: `pattern`, `burst`, `wake`, `wake_settled`, `wm`, `snm`, `standby`, `loop`, `skew`, `seq_smoke`, `gndh_settle`, `gndh_powerup`; each drawn leaf's own: `array_leak`, `rowdec_delay`, `colio_precharge`, `sa_offset`, `sa_keeper`, `rtimer_delay`; `seq.inc` drives the macro from the sequencer |
+| `galram/` | Python: sizing tables, SNM, write margin, the pattern checker, burst figures, stimulus, the README's and the datasheet's results, the datasheet's plots, the device count of a netlist, the rail's farthest source |
 | `tests/` | tests of the Python measurements; `tests/cases/` the ops files the benches run; `tests/faults/` the planted faults, as patches |
-| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `galram_array.toml` (the drawn array alone: DRC, LVS, its leakage), `pending` |
-| `layout/` | `array.py` (the array's layout in gdstk) and `png.py` (its plots and area table) |
-| `crossings/` | the two crossing configurations, the wire-load margin configuration (`make margin`) and the script that scales the wire loads |
+| `signoff/` | `galram.limits.toml` (locked, the specification's corners and rows), `galram.toml` (blocks, benches, the project's own rows), `galram_<leaf>.toml` for each drawn leaf alone (DRC, LVS, its own row), `pending` |
+| `layout/` | one gdstk script a drawn leaf (`array.py`, `rowdec.py`, `colio.py`, `sa.py`, `rtimer.py`; the others take the pitch from `array.py`) and `png.py` (their plots and the area table) |
+| `crossings/` | the two crossing configurations, the wire-load margin configuration (`make margin`) and the script that scales the generator's wire loads |
 | `flow/` | the sequencer through the stock OpenROAD flow on sky130hd (`make flow`) |
-| `docs/` | `datasheet.md` (the macro as an integrator meets it, with its curves as PNGs), `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges), `sweeps.md` (write margin and leakage, model beside schematic), `layout.md` (the array's layout) |
+| `docs/` | `datasheet.md` (the macro as an integrator meets it, with its curves as PNGs), `failures.md` (design failures, causes, fixes), `crossings.md` (the blocks at the crossings of the ranges), `sweeps.md` (write margin and leakage, model beside schematic), `layout.md` (the drawn leaves, their pins and their own rows) |
 | `doc/` | `design_review.rst` (the design review's table: every failing case, its fix, and what covers it) |

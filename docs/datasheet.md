@@ -152,9 +152,11 @@ Leakage of the idle array against temperature, model beside transistors.
 The array (16 x 16 cells with a dummy row, a replica column and edge cells, on shared
 `gndh` rails) is drawn by `layout/array.py` under ordinary logic rules. It measures
 94.93 x 26.90 um (2,554 um2, or 9.98 um2 a bit) around a 5.24 x 1.45 um cell, and
-`docs/layout.md` sets it beside the kit's OpenRAM macros. Every whole-macro row is
-simulated on the array's extraction (capacitance only) with the periphery's
-schematics, and the table below names the netlist of each row.
+`docs/layout.md` sets it beside the kit's OpenRAM macros. The row decoder (942 um2),
+the column periphery (1,155 um2), the sense amplifiers (1,443 um2) and the timer
+(136 um2) are drawn at the array's pitch beside and under it. Every whole-macro row is
+simulated on these extractions (capacitance only) with the GNDH generator's
+schematic, and the table below names the netlist of each row.
 
 ![array](array.png) ![cell](cell.png)
 
@@ -166,10 +168,11 @@ mean plus three sigma for a ceiling.
 
 The whole-macro figures come from ngspice's trapezoidal rule at a 0.5 ns step cap.
 Against a reference run at a 0.1 ns cap and tighter tolerances (mismatch sample 0 of
-the burst, decks run by hand at ss_cold, sf_cold, tt and ff_hot), they read the access
-0.05-0.40 ns long, the flip margin 0.03-0.14 ns short and the current 0.3-5.2 uA high,
-all on the safe side; gndh's low reads 0.5-1.2 mV low except at sf_cold, where it reads
-5 mV high (doc/design_review.rst, R31).
+the burst on the drawn leaves, decks run by hand at ss_cold, sf_cold, tt and ff_hot),
+they read the access 0.04-0.17 ns long, the flip margin 0.04-0.11 ns short and the
+current 0.0-5.3 uA high, all on the safe side; gndh's high lies within 0.2 mV of the
+reference, gndh's low reads 1.7 mV high at ss_cold and 0.9 mV high at sf_cold, and the
+split at `sae` lies within 25 mV (doc/design_review.rst, R31).
 
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
