@@ -7,7 +7,12 @@ R20 onward are the project's own cases. Each line gives the failing case, its
 severity, what was done about it, and the test, row or run that covers it with its
 result now. Results come from .ci/run on a clean clone of c1b754d, 2026-12-26
 (SIGNOFF PASS), where the whole-macro rows and the loop ran on the extracted array
-with the periphery's schematics, unless a line names another run.
+with the periphery's schematics, unless a line names another run. R30, R31 and R33
+onward give results from .ci/run on a clean clone of f29d264, 2026-12-27 (SIGNOFF
+PASS on all six configurations), where every whole-macro row ran on the extracted
+array, decoder, column periphery, sense amplifiers and timer with the generator's
+schematic. R32-R35 come from a second review of the plan for the drawn macro and
+the tracked GNDH, and R36 from the signed-off macro's waveforms.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +264,15 @@ with the periphery's schematics, unless a line names another run.
        and ``q5`` changed in a write (pattern, first run on the extraction)
      - high
      - the pattern runs at a 0.5 ns step cap, as the burst does; the same run held
-       with SPARSE and with the schematic array
-     - ``function_*`` rows at every corner on the extraction: 0 bits (met)
+       with SPARSE and with the schematic array. A bench of the sixteen amplifiers
+       through a read and two writes with ``sae`` low (``sa_keeper``) shows the
+       keeper never short of margin, so the flip was numerical; the drawn stacks'
+       inner nodes are bare 0.25 um diffusion. The pattern stays at 0.5 ns: 1 ns
+       gave only 8 % at sf_cold
+     - ``sa_keeper`` (``signoff/galram_sa.toml``, sf_cold, 8 samples, extraction):
+       at least 447 mV to the keeper's trip against a 250 mV floor (met; 416 mV on
+       the schematic); ``function_*`` rows at every corner: 0 bits, in 8 samples
+       and at 1.35 V (met)
    * - R31
      - the whole-macro decks integrate with the trapezoidal rule at a 0.5 ns step
        cap and ``xtrtol=7``; against a reference at a 0.1 ns cap, ``reltol=1e-4``
@@ -285,4 +297,97 @@ with the periphery's schematics, unless a line names another run.
      - reference decks run by hand from the folders of ``signoff sim
        signoff/galram.toml burst --samples 0`` at ss_cold, sf_cold, tt and ff_hot
        and of ``signoff sim signoff/galram.toml model --corner ss_cold`` (not in
-       CI: 2-11 minutes each)
+       CI: 2-11 minutes each). On the drawn leaves (the same check, burst of
+       sample 0, decks from ``signoff sim`` of the drawn macro): access 5.46
+       against 5.29 ns at ss_cold, 5.00/4.83 at sf_cold, 2.64/2.57 at tt,
+       1.95/1.91 at ff_hot; gndh's low 1.7 mV high at ss_cold and 0.9 mV at
+       sf_cold, within 0.4 mV elsewhere; gndh's high within 0.2 mV; the flip
+       margin 0.04-0.11 ns short; the current 0.0-5.3 uA high; the split within
+       25 mV. Device bypass erred by as little on sample 0 but lost the
+       generator's bias in half the sf_cold samples in CI, so it is not used
+       (``docs/failures.md``)
+   * - R32
+     - a 125-165 mV tracking band leaves the GNDH window at sf_cold (the burst's
+       14.5 mV dip on a 125 mV target, read 5 mV high by CI's settings) and at
+       ff_hot (165 mV plus a 24.8 mV rise)
+     - high (for the tracked mode)
+     - the band is to be set per corner from the burst's and the runs' excursions
+       at R31's reference settings plus a stated margin, today a floor near 135 mV
+       at sf_cold and a ceiling near 160 mV at ff_hot, and the tracked bursts at
+       those corners rerun at the reference settings whenever the law changes
+     - not built: the replica-tracked GNDH stands in ``signoff/pending``
+       (``gndh_tracked``); the tracked burst rows at sf_cold and ff_hot and a
+       reference-settings run will show it
+   * - R33
+     - CI would pass the 2-core limit: 265 run-minutes at about 1.25 times less
+       crowding is about 110 minutes on 2 cores, and drawn unit arrays extracted
+       as separate devices would add 11 % a run
+     - high
+     - every drawn device is one gate, so each extraction holds exactly the
+       schematic's devices; the periphery's extraction is flat with numeric sizes,
+       which ngspice expands far faster than the schematics' parameterised
+       subcircuits; glibc's heap on transparent huge pages; the leaves' own
+       configurations run beside the macro's; the README's time table gives each
+       bench's split and the 2-core estimate
+     - ``tests/test_extracted.py`` (extracted = schematic devices for every drawn
+       leaf): passes; README time table: ``make check`` 3,872 s on 8 cores, 507
+       run-minutes, and about 245 minutes estimated for 2 cores, because a run is
+       only 1.04 times faster two at a time on this host; both over their bounds
+       (``ci_time`` in ``signoff/pending``)
+   * - R34
+     - no MIM fits on the drawn array's 1.23 um gndh rails, and a reservoir drawn
+       outside ``galram_gndh`` would leave its LVS or its extraction
+     - medium
+     - the whole 20 pF reservoir is to be drawn inside ``galram_gndh``'s own layout
+     - not built: ``galram_gndh`` is still its schematic (``gndh_layout`` in
+       ``signoff/pending``); its LVS and the burst rows on its extraction will show it
+   * - R35
+     - ``galram_gref`` could not tell standby from active, so its active current
+       would stay on in standby (11.7 uA against 8 uA at ff_hot)
+     - medium
+     - ``stby`` is a port of ``galram_gref``, which switches its active units at
+       their drains as the generator does
+     - not built (``gndh_tracked`` in ``signoff/pending``); the standby row with
+       ``trk`` high, the tracked wake and the loop with ``trk`` high will show it
+   * - R36
+     - reads are large-signal on a 16-row bitline: the bitlines split by 1.0-1.8 V
+       at ``sae`` and each read sends 0.5-0.6 pC into gndh, not the planned
+       0.15 pC
+     - high (for the plan)
+     - the plan's read budget is large-signal; the read's charge is carried by the
+       reservoir and the MOS decoupling and sets the window's high side
+     - ``gndh_high`` at every corner on the drawn periphery: 182.7 mV at ff_hot
+       (mean + 3 sigma, met), 7.9 mV above the estimated wires' 174.8 mV;
+       ``wl_pulse_split``: 242.5 mV at fs_hot, the least (met); the read's charge
+       and swing printed by the burst's post are not built yet (with the tracked
+       GNDH)
+   * - R37
+     - drawn into an extracted wordline's load, the decoder took 2.59 ns from
+       ``wl_en`` at the pin to the wordline at ss_cold, against the 1.7 ns that the
+       access budget gives address, enable and wordline; its long-channel skew
+       pair alone took 1.19 ns there
+     - high
+     - the skew stage is one slow falling edge on a 0.42/1.4 nfet, which still
+       covers 0.4 ns of late address at every skew corner; the wordline driver's
+       pfets at 4.5 um and the paths' buffers up one size
+     - ``rowdec_delay`` (``signoff/galram_rowdec.toml``, ss_cold, extraction):
+       1.635 ns (met); the skew rows on the drawn decoder: 0 bits at tt, ss_cold
+       and sf_cold (met)
+   * - R38
+     - the drawn ``sae`` line along the sixteen amplifiers carries 69 fF against
+       the 14 fF estimated, so its edge at ss_cold is 0.51 ns
+     - low
+     - none in the circuit: the timer's budget holds it
+     - ``rtimer_delay`` (rbl to sae at ss_cold, extraction): 0.765 ns against
+       1.2 ns (met); ``access_time``: 5.64 ns at ss_cold (mean + 3 sigma, met;
+       6.64 ns on the estimated wires)
+   * - R39
+     - the parameterised subcircuits of the periphery's schematics cost about
+       50 s of expansion a whole-macro run on a slow host, because ngspice keeps
+       every model bin of an instance whose size is a parameter
+     - medium
+     - the drawn leaves' flat extractions with numeric sizes replace them in every
+       whole-macro run
+     - the README's time table: 9 s a burst run and 17 s a pattern run before the
+       operating point, against about 50 s on the periphery's schematics on the
+       same host

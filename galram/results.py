@@ -152,6 +152,8 @@ def load_netlists(path: Path) -> dict[str, set[str]]:
 LEAVES = ["array", "rowdec", "colio", "sa", "rtimer", "gndh"]
 SUBCKT = re.compile(r"^\.subckt\s+galram_(\w+)\s", re.MULTILINE | re.IGNORECASE)
 MAGIC = re.compile(r"^\* galram_(\w+), extracted by Magic", re.MULTILINE)
+# a leaf's own subcircuit inside a deck (galram_gndh_core): the leaf's schematic
+INCLUDED = re.compile(r"^\.subckt\s+galram_([a-z]+)", re.MULTILINE | re.IGNORECASE)
 
 
 def _names(words: list[str]) -> str:
@@ -166,6 +168,11 @@ def leaf_netlists(bench_dir: Path) -> tuple[set[str], set[str]]:
         text = path.read_text(errors="replace")
         present |= {m for m in SUBCKT.findall(text) if m in LEAVES}
         drawn |= {m for m in MAGIC.findall(text) if m in LEAVES}
+        # a deck may hold a leaf's schematic itself (the loop bench's generator core)
+        deck = path.with_name("run.sp")
+        if deck.exists():
+            present |= {m for m in INCLUDED.findall(deck.read_text(errors="replace"))
+                        if m in LEAVES}
     return present, drawn
 
 

@@ -353,3 +353,17 @@ def test_an_impossible_two_core_estimate_fails(tmp_path, seconds, cores, crowdin
     setup(tmp_path, VALUES, runs=(("b", "tt", 4800.0, 2400),))
     with pytest.raises(ResultsError, match=message):
         two_core_estimate([tmp_path / "run"], seconds, cores, crowding)
+
+
+def test_a_leaf_schematic_that_the_deck_includes_is_named(tmp_path):
+    # the loop bench holds the generator's core itself, beside the extracted array
+    (tmp_path / "config.toml").write_text('[[spec]]\nname = "hi"\nfigure = "loop.pm_deg"\n')
+    args = setup(tmp_path, VALUES, runs=(("loop", "tt", 60.0, None),))
+    args += ["--config", str(tmp_path / "config.toml")]
+    run = tmp_path / "run" / "spec" / "loop" / "tt"
+    (run / "cells.spice").write_text("* galram_array, extracted by Magic\n"
+                                     ".subckt galram_array a\n.ends\n")
+    (run / "run.sp").write_text("t\n.subckt galram_gndh_core a\n.ends\n.end\n")
+    assert main(args) == 0
+    assert row((tmp_path / "README.md").read_text(), "hi").endswith(
+        "| extracted array, schematic gndh |")

@@ -56,67 +56,67 @@ each whole-macro deck prints), and the 2-core estimate comes from the same run.
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of f29d264, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 3,872 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
-| `function_typical` | at most 0 | 0 |  |  |  |  | bits | met on the schematic | extracted array, schematic periphery |
-| `function_corners` | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | met on the schematic | extracted array, schematic periphery |
-| `function_mismatch` | at most 0 | 0, 0, 0, 0, 0, 0, 0, 0 |  |  |  |  | bits | met on the schematic | extracted array, schematic periphery |
-| `function_low_supply` | at most 0 |  | 0 |  |  |  | bits | met on the schematic (stretch) | extracted array, schematic periphery |
+| `function_typical` | at most 0 | 0 |  |  |  |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `function_corners` | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `function_mismatch` | at most 0 | 0, 0, 0, 0, 0, 0, 0, 0 |  |  |  |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `function_low_supply` | at most 0 |  | 0 |  |  |  | bits | met on the schematic (stretch) | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
 | `write_margin` | at least 100 | 517.4, 862.1 | 307.9, 632.7 | 629.8, 980.3 | 516.6, 838.6 | 206.9, 552 | mV | met on the schematic | schematic |
 | `write_margin_no_assist` | no limit | 475.2, 819.8 | 271.6, 596.7 | 582.2, 930.9 | 474.6, 800.5 | 164.1, 511.1 | mV | measured on the schematic (stretch) | schematic |
 | `read_snm` | at least 100 | 299.1, 428 | 239.3, 364.4 | 268.7, 401.6 | 172.9, 290.5 | 272.7, 403.6 | mV | met on the schematic | schematic |
-| `access_time` | at most 8 | 2.682, 2.996 | 5.756, 6.642 | 2.034, 2.137 | 5.507, 5.88 | 4.612, 5.004 | ns | met on the schematic | extracted array, schematic periphery |
-| `gndh_low` | at least 110 | 141.3, 147 | 135.7, 146.4 | 139.3, 147.1 | 135.5, 141.6 | 143.3, 149.9 | mV | met on the schematic | extracted array, schematic periphery |
-| `gndh_high` | at most 190 | 163.1, 171.9 | 158.4, 164.8 | 167.6, 174.8 | 160.2, 167.3 | 157.3, 166.5 | mV | met on the schematic | extracted array, schematic periphery |
-| `standby_current` | at most 8 |  |  | 6.146, 6.675 |  |  | uA | met on the schematic | extracted array, schematic periphery |
-| `macro_current` | at most 300 | 184.8, 196.3 |  |  |  |  | uA | met on the schematic | extracted array, schematic periphery |
-| `stability_active` | at least 45 | 51.56 | 51.4 | 51.89 | 50.37 | 54.09 | deg | met | extracted array, schematic periphery |
-| `stability_standby` | at least 45 | 65.61 | 71.05 | 82.43 | 69.83 | 83.78 | deg | met | extracted array, schematic periphery |
-| `model_agreement` | at most 15 | 3.425 | 9.133 | 1.528 | 7.118 | 3.322 | % | met on the schematic | model |
+| `access_time` | at most 8 | 2.562, 2.709 | 5.403, 5.641 | 1.907, 2.03 | 4.849, 5.139 | 4.501, 4.698 | ns | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `gndh_low` | at least 110 | 138.7, 148.4 | 139.2, 148.1 | 137.3, 144.8 | 134.9, 143.3 | 140.7, 150.6 | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `gndh_high` | at most 190 | 168.3, 176.3 | 160.5, 169.6 | 174.2, 182.7 | 162.8, 171.7 | 161.7, 172.1 | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `standby_current` | at most 8 |  |  | 6.178, 6.602 |  |  | uA | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `macro_current` | at most 300 | 204.7, 221.1 |  |  |  |  | uA | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `stability_active` | at least 45 | 51.56 | 51.4 | 51.89 | 50.37 | 54.09 | deg | met | extracted array, schematic gndh |
+| `stability_standby` | at least 45 | 65.61 | 71.05 | 82.43 | 69.83 | 83.78 | deg | met | extracted array, schematic gndh |
+| `model_agreement` | at most 15 | 1.583 | 9.377 | 0.4798 | 9.817 | 4.197 | % | met on the schematic | model |
 | `logic_bench` | at most 0 | 0 |  |  |  |  |  | met | RTL |
 | `logic_reset` | at most 0 | 0 |  |  |  |  |  | met | RTL |
 | `flow_setup` | at least 0 | 0.0703 |  |  |  |  | ns | met | gates |
 | `flow_hold` | at least 0 | 0.0594 |  |  |  |  | ns | met | gates |
 | `flow_routing` | at most 0 | 0 |  |  |  |  |  | met | gates |
-| `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, schematic periphery |
-| `wake_gndh_low` | at least 110 | 139.8 | 139.1 | 137.2 |  |  | mV | met on the schematic | extracted array, schematic periphery |
-| `wake_gndh_high` | at most 190 | 170.8 | 165.8 | 175.8 |  |  | mV | met on the schematic | extracted array, schematic periphery |
-| `wake_settled_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, schematic periphery |
-| `wake_settled_gndh_low` | at least 110 | 144.2 | 140.8 | 144.4 |  |  | mV | met on the schematic | extracted array, schematic periphery |
-| `wake_settled_gndh_high` | at most 190 | 170.9 | 166.7 | 175.6 |  |  | mV | met on the schematic | extracted array, schematic periphery |
-| `skew_late_address` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
-| `skew_late_wen` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
-| `skew_early_precharge` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, schematic periphery |
-| `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met | extracted array, schematic periphery |
-| `sa_offset` | at most 15 |  | 10.44 |  |  | 10.25 | mV | met on the schematic | schematic |
-| `wl_pulse_flip` | at least 0 | 0.1586, 0.2958 | 0.4935, 0.8525 | 0.08834, 0.2284 | 0.3649, 0.6207 | 0.2105, 0.3653 | ns | met on the schematic | extracted array, schematic periphery |
-| `wl_pulse_split` | at least 90 | 1087, 1657 | 579.2, 1341 | 1261, 1566 | 1221, 1379 | 304.7, 781.5 | mV | met on the schematic | extracted array, schematic periphery |
-| `runs_gndh_low` | at least 110 | 144.5 | 139.9 | 143.3 | 138.3 | 145.8 | mV | met on the schematic | extracted array, schematic periphery |
-| `runs_gndh_high` | at most 190 | 167.7 | 167.2 | 171 | 167.3 | 164.1 | mV | met on the schematic | extracted array, schematic periphery |
-| `standby_gndh` | at least 110, at most 190 |  |  | 149.1, 155.2 |  |  | mV | met on the schematic | extracted array, schematic periphery |
+| `wake_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wake_gndh_low` | at least 110 | 138.7 | 140.8 | 135.2 |  |  | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wake_gndh_high` | at most 190 | 173.9 | 169.1 | 180.5 |  |  | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wake_settled_function` | at most 0 | 0 | 0 | 0 |  |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wake_settled_gndh_low` | at least 110 | 142.5 | 143.5 | 141.8 |  |  | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wake_settled_gndh_high` | at most 190 | 172.7 | 168.9 | 179.2 |  |  | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `skew_late_address` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `skew_late_wen` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `skew_early_precharge` | at most 0 | 0 | 0 |  | 0 |  | bits | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `sequencer_smoke` | at most 0 | 0 |  |  |  |  | cycles | met | extracted array |
+| `wl_pulse_flip` | at least 0 | 0.2079, 0.2736 | 0.4915, 0.8919 | 0.09097, 0.1897 | 0.5405, 0.7852 | 0.1574, 0.4707 | ns | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `wl_pulse_split` | at least 90 | 1030, 1701 | 547, 1604 | 1301, 1680 | 1291, 1323 | 242.5, 1088 | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `runs_gndh_low` | at least 110 | 143 | 143.3 | 141.7 | 139.1 | 145.2 | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `runs_gndh_high` | at most 190 | 171.3 | 167.5 | 178 | 170 | 167.1 | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
+| `standby_gndh` | at least 110, at most 190 |  |  | 148.2, 156.7 |  |  | mV | met on the schematic | extracted array, rowdec, colio, sa and rtimer, schematic gndh |
 | `flow_skew` | at least 0 | 0.1835 |  |  |  |  | ns | met | gates |
-| `model_access` | at most 8 |  | 5.554 |  | 5.323 | 4.543 | ns | met on the schematic | model |
+| `model_access` | at most 8 |  | 4.9 |  | 4.508 | 4.299 | ns | met on the schematic | model |
 
-Time and memory of each bench's runs in that run:
+Time and memory of each bench's runs in that run (the three last columns from the median run's own rusage lines):
 
-| bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB |
-|---|---|---|---|---|---|---|
-| burst | 40 | 2.1 | 2.7 | 1.33 | 84.5 | 2257 |
-| flow | 1 | 1.4 | 1.4 | 1.00 | 1.4 | not printed by 1 of 1 runs |
-| logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs |
-| loop | 5 | 0.6 | 0.7 | 1.15 | 3.2 | not printed by 5 of 5 runs |
-| model | 5 | 1.2 | 1.4 | 1.15 | 6.4 | not printed by 5 of 5 runs |
-| pattern | 14 | 8.8 | 9.4 | 1.06 | 121.5 | 2257 |
-| sa_offset | 60 | 0.1 | 0.1 | 1.45 | 6.2 | not printed by 60 of 60 runs |
-| seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs |
-| skew | 9 | 2.1 | 2.5 | 1.17 | 19.6 | 2256 |
-| snm | 150 | 0.0 | 0.0 | 1.66 | 2.2 | not printed by 150 of 150 runs |
-| standby | 8 | 0.7 | 0.8 | 1.25 | 5.4 | 2257 |
-| wake | 3 | 2.4 | 2.7 | 1.11 | 7.6 | 2257 |
-| wake_settled | 3 | 1.8 | 2.0 | 1.09 | 5.5 | 2256 |
-| wm | 150 | 0.0 | 0.0 | 1.62 | 2.7 | not printed by 150 of 150 runs |
+| bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB | parse and expand, s | operating point, s | transient, s |
+|---|---|---|---|---|---|---|---|---|---|
+| burst | 40 | 3.1 | 4.4 | 1.38 | 131.5 | 2181 | 9 | 6 | 172 |
+| flow | 1 | 1.9 | 1.9 | 1.00 | 1.9 | not printed by 1 of 1 runs | not printed | not printed | not printed |
+| logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs | not printed | not printed | not printed |
+| loop | 5 | 1.1 | 1.2 | 1.02 | 5.4 | not printed by 5 of 5 runs | not printed | not printed | not printed |
+| model | 5 | 1.8 | 1.9 | 1.04 | 9.0 | not printed by 5 of 5 runs | not printed | not printed | not printed |
+| pattern | 14 | 17.6 | 20.6 | 1.17 | 252.5 | 2181 | 17 | 8 | 1025 |
+| seq_smoke | 1 | 0.9 | 0.9 | 1.00 | 0.9 | not printed by 1 of 1 runs | 5 | 0 | 48 |
+| skew | 9 | 3.3 | 4.0 | 1.20 | 30.8 | 2181 | 9 | 6 | 187 |
+| snm | 150 | 0.0 | 0.0 | 1.54 | 2.7 | not printed by 150 of 150 runs | not printed | not printed | not printed |
+| standby | 8 | 1.0 | 1.0 | 1.08 | 7.8 | 2181 | 10 | 8 | 40 |
+| wake | 3 | 4.2 | 4.2 | 1.01 | 12.3 | 2179 | 9 | 6 | 235 |
+| wake_settled | 3 | 2.7 | 2.7 | 1.02 | 8.0 | 2180 | 9 | 8 | 142 |
+| wm | 150 | 0.0 | 0.0 | 1.52 | 3.6 | not printed by 150 of 150 runs | not printed | not printed | not printed |
+
+make check took 64.5 minutes on 8 cores for 507 run-minutes over 6 configurations, so the steps that ran alone took 1.2 minutes. A run is 1.04 times faster with 2 at once than with 8, so 2 cores would take about 1.2 + 507 / 2 / 1.04 = **245 minutes**.
 <!-- results: end -->
 
 ## Layout
@@ -134,6 +134,141 @@ um, or 9.98 um2 a bit. The GNDH generator and the assembled macro are not drawn 
 figures on the estimated wires beside the drawn ones.
 
 <!-- leaves: begin -->
+<!-- written by `python3 -m galram.results`; do not edit -->
+
+From .ci/run on a clean clone of f29d264, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 3,872 s on 8 cores).
+
+#### galram_array
+
+`signoff run signoff/galram_array.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+| figure | value |
+|---|---|
+| galram_array.area_um2 | 2553.62 |
+| galram_array.wiring_fF | 1117.63 |
+| spec.array_leakage | 4.26738 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply current of the idle extracted array (dummy row, replica column and edge cells included), wordlines low, bitlines at vdd, gndh at 150 mV, from a settled transient | at most 4.5 | 4.2674 | uA | ff_hot, 3sigma of 8 samples | 3.7533 | 4.2674 | met |
+
+#### galram_colio
+
+`signoff run signoff/galram_colio.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_colio.area_um2 | 1155.34 |
+| galram_colio.wiring_fF | 277.004 |
+| spec.colio_precharge | 1.66041 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pre_n falling at the pin (1 kOhm, 0.2 ns edges, wle low) to both lines of a written pair within 10 mV of vdda, on the array's extracted bitline load and the SA isolation; the precharge share of the 40 MHz cycle, the 12.5 ns low phase less t_seq (1.8 ns) and the enable-to-wordline fall (1.7 ns), 9.0 ns | at most 9 | 1.6604 | ns | ss_cold | 1.6604 | 1.6604 | met |
+
+#### galram_rowdec
+
+`signoff run signoff/galram_rowdec.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_rowdec.area_um2 | 942.288 |
+| galram_rowdec.wiring_fF | 248.757 |
+| spec.rowdec_delay | 1.63505 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wl_en at the pin (1 kOhm, 0.2 ns edge) to the selected wordline at vdd/2, address settled, every wordline on the array's extracted load; the access budget's address/enable/wordline term, 1.7 ns | at most 1.7 | 1.6351 | ns | ss_cold | 1.6351 | 1.6351 | met |
+
+#### galram_rtimer
+
+`signoff run signoff/galram_rtimer.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+| figure | value |
+|---|---|
+| galram_rtimer.area_um2 | 136.354 |
+| galram_rtimer.wiring_fF | 22.2683 |
+| spec.rtimer_delay | 0.765403 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rbl falling through vdd/2 to sae rising through vdd/2 in a read, rbl pulled down by k = 4 replica cells from its precharge, done loaded by the 17 wordline drivers, the column periphery's inverter and its wire, sae by the 16 sense amplifiers and their line (replica to sae budget) | at most 1.2 | 0.7654 | ns | ss_cold | 0.7654 | 0.7654 | met |
+
+#### galram_sa
+
+`signoff run signoff/galram_sa.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_sa.area_um2 | 1442.94 |
+| galram_sa.wiring_fF | 272.166 |
+| spec.sa_keeper | 447.08 |
+| spec.sa_offset | 10.695 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred offset of column 0 of the sense amplifiers, untrimmed, by bisection inside the deck; the deck searches all 16 columns at once and prints their rms beside it | at most 15 | 10.695 | mV | ss_cold, sigma of 30 samples | 10.663 | 10.695 | met |
+| least margin of an idle output keeper over a read and two writes with sae low: each keeper node's lowest (or highest) level against the trip of the inverter that reads it, in all 16 columns, columns 0-7 holding q = 1 and 8-15 q = 0, each half writing bl low first in four columns and blb low first in the other four | at least 250 | 447.08 | mV | sf_cold sample 8 | 447.08 | 491.78 | met |
 <!-- leaves: end -->
 
 ## Setting up and running

@@ -29,19 +29,22 @@ writes copies of the leaves with every one of them scaled (x 0.8 into
 `build/crossings/wires_low/`, x 1.2 into `build/crossings/wires_high/`), and
 each configuration's `[[cell]]` entries point the leaves there. The results
 below were run while the array was still a schematic with its own estimated
-loads. The array is now drawn, so it comes from its extraction at either end
-and only the periphery's loads are scaled. `t_seq` is 1.8
+loads. The array and the periphery are now drawn, so they come from their
+extractions at either end and only the generator's loads are scaled; the sense
+amplifiers' offset row moved to `signoff/galram_sa.toml` with the drawn
+amplifiers, so `make crossings` no longer runs it, and the figures of
+`sa_offset` below are the schematic's. `t_seq` is 1.8
 ns at every crossing, the flow's slow bound, so the access times at the 1.95 V
 crossings read long.
 
 ## Running it
 
-    make crossings-small    # loop, wm, snm, sa_offset
+    make crossings-small    # loop, wm, snm
     make crossings          # those, then burst and seq_smoke (builds cosim and stim first)
 
 Each bench runs as `signoff sim crossings/galram_crossings_END.toml BENCH
---corner A,B -j 2 --out build/crossings/BENCH-END`, once for each end. `wm`,
-`snm` and `sa_offset` keep their rows' 30 mismatch samples; `loop` has none;
+--corner A,B -j 2 --out build/crossings/BENCH-END`, once for each end. `wm`
+and `snm` keep their rows' 30 mismatch samples; `loop` has none;
 `burst` and `seq_smoke` run one nominal run a corner (`--samples 0`), which
 prints every figure of the bench with no row to judge a statistic.
 

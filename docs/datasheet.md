@@ -127,7 +127,9 @@ Write margin (the highest bitline voltage that still flips the cell) of the real
 model beside one cell on transistors without mismatch, against supply and against
 `gndh`. A higher `gndh` gives more margin, because the low node is driven further below
 the cell's ground. The `write_margin` row holds the mean minus three sigma over
-mismatch, at 110 mV.
+mismatch, at 110 mV: its least is 206.9 mV at fs_hot, where the cell is hardest to
+write, against 164.1 mV there with the cell's sources on true GND
+(`write_margin_no_assist`), so the assist buys about 43 mV at the worst corner.
 
 ![write margin against supply and gndh](write_margin.png)
 
@@ -177,46 +179,45 @@ split at `sae` lies within 25 mV (doc/design_review.rst, R31).
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of 43de503, 2026-12-26 (SIGNOFF PASS on both configurations; make check 2,234 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
+From .ci/run on a clean clone of f29d264, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 3,872 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|
-| `function_typical` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `function_corners` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `function_mismatch` | 0 | bits | tt sample 1 | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `function_low_supply` | 0 | bits | ss_cold temp=0 vdd=1.35 | at most 0 | extracted array, schematic periphery | met on the schematic (stretch) |
+| `function_typical` | 0 | bits | tt | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `function_corners` | 0 | bits | tt | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `function_mismatch` | 0 | bits | tt sample 1 | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `function_low_supply` | 0 | bits | ss_cold temp=0 vdd=1.35 | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic (stretch) |
 | `write_margin` | 206.89 | mV | fs_hot, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
-| `write_margin_no_assist` | 475.2 | mV | tt, 3sigma of 30 samples | no limit | schematic | measured on the schematic (stretch) |
+| `write_margin_no_assist` | 164.09 | mV | fs_hot, the least over the corners (3sigma of 30 samples) | no limit | schematic | measured on the schematic (stretch) |
 | `read_snm` | 172.93 | mV | sf_cold, 3sigma of 30 samples | at least 100 | schematic | met on the schematic |
-| `access_time` | 6.6419 | ns | ss_cold, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
-| `gndh_low` | 135.46 | mV | sf_cold, 3sigma of 8 samples | at least 110 | extracted array, schematic periphery | met on the schematic |
-| `gndh_high` | 174.76 | mV | ff_hot, 3sigma of 8 samples | at most 190 | extracted array, schematic periphery | met on the schematic |
-| `standby_current` | 6.6747 | uA | ff_hot, 3sigma of 8 samples | at most 8 | extracted array, schematic periphery | met on the schematic |
-| `macro_current` | 196.31 | uA | tt, 3sigma of 8 samples | at most 300 | extracted array, schematic periphery | met on the schematic |
-| `stability_active` | 50.372 | deg | sf_cold | at least 45 | extracted array, schematic periphery | met |
-| `stability_standby` | 65.615 | deg | tt | at least 45 | extracted array, schematic periphery | met |
-| `model_agreement` | 9.1334 | % | ss_cold | at most 15 | model | met on the schematic |
+| `access_time` | 5.6414 | ns | ss_cold, 3sigma of 8 samples | at most 8 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `gndh_low` | 134.95 | mV | sf_cold, 3sigma of 8 samples | at least 110 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `gndh_high` | 182.71 | mV | ff_hot, 3sigma of 8 samples | at most 190 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `standby_current` | 6.6021 | uA | ff_hot, 3sigma of 8 samples | at most 8 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `macro_current` | 221.11 | uA | tt, 3sigma of 8 samples | at most 300 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `stability_active` | 50.372 | deg | sf_cold | at least 45 | extracted array, schematic gndh | met |
+| `stability_standby` | 65.615 | deg | tt | at least 45 | extracted array, schematic gndh | met |
+| `model_agreement` | 9.8174 | % | sf_cold | at most 15 | model | met on the schematic |
 | `logic_bench` | 0 |  | tt | at most 0 | RTL | met |
 | `logic_reset` | 0 |  | tt | at most 0 | RTL | met |
 | `flow_setup` | 0.0703 | ns | tt | at least 0 | gates | met |
 | `flow_hold` | 0.0594 | ns | tt | at least 0 | gates | met |
 | `flow_routing` | 0 |  | tt | at most 0 | gates | met |
-| `wake_function` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `wake_gndh_low` | 137.2 | mV | ff_hot | at least 110 | extracted array, schematic periphery | met on the schematic |
-| `wake_gndh_high` | 175.83 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
-| `wake_settled_function` | 0 | bits | tt | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `wake_settled_gndh_low` | 140.8 | mV | ss_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
-| `wake_settled_gndh_high` | 175.58 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
-| `skew_late_address` | 0 | bits | tt t_late_ad=4e-10 | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `skew_late_wen` | 0 | bits | tt t_late_wen=4e-10 | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | extracted array, schematic periphery | met on the schematic |
-| `sequencer_smoke` | 0 | cycles | tt | at most 0 | extracted array, schematic periphery | met |
-| `sa_offset` | 10.441 | mV | ss_cold, sigma of 30 samples | at most 15 | schematic | met on the schematic |
-| `wl_pulse_flip` | 0.088341 | ns | ff_hot, 3sigma of 8 samples | at least 0 | extracted array, schematic periphery | met on the schematic |
-| `wl_pulse_split` | 304.68 | mV | fs_hot, 3sigma of 8 samples | at least 90 | extracted array, schematic periphery | met on the schematic |
-| `runs_gndh_low` | 138.26 | mV | sf_cold | at least 110 | extracted array, schematic periphery | met on the schematic |
-| `runs_gndh_high` | 170.97 | mV | ff_hot | at most 190 | extracted array, schematic periphery | met on the schematic |
-| `standby_gndh` | 155.21 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | extracted array, schematic periphery | met on the schematic |
+| `wake_function` | 0 | bits | tt | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wake_gndh_low` | 135.19 | mV | ff_hot | at least 110 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wake_gndh_high` | 180.46 | mV | ff_hot | at most 190 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wake_settled_function` | 0 | bits | tt | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wake_settled_gndh_low` | 141.83 | mV | ff_hot | at least 110 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wake_settled_gndh_high` | 179.21 | mV | ff_hot | at most 190 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `skew_late_address` | 0 | bits | tt t_late_ad=4e-10 | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `skew_late_wen` | 0 | bits | tt t_late_wen=4e-10 | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `skew_early_precharge` | 0 | bits | tt t_late_en=1e-09 | at most 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `sequencer_smoke` | 0 | cycles | tt | at most 0 | extracted array | met |
+| `wl_pulse_flip` | 0.090966 | ns | ff_hot, 3sigma of 8 samples | at least 0 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `wl_pulse_split` | 242.53 | mV | fs_hot, 3sigma of 8 samples | at least 90 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `runs_gndh_low` | 139.13 | mV | sf_cold | at least 110 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `runs_gndh_high` | 178.01 | mV | ff_hot | at most 190 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
+| `standby_gndh` | 156.72 | mV | ff_hot, 3sigma of 8 samples | at least 110, at most 190 | extracted array, rowdec, colio, sa and rtimer, schematic gndh | met on the schematic |
 | `flow_skew` | 0.1835 | ns | tt | at least 0 | gates | met |
-| `model_access` | 5.554 | ns | ss_cold | at most 8 | model | met on the schematic |
+| `model_access` | 4.9 | ns | ss_cold | at most 8 | model | met on the schematic |
 <!-- datasheet: end -->

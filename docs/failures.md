@@ -369,6 +369,8 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | ngspice's integration method and tolerances (gear, `xtrtol` 10-40, `chgtol`, `abstol`, `itl4`, `rshunt`) against a tight reference (next note) | none ran faster at equal accuracy: the faster ones moved a figure by more than the present setting's own error (the flip margin by up to 0.2 ns, the current by 3 %, and one read failed); the accurate ones took 25-70 % longer | the ss_cold burst of sample 0, decks run by hand |
 | the reset and the wake count ahead of the first access at 5 ns a cycle in the burst, pattern, skew and model decks (`wait_period_ns`), the accesses still at 40 MHz | decks run by hand: the ss_cold burst of sample 0 with the same figures to five digits on 1,361 time points against 1,561, the ss_cold pattern with the same errors and gndh extremes on 6,699 against 6,899, the model's reference on 348 against 548; clean clone of 300d670, SIGNOFF PASS with `make check` at 2,309 s (38.5 minutes), 273 run-minutes, the pattern 132 (9.2 a run), the burst 85 (2.1 a run, 2.0-2.6 at ss_cold), the skew 18; over the mismatch samples the figures moved by the numerical error in "No ngspice setting made the whole macro faster at the same accuracy" (gndh's low at sf_cold from 131.2 to 135.5 mV, the least flip margin from 0.090 to 0.088 ns, the rest by under 0.5 %) | `.ci/run` |
 | the same decks again (the ops key renamed, docs changed) | clean clone of 43de503, SIGNOFF PASS with `make check` at 2,234 s (37.2 minutes), 265 run-minutes, the burst at ss_cold 2.0-2.4 minutes a run, every figure as in the run of 300d670 | `.ci/run` |
+| the periphery drawn (flat extractions with numeric sizes), huge pages, device bypass, the leaves' configurations beside the macro's, on a host about 2.3 times slower than the one above | clean clone of fbe0c03, SIGNOFF FAIL: `gndh_high` read 238.6 mV at sf_cold, because bypass left the generator's bias off in four of eight samples ("The transient waited on memory"); the macro's spec check took 2,874 s | `.ci/run` |
+| the same without bypass | clean clone of f29d264, SIGNOFF PASS on all six configurations with `make check` at 3,872 s (64.5 minutes), 507 run-minutes, the pattern 252 (17.6 a run), the burst 131 (3.1 a run), parse and expansion 9 s a burst run and 17 s a pattern run; two ss_cold bursts at once took 6.14 run-minutes against 6.40 in that run, so the 2-core estimate is about 245 minutes | `.ci/run` |
 
 | bench | corner | run time (s) |
 |---|---|---|
@@ -515,6 +517,55 @@ settled standby state, and prints gndh there as gndh_stby_mv. At ff_hot it gives
 `signoff sim signoff/galram.toml standby --corner ff_hot --samples 8`,
 schematic).
 
+**A whole-macro run spent a fifth of its time expanding parameterised
+subcircuits.** On the host of the drawn periphery's work (an AMD EPYC machine of
+this kind, about twice as slow as the host that measured the 37-minute runs
+above), the ss_cold burst of sample 0 on the extracted array and the periphery's
+schematics took 240 s alone: about 50 s to parse and expand, 6 s for the
+operating point and 191 s of transient (1,668 points, 7,851 iterations). A flat
+chain of 3,000 kit MOSFETs expands in 11.7 s, but the same 3,000 inside a
+subcircuit whose sizes are parameters (`w={wn}`, as the periphery's inverters and
+gates were written) took 279 s and 3.1 GB, and the same hierarchy with numbers
+10 s: with a size known only after parameter expansion, ngspice cannot drop the
+model bins an instance does not use. The drawn leaves' extractions are flat with
+numeric sizes, so a burst run there takes about 10 s before its operating point
+instead of about 50 s, and 2.18 GB instead of 2.26 GB. The array's 6,880 wiring
+capacitors cost 9 s of that expansion and stay.
+
+**The transient waited on memory.** Each kit MOSFET carries its own copy of its
+binned model, so a run holds 2.3 GB and walks it on every iteration (the device
+evaluation was 71 % of the transient, 4.6 us a device). Backing glibc's heap with
+transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`, exported by the
+Makefile) cut the same run's transient from 191 to 175 s on the same 1,668 points,
+with `burst.txt` identical byte for byte. ngspice's device bypass, which keeps a device's currents while its terminal
+voltages stay within the tolerances, spares most idle cells: the drawn macro's
+burst at tt and ff_hot took 130 and 135 s of transient against 160 and 150 s
+without it, two runs of each side by side, and its figures on sample 0 at four
+corners erred from R31's reference settings by no more than the present
+setting's. It failed in the first clean-clone CI run with it (of fbe0c03):
+in samples 3, 6, 7 and 8 of the sf_cold burst the macro drew 86-88 uA instead of
+about 165 uA and gndh rose to 195-206 mV, so `gndh_high` read 238.6 mV against
+190. The generator's active bias had stayed off: its mirrors hang on the 0.2 uA
+`ibias` line, whose nodes move by less than the tolerances from one step to the
+next, so bypass kept their devices' old currents. Sample 3's deck run by hand
+without bypass gave 163.8 uA and 168.0 mV. Bypass is not used.
+The pattern at a 1 ns step cap, which the keeper's margin
+would allow (`sa_keeper`), was 8 % faster at sf_cold with the same bits and gndh's
+extremes within 0.8 mV, and is not used: the keeper's flip in R30 was a numerical
+event of one long step, and 8 % does not pay for that risk.
+
+**The model's planted fault would not draw at the pitch.** The old fault lengthened
+the decoder's skew stage in the schematic; with the decoder drawn, the macro
+simulates its extraction and a schematic slip only fails LVS. Lengthening the
+drawn skew nfet to 4, 6 or 14 um overran its cell row (DRC and LVS failed, and the
+model deck's operating point did not converge at 14 um), and a replica pass gate
+ten times too long moves the model by nothing, because the replica term is only
+0.07 ns of a 4.9 ns access at ss_cold. The planted circuit fault is now the timer's
+two output stages left at the unit size in the netlist and the layout alike
+(`tests/faults/timer_output_unit_size.patch`): LVS matches, the timer's own row
+finds it in seconds, and the model's access at ss_cold moves from 4.90 to 7.70 ns
+(`signoff sim signoff/galram.toml model` on the planted copy).
+
 ## Model bench
 
 **The array's leakage read 590 uA at -40 C.** The first leakage sweep ran on the
@@ -621,7 +672,8 @@ channel went to 1.4 um with a larger second inverter, and the row now reads
 **The sense enable line carries five times its estimate.** The drawn `sae` runs
 84 um along the sixteen slices and extracts at 69 fF against the 14 fF the
 schematic assumed, so its 10-90 % edge at ss_cold is 0.51 ns and sae to q went
-from 0.43 to 0.51 ns (rising) and 0.44 to 0.56 ns (falling) at sf_cold. The
+from 0.43 to 0.51 ns (rising) and 0.44 to 0.56 ns (falling) at sf_cold (the model's
+sense deck run by hand on the extraction and on the schematic, nominal). The
 timer's row (`rtimer_delay`, rbl to sae at ss_cold) reads 0.765 ns on the
 extraction against 0.650 ns on the schematic, inside its 1.2 ns share.
 

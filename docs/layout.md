@@ -235,4 +235,174 @@ row binds, bounding the leaf's share of a budget. Figures are from the extracted
 layout.
 
 <!-- leaves: begin -->
+<!-- written by `python3 -m galram.results`; do not edit -->
+
+From .ci/run on a clean clone of f29d264, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 3,872 s on 8 cores).
+
+#### galram_array
+
+`signoff run signoff/galram_array.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+| figure | value |
+|---|---|
+| galram_array.area_um2 | 2553.62 |
+| galram_array.wiring_fF | 1117.63 |
+| spec.array_leakage | 4.26738 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| supply current of the idle extracted array (dummy row, replica column and edge cells included), wordlines low, bitlines at vdd, gndh at 150 mV, from a settled transient | at most 4.5 | 4.2674 | uA | ff_hot, 3sigma of 8 samples | 3.7533 | 4.2674 | met |
+
+#### galram_colio
+
+`signoff run signoff/galram_colio.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_colio.area_um2 | 1155.34 |
+| galram_colio.wiring_fF | 277.004 |
+| spec.colio_precharge | 1.66041 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pre_n falling at the pin (1 kOhm, 0.2 ns edges, wle low) to both lines of a written pair within 10 mV of vdda, on the array's extracted bitline load and the SA isolation; the precharge share of the 40 MHz cycle, the 12.5 ns low phase less t_seq (1.8 ns) and the enable-to-wordline fall (1.7 ns), 9.0 ns | at most 9 | 1.6604 | ns | ss_cold | 1.6604 | 1.6604 | met |
+
+#### galram_rowdec
+
+`signoff run signoff/galram_rowdec.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_rowdec.area_um2 | 942.288 |
+| galram_rowdec.wiring_fF | 248.757 |
+| spec.rowdec_delay | 1.63505 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| wl_en at the pin (1 kOhm, 0.2 ns edge) to the selected wordline at vdd/2, address settled, every wordline on the array's extracted load; the access budget's address/enable/wordline term, 1.7 ns | at most 1.7 | 1.6351 | ns | ss_cold | 1.6351 | 1.6351 | met |
+
+#### galram_rtimer
+
+`signoff run signoff/galram_rtimer.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | pass |
+
+| figure | value |
+|---|---|
+| galram_rtimer.area_um2 | 136.354 |
+| galram_rtimer.wiring_fF | 22.2683 |
+| spec.rtimer_delay | 0.765403 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rbl falling through vdd/2 to sae rising through vdd/2 in a read, rbl pulled down by k = 4 replica cells from its precharge, done loaded by the 17 wordline drivers, the column periphery's inverter and its wire, sae by the 16 sense amplifiers and their line (replica to sae budget) | at most 1.2 | 0.7654 | ns | ss_cold | 0.7654 | 0.7654 | met |
+
+#### galram_sa
+
+`signoff run signoff/galram_sa.toml` ended in PASS (report.json).
+
+| check | status |
+|---|---|
+| lock | pass |
+| drc | pass |
+| lvs | pass |
+| pex | pass |
+| lef | n/a |
+| spec | pass |
+| rebuilt | n/a |
+| goals | n/a |
+| faults | n/a |
+
+| figure | value |
+|---|---|
+| galram_sa.area_um2 | 1442.94 |
+| galram_sa.wiring_fF | 272.166 |
+| spec.sa_keeper | 447.08 |
+| spec.sa_offset | 10.695 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input-referred offset of column 0 of the sense amplifiers, untrimmed, by bisection inside the deck; the deck searches all 16 columns at once and prints their rms beside it | at most 15 | 10.695 | mV | ss_cold, sigma of 30 samples | 10.663 | 10.695 | met |
+| least margin of an idle output keeper over a read and two writes with sae low: each keeper node's lowest (or highest) level against the trip of the inverter that reads it, in all 16 columns, columns 0-7 holding q = 1 and 8-15 q = 0, each half writing bl low first in four columns and blb low first in the other four | at least 250 | 447.08 | mV | sf_cold sample 8 | 447.08 | 491.78 | met |
 <!-- leaves: end -->
+
+## The macro on the drawn leaves
+
+The schematics carried estimated wire loads; the drawn leaves carry their extracted
+wiring, and the decoder was resized to meet its 1.7 ns share (doc/design_review.rst,
+R37). The table sets the whole-macro rows of two clean-clone CI runs side by side:
+43de503, on the extracted array with the periphery's schematics and estimated wires,
+and f29d264, on the extracted array, decoder, column periphery, sense amplifiers and
+timer. Each figure is the row's worst over mismatch at its corner (mean + 3 sigma for
+a ceiling, mean - 3 sigma for a floor, 8 samples).
+
+| row | corner | estimated wires (43de503) | drawn leaves (f29d264) | limit |
+|---|---|---|---|---|
+| `access_time` (ns) | ss_cold | 6.642 | 5.641 | at most 8 |
+| `access_time` (ns) | sf_cold | 5.880 | 5.139 | at most 8 |
+| `access_time` (ns) | tt | 2.996 | 2.709 | at most 8 |
+| `gndh_low` (mV) | sf_cold | 135.5 | 134.9 | at least 110 |
+| `gndh_low` (mV) | ss_cold | 135.7 | 139.2 | at least 110 |
+| `gndh_high` (mV) | ff_hot | 174.8 | 182.7 | at most 190 |
+| `gndh_high` (mV) | tt | 171.9 | 176.3 | at most 190 |
+| `wl_pulse_flip` (ns) | ff_hot | 0.088 | 0.091 | at least 0 |
+| `wl_pulse_flip` (ns) | fs_hot | 0.211 | 0.157 | at least 0 |
+| `wl_pulse_split` (mV) | fs_hot | 304.7 | 242.5 | at least 90 |
+| `macro_current` (uA) | tt | 196.3 | 221.1 | at most 300 |
+
+The access is 0.3-1.0 ns shorter, because the resized decoder more than pays for the
+drawn wires. The rest is the drawn wiring itself: the bitlines and the `sae` line are
+heavier than estimated, so each read pushes more charge into gndh and its high at
+ff_hot rose by 7.9 mV, leaving 7.3 mV to the window's top; the macro current rose by
+25 uA. The split at `sae` at fs_hot fell by 62 mV and keeps 2.7 times its 90 mV
+floor; which of the drawn loads moved it was not isolated.
+
+### Rail resistance
+
+RAIL
