@@ -405,4 +405,8 @@ floor; which of the drawn loads moved it was not isolated.
 
 ### Rail resistance
 
-RAIL
+No burst on the array extracted with resistance has run to its end yet, so the hand
+estimates under "GNDH drop" stand alone. `make rail` (outside CI) runs the
+burst at ff_hot and sf_cold on both extractions; on the one with resistance,
+`galram/rail.py` finds the storage cell's pull-down source with the largest
+resistance to the gndh pin and writes its voltage beside the pin's.
