@@ -1,5 +1,6 @@
 galram gndh_powerup: GNDH at power-up, vdd and the ibias source rising from 0 V
-* the active generator loaded by the idle array, as in gndh_settle
+* the active generator (stby low, as the power-up rule requires) loaded by the
+* idle array, as in gndh_settle
 
 vsup vdda 0 pwl(0 0 1u {vdd})
 vref vref 0 0.15

@@ -8,7 +8,7 @@ galram wake: gndh from 0 V after reset and standby exits, accesses from ready
 .include $ROOT/build/stim/wake.ic
 
 * The stimulus file gives gndh a 150 mV nodeset for the other decks. This deck
-* holds it at 0 V for the operating point instead, as after power-up.
+* holds it at 0 V for the operating point instead, with vdd and ibias already up.
 .ic v(xdut.gndh)=0
 
 * supply network, 1 Ohm and 1 nF for the chip's grid on each supply

@@ -191,11 +191,11 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
        at power-up it needs roughly 10-15 us on 0.2 uA (an estimate, not simulated)
        before the generator's currents are right
      - medium
-     - none in the circuit: the host must keep reset asserted for 10 us after
-       ``vdd`` and ``ibias`` are up, because the 4-cycle wake count covers only
-       the last 100 ns
-     - ``gndh_powerup`` (``vdd`` and the ``ibias`` source rising from 0 V over
-       1 us, the idle array as load): gndh enters its window 4.5-8.3 us and
+     - none in the circuit: the host must hold ``stby`` low while the supply
+       ramps and keep reset asserted for 10 us after ``vdd`` and ``ibias`` are
+       up, because the 4-cycle wake count covers only the last 100 ns
+     - ``gndh_powerup`` (``stby`` low, ``vdd`` and the ``ibias`` source rising
+       from 0 V over 1 us, the idle array as load): gndh enters its window 4.5-8.3 us and
        145-155 mV 5.5-8.5 us after the ramp, the most at sf_cold, and peaks at
        273-415 mV on the way (``signoff sim signoff/galram.toml gndh_powerup
        --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); no row, the
@@ -391,3 +391,9 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
      - the README's time table: 9 s a burst run and 17 s a pattern run before the
        operating point, against about 50 s on the periphery's schematics on the
        same host
+   * - R40
+     - powered up with ``stby`` high, gndh is still far outside its window
+       10 us after the ramp
+     - medium
+     - none in the circuit: the power-up rule requires ``stby`` low
+     - the datasheet's power-up rule; ``gndh_powerup`` runs with ``stby`` low

@@ -38,10 +38,11 @@ module galram_seq #(
     assign access = ce & ready & ~stby;
 
     // Wake counter: loaded by reset and by standby, counts rising edges down.
-    // After reset gndh charges from 0 V on the generator's boosted 60 uA pull-up
-    // (140 mV in 66-82 ns, 155-165 mV at the first access). After stby falls the
-    // bias is back within a few nanoseconds, and the wake cycles let gndh settle
-    // from the mode change. 4 cycles of 25 ns = 100 ns.
+    // After a reset with vdd and ibias up, gndh charges from 0 V on the
+    // generator's boosted 60 uA pull-up (140 mV in 66-82 ns, 155-165 mV at the
+    // first access). After stby falls the bias is back within a few
+    // nanoseconds, and the wake cycles let gndh settle from the mode change.
+    // 4 cycles of 25 ns = 100 ns.
     logic [CW-1:0] wake_cnt;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -15,8 +15,9 @@ The GNDH generator keeps gndh in its 110-190 mV window through both mode changes
 current sources all hang on the always-biased `ibias` line and the active ones are
 switched at their drains, so the 60 uA pull-up is back within nanoseconds of `stby`
 falling; a capacitive kick moves the shunt gate with each mode change; and a floor clamp
-and a start-up boost bring gndh up from 0 V after reset within the sequencer's four wake
-cycles.
+and a start-up boost bring gndh up from 0 V within the sequencer's four wake cycles after
+a reset with the supply and `ibias` already up. At power-up the datasheet's longer wait
+applies, with `stby` held low.
 
 ```
  clk rst_n ce we addr[3:0] din[15:0] stby                       vref ibias stby

@@ -98,22 +98,24 @@ tail. The array keeps its contents, and `gndh` stays in its window
 `standby_current` row, at ff_hot, where leakage is largest.
 
 When `stby` falls the generator's active bias is back within nanoseconds, and the
-sequencer holds `ready` low for four rising edges (`WAKE_CYCLES`) while `gndh` settles.
-The first access can be in the cycle after `ready` rises. The host may keep `ce` high
-through the wake, since the sequencer drops requests until `ready`, but a request
-made before then is lost. After reset `ready`
-follows the same four-cycle count, and `gndh` charges up from 0 V on a start-up boost
-in that time (`wake_*` rows).
+sequencer holds `ready` low for four rising edges (`WAKE_CYCLES`) while `gndh`
+settles. The first access can be in the cycle after `ready` rises. The host may keep
+`ce` high through the wake, since the sequencer drops requests until `ready`, but a
+request made before then is lost. After reset `ready` follows the same four-cycle
+count. With `vdd` and `ibias` already up, `gndh` charges from 0 V on a start-up boost
+in that time (`wake_*` rows); at power-up the wait below applies.
 
 ![gndh through the exit from a settled standby](gndh_wake.png)
 
 At power-up the generator needs several microseconds before `gndh` is right, far
-longer than the wake count. With `vdd` and the `ibias` source rising from 0 V over
-1 us, `gndh` enters its window 4.5 to 8.3 us after the ramp and settles within 5 mV
-of 150 mV after 5.5 to 8.5 us, the longest at sf_cold (`gndh_powerup`, schematic,
-`signoff sim` at the five corners). It overshoots to 273-415 mV on the way, while no
-data is held. The host must therefore keep `rst_n` low for at least 10 us after `vdd`
-and `ibias` are up.
+longer than the wake count. With `stby` low and `vdd` and the `ibias` source rising
+from 0 V over 1 us, `gndh` enters its window 4.5 to 8.3 us after the ramp and settles
+within 5 mV of 150 mV after 5.5 to 8.5 us, the longest at sf_cold (`gndh_powerup`,
+schematic, `signoff sim` at the five corners). It overshoots to 273-415 mV on the way,
+while no data is held. The host must therefore hold `stby` low while the supply ramps
+and keep `rst_n` low for at least 10 us after `vdd` and `ibias` are up. Powered up
+with `stby` high, the generator starts on its small standby tail, and `gndh` is still
+far outside its window 10 us after the ramp, so that sequence fails this rule.
 
 ## Curves
 
