@@ -195,11 +195,11 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
        ramps and keep reset asserted for 10 us after ``vdd`` and ``ibias`` are
        up, because the 4-cycle wake count covers only the last 100 ns
      - ``gndh_powerup`` (``stby`` low, ``vdd`` and the ``ibias`` source rising
-       from 0 V over 1 us, the idle array as load): gndh enters its window 4.5-8.3 us and
-       145-155 mV 5.5-8.5 us after the ramp, the most at sf_cold, and peaks at
-       273-415 mV on the way (``signoff sim signoff/galram.toml gndh_powerup
-       --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``, schematic); no row, the
-       host's wait is stated
+       from 0 V over 1 us, the idle array as load): gndh enters its window
+       4.5-8.3 us and 145-155 mV 5.5-8.5 us after the ramp, the most at sf_cold,
+       and peaks at 273-415 mV on the way (``signoff sim signoff/galram.toml
+       gndh_powerup --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2``,
+       schematic); no row, the host's wait is stated
    * - R24
      - at ff_hot every read swings the bitlines fully into gndh (about 0.6 pC,
        four times the read budget), and the extracted bitlines will add to it;
@@ -330,10 +330,11 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
        configurations run beside the macro's; the README's time table gives each
        bench's split and the 2-core estimate
      - ``tests/test_extracted.py`` (extracted = schematic devices for every drawn
-       leaf): passes; README time table: ``make check`` 3,872 s on 8 cores, 507
-       run-minutes, and about 245 minutes estimated for 2 cores, because a run is
-       only 1.04 times faster two at a time on this host; both over their bounds
-       (``ci_time`` in ``signoff/pending``)
+       leaf): passes; README time table (clean clone of bb7127c): ``make check``
+       2,184 s on 8 cores, 289 run-minutes, and about 111 minutes estimated for 2
+       cores, a run being 1.30 times faster two at a time on that host; the
+       8-core run is within 45 minutes and over the 30-minute aim, the 2-core
+       estimate over 100 minutes (``ci_time`` in ``signoff/pending``)
    * - R34
      - no MIM fits on the drawn array's 1.23 um gndh rails, and a reservoir drawn
        outside ``galram_gndh`` would leave its LVS or its extraction

@@ -371,6 +371,7 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | the same decks again (the ops key renamed, docs changed) | clean clone of 43de503, SIGNOFF PASS with `make check` at 2,234 s (37.2 minutes), 265 run-minutes, the burst at ss_cold 2.0-2.4 minutes a run, every figure as in the run of 300d670 | `.ci/run` |
 | the periphery drawn (flat extractions with numeric sizes), huge pages, device bypass, the leaves' configurations beside the macro's, on a host about 2.3 times slower than the one above | clean clone of fbe0c03, SIGNOFF FAIL: `gndh_high` read 238.6 mV at sf_cold, because bypass left the generator's bias off in four of eight samples ("The transient waited on memory"); the macro's spec check took 2,874 s | `.ci/run` |
 | the same without bypass | clean clone of f29d264, SIGNOFF PASS on all six configurations with `make check` at 3,872 s (64.5 minutes), 507 run-minutes, the pattern 252 (17.6 a run), the burst 131 (3.1 a run), parse and expansion 9 s a burst run and 17 s a pattern run; two ss_cold bursts at once took 6.14 run-minutes against 6.40 in that run, so the 2-core estimate is about 245 minutes | `.ci/run` |
+| the same circuits again (docs and comments changed), on a faster host | clean clone of bb7127c, SIGNOFF PASS on all six configurations with `make check` at 2,184 s (36.4 minutes), 289 run-minutes, the pattern 148 (10.4 a run), the burst 74 (1.9 a run, 2.1 at ss_cold samples 1 and 2), every figure as in the run of f29d264; the same two ss_cold bursts at once took 98.6 and 92.5 s against 125.7 and 123.6 s in that run (1.30), so the 2-core estimate is about 111 minutes | `.ci/run`; `signoff sim signoff/galram.toml burst --corner ss_cold --samples 2 -j 2` in that clone |
 
 | bench | corner | run time (s) |
 |---|---|---|
