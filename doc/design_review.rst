@@ -398,3 +398,11 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
      - medium
      - none in the circuit: the power-up rule requires ``stby`` low
      - the datasheet's power-up rule; ``gndh_powerup`` runs with ``stby`` low
+   * - R41
+     - the column periphery's implants enclosed its control gates' last
+       diffusions by 0.065 um and the timer's its first inverter's by 0.12 um,
+       against the 0.125 um of nsd.5a and psd.5a, which neither signoff's KLayout
+       deck nor Magic checks
+     - medium
+     - the implants reach 0.125 um past the diffusions
+     - ``tests/test_implants.py``: no short enclosure in any drawn leaf

@@ -504,16 +504,18 @@ def control():
     box(NWELL, 87.09, well_low, 87.725, -6.535)
     box(NWELL, 87.25, well_low, x_rows1 + 0.18, MID_TAP[1] + 0.18)
     box(NWELL, 87.725, MID_TAP[1] + 0.18, x_rows1 + 0.18, ROW1_P_TOP + 0.18)
+    # the implants reach 0.125 um past the diffusions that end at x_rows1 (nsd.5a, psd.5a)
+    implant_end = x_rows1 + 0.125
     box(NSDM, 85.275, PAIR_N["xw3"][0] - 0.125, 87.035, PAIR_N["xp3"][1] + 0.125)
     box(PSDM, 85.275, PAIR_P["xw3"][0] - 0.125, 87.035, PAIR_P["xp3"][1] + 0.125)
     box(PSDM, 87.035, ROW2_P_TOP - 1.805, 87.305, ROW2_P_TOP + 0.125)
-    box(PSDM, 87.035, ROW2_TAP[0] - 0.125, 91.585, ROW2_TAP[1] + 0.125)
-    box(PSDM, 87.6, ROW1_TAP[0] - 0.125, 91.6, ROW1_TAP[1] + 0.125)
-    box(NSDM, 87.78, ROW1_N_TOP - 1.125, 91.585, ROW1_N_TOP + 0.125)
-    box(PSDM, 87.78, ROW1_P_TOP - 2.125, 91.585, ROW1_P_TOP + 0.125)
-    box(NSDM, 87.375, MID_TAP[0] - 0.125, 91.585, MID_TAP[1] + 0.125)
-    box(PSDM, 87.305, ROW2_P_TOP - 1.805, 91.585, ROW2_P_TOP + 0.125)
-    box(NSDM, 87.305, ROW2_N_TOP - 1.805, 91.585, ROW2_N_TOP + 0.125)
+    box(PSDM, 87.035, ROW2_TAP[0] - 0.125, implant_end, ROW2_TAP[1] + 0.125)
+    box(PSDM, 87.6, ROW1_TAP[0] - 0.125, implant_end, ROW1_TAP[1] + 0.125)
+    box(NSDM, 87.78, ROW1_N_TOP - 1.125, implant_end, ROW1_N_TOP + 0.125)
+    box(PSDM, 87.78, ROW1_P_TOP - 2.125, implant_end, ROW1_P_TOP + 0.125)
+    box(NSDM, 87.375, MID_TAP[0] - 0.125, implant_end, MID_TAP[1] + 0.125)
+    box(PSDM, 87.305, ROW2_P_TOP - 1.805, implant_end, ROW2_P_TOP + 0.125)
+    box(NSDM, 87.305, ROW2_N_TOP - 1.805, implant_end, ROW2_N_TOP + 0.125)
 
 
 # assembly

@@ -171,10 +171,11 @@ def build(path):
     s.square(VIA1, 7.0, VSS_Y, 0.15)
     s.box(MET2, 6.84, BOTTOM, 7.16, VSS_Y + 0.16)
 
-    # wells and implants
+    # wells and implants: the implants begin 0.125 um left of xi1's strips at 1.18
+    # (nsd.5a, psd.5a), and each tap's window of the other implant shares that edge
     s.box(NWELL, 1.0, P_BOTTOM - 0.18, 7.09, -1.37)
-    for band, window, layer in (((1.06, P_BOTTOM - 0.125, 7.03, -1.425), (1.06, -2.475, 2.085, -1.925), PSDM),
-                                ((1.06, -14.775, 7.03, N_TOP + 0.125), (1.06, -12.775, 2.085, -12.225), NSDM)):
+    for band, window, layer in (((1.055, P_BOTTOM - 0.125, 7.03, -1.425), (1.055, -2.475, 2.085, -1.925), PSDM),
+                                ((1.055, -14.775, 7.03, N_TOP + 0.125), (1.055, -12.775, 2.085, -12.225), NSDM)):
         other = NSDM if layer == PSDM else PSDM
         x0, y0, x1, y1 = band
         shape = gdstk.boolean(gdstk.rectangle((LEFT + x0, y0), (LEFT + x1, y1)),

@@ -129,8 +129,10 @@ the leaves abut with no wire between them. Each draws every device of its schema
 one gate, so its extraction holds exactly the schematic's devices (a test checks it),
 and each is signed off alone by `signoff/galram_<leaf>.toml`: DRC in Magic and
 KLayout, LVS against its schematic, and one row on the leaf alone that bounds its share
-of a budget. The array with its dummy row, replica column and edge rows is 94.93 x 26.90
-um, or 9.98 um2 a bit. The GNDH generator and the assembled macro are not drawn yet
+of a budget. Neither DRC holds the kit's rules on the implants' enclosure of diffusion
+and tap (nsd.5a, psd.5a), so `tests/test_implants.py` checks those on each leaf. The
+array with its dummy row, replica column and edge rows is 94.93 x 26.90 um, or 9.98
+um2 a bit. The GNDH generator and the assembled macro are not drawn yet
 (`signoff/pending`). `docs/layout.md` shows each leaf with its pins and sets the
 figures on the estimated wires beside the drawn ones.
 
@@ -300,7 +302,8 @@ into `docs/sweeps.md`), `make clean`.
 
 The project needs **signoff**, the sign-off command installed on this machine (`signoff
 help`), with ngspice 45, Verilator 5, Icarus Verilog 13, Magic, netgen and KLayout, Python 3.11 with
-NumPy, pytest, gdstk and matplotlib (for `make plots` and `make layout-png`), and
+NumPy, pytest, gdstk, KLayout's module (for the implant test) and matplotlib (for `make plots`
+and `make layout-png`), and
 the SKY130 kit under `$PDK_ROOT/sky130A`. `signoff run` ends with one line: only **SIGNOFF PASS** is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which `make check` prints; while it holds a binding row, the macro is

@@ -711,3 +711,12 @@ dip, 44 mV on `hold` at fs_hot on the extraction, leaves 553 mV. The flip seen i
 the first pattern on the extracted array was therefore a numerical event of one
 long time step, not a weak keeper. The stacks' inner nodes are now drawn as bare
 0.25 um diffusion between the two gates, which cuts the charge they can take.
+
+**Implants short of their diffusions by a few nanometres.** The column
+periphery's n- and p-implants ended at x = 91.585 um, 0.065 um past the
+diffusions of its control gates' last contacts (x = 91.52), and the timer's
+implants began at 84.90 um, 0.12 um before the diffusions of its first inverter
+(85.02); the kit's rules nsd.5a and psd.5a want 0.125 um. Neither the kit's
+KLayout deck nor Magic checks the rule, so signoff passed both leaves. The
+implants now reach 0.125 um past (`layout/colio.py`, `layout/rtimer.py`), and
+`tests/test_implants.py` checks the rule on each drawn leaf.
