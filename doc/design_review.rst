@@ -330,11 +330,13 @@ the tracked GNDH, and R36 from the signed-off macro's waveforms.
        configurations run beside the macro's; the README's time table gives each
        bench's split and the 2-core estimate
      - ``tests/test_extracted.py`` (extracted = schematic devices for every drawn
-       leaf): passes; README time table (clean clone of bb7127c): ``make check``
-       2,184 s on 8 cores, 289 run-minutes, and about 111 minutes estimated for 2
-       cores, a run being 1.30 times faster two at a time on that host; the
-       8-core run is within 45 minutes and over the 30-minute aim, the 2-core
-       estimate over 100 minutes (``ci_time`` in ``signoff/pending``)
+       leaf): passes; README time table (clean clone of 2b58339, on a host of the
+       slower kind): ``make check`` 4,047 s on 8 cores, 527 run-minutes, and about
+       241 minutes estimated for 2 cores, a run being 1.10 times faster two at a
+       time on that host, over the 45-minute bound and over 100 minutes; the
+       fastest run (clean clone of bb7127c, a faster host): 2,184 s and 289
+       run-minutes, about 111 minutes for 2 cores, within 45 minutes and over the
+       30-minute aim (``ci_time`` in ``signoff/pending``)
    * - R34
      - no MIM fits on the drawn array's 1.23 um gndh rails, and a reservoir drawn
        outside ``galram_gndh`` would leave its LVS or its extraction

@@ -57,7 +57,7 @@ each whole-macro deck prints), and the 2-core estimate comes from the same run.
 <!-- results: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of bb7127c, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 2,184 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
+From .ci/run on a clean clone of 2b58339, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 4,047 s on 8 cores). Limit and status are signoff's own (spec/table.md); the corner columns hold the figures it wrote for each row (spec/values.csv).
 
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | unit | status | netlist |
 |---|---|---|---|---|---|---|---|---|---|
@@ -103,21 +103,21 @@ Time and memory of each bench's runs in that run (the three last columns from th
 
 | bench | runs | median run, min | longest run, min | longest / median | run-minutes, summed | peak memory of a run, MB | parse and expand, s | operating point, s | transient, s |
 |---|---|---|---|---|---|---|---|---|---|
-| burst | 40 | 1.9 | 2.6 | 1.38 | 74.4 | 2181 | 5 | 4 | 100 |
-| flow | 1 | 1.2 | 1.2 | 1.00 | 1.2 | not printed by 1 of 1 runs | not printed | not printed | not printed |
+| burst | 40 | 3.6 | 4.9 | 1.39 | 143.7 | 2181 | 13 | 7 | 190 |
+| flow | 1 | 3.5 | 3.5 | 1.00 | 3.5 | not printed by 1 of 1 runs | not printed | not printed | not printed |
 | logic | 1 | 0.0 | 0.0 | 1.00 | 0.0 | not printed by 1 of 1 runs | not printed | not printed | not printed |
-| loop | 5 | 0.6 | 0.6 | 1.08 | 2.8 | not printed by 5 of 5 runs | not printed | not printed | not printed |
-| model | 5 | 0.9 | 0.9 | 1.04 | 4.4 | not printed by 5 of 5 runs | not printed | not printed | not printed |
-| pattern | 14 | 10.4 | 11.8 | 1.14 | 148.3 | 2181 | 12 | 5 | 606 |
-| seq_smoke | 1 | 0.5 | 0.5 | 1.00 | 0.5 | not printed by 1 of 1 runs | 3 | 0 | 27 |
-| skew | 9 | 1.6 | 1.8 | 1.10 | 14.7 | 2181 | 5 | 3 | 91 |
-| snm | 150 | 0.0 | 0.0 | 1.94 | 2.4 | not printed by 150 of 150 runs | not printed | not printed | not printed |
-| standby | 8 | 0.5 | 0.5 | 1.03 | 3.7 | 2181 | 5 | 4 | 19 |
-| wake | 3 | 2.0 | 2.0 | 1.01 | 6.0 | 2180 | 4 | 3 | 114 |
-| wake_settled | 3 | 1.3 | 1.3 | 1.01 | 3.8 | 2180 | 4 | 4 | 68 |
-| wm | 150 | 0.0 | 0.0 | 1.81 | 3.1 | not printed by 150 of 150 runs | not printed | not printed | not printed |
+| loop | 5 | 1.3 | 1.3 | 1.01 | 6.4 | not printed by 5 of 5 runs | not printed | not printed | not printed |
+| model | 5 | 2.0 | 2.1 | 1.04 | 10.2 | not printed by 5 of 5 runs | not printed | not printed | not printed |
+| pattern | 14 | 17.6 | 19.1 | 1.09 | 246.9 | 2181 | 19 | 7 | 1036 |
+| seq_smoke | 1 | 0.9 | 0.9 | 1.00 | 0.9 | not printed by 1 of 1 runs | 8 | 0 | 47 |
+| skew | 9 | 4.0 | 4.4 | 1.09 | 35.9 | 2181 | 15 | 7 | 217 |
+| snm | 150 | 0.0 | 0.0 | 1.49 | 3.3 | not printed by 150 of 150 runs | not printed | not printed | not printed |
+| standby | 8 | 1.0 | 1.1 | 1.08 | 8.1 | 2181 | 12 | 8 | 40 |
+| wake | 3 | 4.9 | 5.0 | 1.02 | 14.5 | 2179 | 12 | 6 | 273 |
+| wake_settled | 3 | 3.2 | 3.2 | 1.01 | 9.5 | 2181 | 14 | 9 | 169 |
+| wm | 150 | 0.0 | 0.0 | 1.58 | 3.8 | not printed by 150 of 150 runs | not printed | not printed | not printed |
 
-make check took 36.4 minutes on 8 cores for 289 run-minutes over 6 configurations, so the steps that ran alone took 0.3 minutes. A run is 1.30 times faster with 2 at once than with 8, so 2 cores would take about 0.3 + 289 / 2 / 1.30 = **111 minutes**.
+make check took 67.5 minutes on 8 cores for 527 run-minutes over 6 configurations, so the steps that ran alone took 1.6 minutes. A run is 1.10 times faster with 2 at once than with 8, so 2 cores would take about 1.6 + 527 / 2 / 1.10 = **241 minutes**.
 <!-- results: end -->
 
 ## Layout
@@ -139,7 +139,7 @@ figures on the estimated wires beside the drawn ones.
 <!-- leaves: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of bb7127c, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 2,184 s on 8 cores).
+From .ci/run on a clean clone of 2b58339, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 4,047 s on 8 cores).
 
 #### galram_array
 

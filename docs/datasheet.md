@@ -181,7 +181,7 @@ split at `sae` lies within 25 mV (doc/design_review.rst, R31).
 <!-- datasheet: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of bb7127c, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 2,184 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
+From .ci/run on a clean clone of 2b58339, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 4,047 s on 8 cores). Figure, place, limit and status are signoff's own (spec/table.md), the source is the netlist of the row's runs (spec/values.csv, and each run's cells.spice for the array).
 
 | row | figure | unit | where | limit | source | status |
 |---|---|---|---|---|---|---|

@@ -372,6 +372,7 @@ long with four or five at once as alone (ss_cold burst, 104 s alone), and a
 | the periphery drawn (flat extractions with numeric sizes), huge pages, device bypass, the leaves' configurations beside the macro's, on a host about 2.3 times slower than the one above | clean clone of fbe0c03, SIGNOFF FAIL: `gndh_high` read 238.6 mV at sf_cold, because bypass left the generator's bias off in four of eight samples ("The transient waited on memory"); the macro's spec check took 2,874 s | `.ci/run` |
 | the same without bypass | clean clone of f29d264, SIGNOFF PASS on all six configurations with `make check` at 3,872 s (64.5 minutes), 507 run-minutes, the pattern 252 (17.6 a run), the burst 131 (3.1 a run), parse and expansion 9 s a burst run and 17 s a pattern run; two ss_cold bursts at once took 6.14 run-minutes against 6.40 in that run, so the 2-core estimate is about 245 minutes | `.ci/run` |
 | the same circuits again (docs and comments changed), on a faster host | clean clone of bb7127c, SIGNOFF PASS on all six configurations with `make check` at 2,184 s (36.4 minutes), 289 run-minutes, the pattern 148 (10.4 a run), the burst 74 (1.9 a run, 2.1 at ss_cold samples 1 and 2), every figure as in the run of f29d264; the same two ss_cold bursts at once took 98.6 and 92.5 s against 125.7 and 123.6 s in that run (1.30), so the 2-core estimate is about 111 minutes | `.ci/run`; `signoff sim signoff/galram.toml burst --corner ss_cold --samples 2 -j 2` in that clone |
+| two leaves' implants widened (layout only; no device, area or figure changed), on a host of the slower kind | clean clone of 2b58339, SIGNOFF PASS on all six configurations with `make check` at 4,047 s (67.5 minutes), 527 run-minutes, the pattern 247 (17.6 a run), the burst 144 (3.6 a run), every figure as in the run of bb7127c; the same two ss_cold bursts at once took 218.9 and 199.7 s against 238.6 and 222.6 s in that run (1.10), so the 2-core estimate is about 241 minutes | `.ci/run`; `signoff sim signoff/galram.toml burst --corner ss_cold --samples 2 -j 2` in that clone |
 
 | bench | corner | run time (s) |
 |---|---|---|
@@ -712,7 +713,7 @@ the first pattern on the extracted array was therefore a numerical event of one
 long time step, not a weak keeper. The stacks' inner nodes are now drawn as bare
 0.25 um diffusion between the two gates, which cuts the charge they can take.
 
-**Implants short of their diffusions by a few nanometres.** The column
+**Implants short of their diffusions.** The column
 periphery's n- and p-implants ended at x = 91.585 um, 0.065 um past the
 diffusions of its control gates' last contacts (x = 91.52), and the timer's
 implants began at 84.90 um, 0.12 um before the diffusions of its first inverter

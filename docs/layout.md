@@ -237,7 +237,7 @@ layout.
 <!-- leaves: begin -->
 <!-- written by `python3 -m galram.results`; do not edit -->
 
-From .ci/run on a clean clone of bb7127c, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 2,184 s on 8 cores).
+From .ci/run on a clean clone of 2b58339, 2026-12-27 (SIGNOFF PASS on all six configurations; make check 4,047 s on 8 cores).
 
 #### galram_array
 
